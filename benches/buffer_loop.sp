@@ -1,0 +1,29 @@
+smoothread buffer_loop: output buffer loop opened at its inverting input, whole channel
+* ----------------------------------------------------------------------
+* buffer_loop.sp  -  phase margin of the output buffer into 2 pF
+* ----------------------------------------------------------------------
+.include ../cells/smoothread.spice
+.include channel.inc
+.include sweep.inc
+
+vdd  vdd  0  {vdd}
+xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8
++    trim4 trim3 trim2 trim1 trim0 out
++    pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8 sum sum bufinn dacrd dacrd
++    smoothread_core
+
+* probe between OUT and the buffer's inverting input
+vinj  bufinn  out  dc 0 ac 0
+iinj  0       out  dc 0 ac 0
+
+.control
+set probe_x = bufinn
+set probe_y = out
+.include level.inc
+foreach level 0.17 0.6 1.5 2.4 2.83
+  let dh_level = ($level - $out_mid)/$out_slope
+  alter vhalf dc = $&dh_level
+  .include loop_probe.inc
+end
+.endc
+.end

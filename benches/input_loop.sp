@@ -1,0 +1,31 @@
+smoothread input_loop: centre input stage loop opened at its amplifier, whole channel
+* ----------------------------------------------------------------------
+* input_loop.sp  -  regulated-cascode loop with 1 pF of column
+* ----------------------------------------------------------------------
+.include ../cells/smoothread.spice
+.include channel.inc
+.include sweep.inc
+
+vdd  vdd  0  {vdd}
+xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8
++    trim4 trim3 trim2 trim1 trim0 out
++    sensec pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8 sum sum out dacrd dacrd
++    smoothread_core
+
+* probe between the column and the regulating amplifier's gate
+vinj  sensec  pixc  dc 0 ac 0
+iinj  0       pixc  dc 0 ac 0
+
+.control
+set probe_x = sensec
+set probe_y = pixc
+
+* flat field at both ends of the pixel range
+foreach level 0.05 0.35
+  alter vmean dc = $level
+  let ctl_centre = 2*$level
+  alter vctlc dc = $&ctl_centre
+  .include loop_probe.inc
+end
+.endc
+.end

@@ -1,0 +1,21 @@
+smoothread noise: input-referred noise from 100 Hz to 100 kHz
+* ----------------------------------------------------------------------
+* noise.sp  -  .noise at OUT, referred to d
+* ----------------------------------------------------------------------
+.include ../cells/smoothread.spice
+.include channel.inc
+.include sweep.inc
+
+vdd  vdd  0  {vdd}
+xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8
++    trim4 trim3 trim2 trim1 trim0 out smoothread
+
+.control
+* The pixel model is noiseless, so shot noise stays out. vhalf carries
+* d/2 at 1 uA/V, so its input-referred voltage times 2 uA/V is d.
+noise v(out) vhalf dec 20 100 100k
+setplot noise2
+let in_rms_na = 2e3*inoise_total
+print in_rms_na
+.endc
+.end

@@ -1,0 +1,29 @@
+smoothread tia_loop: transimpedance loop opened at the OTA input, whole channel
+* ----------------------------------------------------------------------
+* tia_loop.sp  -  phase margin of the transimpedance loop
+* ----------------------------------------------------------------------
+.include ../cells/smoothread.spice
+.include channel.inc
+.include sweep.inc
+
+vdd  vdd  0  {vdd}
+xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8
++    trim4 trim3 trim2 trim1 trim0 out
++    pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8 sum tiainn out dacrd dacrd
++    smoothread_core
+
+* probe between SUM and the OTA's inverting input
+vinj  tiainn  sum  dc 0 ac 0
+iinj  0       sum  dc 0 ac 0
+
+.control
+set probe_x = tiainn
+set probe_y = sum
+.include level.inc
+foreach level 0.17 0.6 1.5 2.4 2.83
+  let dh_level = ($level - $out_mid)/$out_slope
+  alter vhalf dc = $&dh_level
+  .include loop_probe.inc
+end
+.endc
+.end

@@ -1,0 +1,101 @@
+* ----------------------------------------------------------------------
+* sr_mirror.spice  -  centre mirror, 3x3 common-centroid 1:8 array
+* ----------------------------------------------------------------------
+.subckt sr_mirror vdd vss in out ib
+
+* ----------------------------------------------------------------------
+* cascode bias
+* ----------------------------------------------------------------------
+* The bias sink's node is the cascode gate. A narrower replica of a unit
+* leaves each unit about 0.5 V of Vsd.
+xbd1   vb1   ib    vdd   vdd  sg13_hv_pmos  w=0.8u l=7.5u ng=1
+xbd2   vb2   ib    vb1   vdd  sg13_hv_pmos  w=0.8u l=7.5u ng=1
+xbd3   ib    ib    vb2   vdd  sg13_hv_pmos  w=0.8u l=7.5u ng=1
+
+* ----------------------------------------------------------------------
+* unit array
+* ----------------------------------------------------------------------
+* Each unit is three 1.6u x 7.5u segments in series (36 um2 for 0.5% ratio
+* sigma at 200 nA) under a cascode. Unit u22 in the centre is the diode.
+
+* u11
+xu11a   u11s1  in    vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu11b   u11s2  in    u11s1  vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu11c   u11d   in    u11s2  vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu11k   out   ib    u11d   vdd  sg13_hv_pmos  w=4u   l=1u   ng=1
+
+* u12
+xu12a   u12s1  in    vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu12b   u12s2  in    u12s1  vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu12c   u12d   in    u12s2  vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu12k   out   ib    u12d   vdd  sg13_hv_pmos  w=4u   l=1u   ng=1
+
+* u13
+xu13a   u13s1  in    vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu13b   u13s2  in    u13s1  vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu13c   u13d   in    u13s2  vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu13k   out   ib    u13d   vdd  sg13_hv_pmos  w=4u   l=1u   ng=1
+
+* u21
+xu21a   u21s1  in    vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu21b   u21s2  in    u21s1  vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu21c   u21d   in    u21s2  vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu21k   out   ib    u21d   vdd  sg13_hv_pmos  w=4u   l=1u   ng=1
+
+* u22, diode
+xu22a   u22s1  in    vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu22b   u22s2  in    u22s1  vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu22c   u22d   in    u22s2  vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu22k   in    ib    u22d   vdd  sg13_hv_pmos  w=4u   l=1u   ng=1
+
+* u23
+xu23a   u23s1  in    vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu23b   u23s2  in    u23s1  vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu23c   u23d   in    u23s2  vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu23k   out   ib    u23d   vdd  sg13_hv_pmos  w=4u   l=1u   ng=1
+
+* u31
+xu31a   u31s1  in    vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu31b   u31s2  in    u31s1  vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu31c   u31d   in    u31s2  vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu31k   out   ib    u31d   vdd  sg13_hv_pmos  w=4u   l=1u   ng=1
+
+* u32
+xu32a   u32s1  in    vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu32b   u32s2  in    u32s1  vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu32c   u32d   in    u32s2  vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu32k   out   ib    u32d   vdd  sg13_hv_pmos  w=4u   l=1u   ng=1
+
+* u33
+xu33a   u33s1  in    vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu33b   u33s2  in    u33s1  vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu33c   u33d   in    u33s2  vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xu33k   out   ib    u33d   vdd  sg13_hv_pmos  w=4u   l=1u   ng=1
+
+* ----------------------------------------------------------------------
+* dummy ring, sixteen units tied off
+* ----------------------------------------------------------------------
+xdum00  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum01  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum02  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum03  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum04  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum05  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum06  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum07  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum08  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum09  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum10  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum11  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum12  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum13  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum14  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum15  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+
+* ----------------------------------------------------------------------
+* estimated wire loads
+* ----------------------------------------------------------------------
+cw_in    in    vss  40f
+cw_ib    ib    vss  20f
+
+.ends sr_mirror

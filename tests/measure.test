@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------
+# measure.test  -  loop probe and settling time on known answers
+# ----------------------------------------------------------------------
+package require tcltest
+namespace import ::tcltest::*
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+# Runs a case in its own folder and returns {name value} of every
+# "name = number" line.
+proc run_case {name} {
+    set log [exec ngspice -b [file join $::cases $name] 2>@1]
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+)\s*=\s*(\S+)$} [string trim $line] -> key value]} { lappend found $key $value }
+        if {[regexp -nocase {^\s*error} $line]} { error "ngspice: $line" }
+    }
+    return $found
+}
+
+# Margin of the two-pole loop, from |T| = 1 solved by bisection. The
+# 100 Ohm source against 1 MOhm takes 1e-4 off the gain, which is ignored.
+proc two_pole_margin {} {
+    set low 1e3
+    set high 1e8
+    for {set step 0} {$step < 200} {incr step} {
+        set f [expr {sqrt($low * $high)}]
+        set magnitude [expr {100.0 / sqrt((1 + ($f / 1e4) ** 2) * (1 + ($f / 1e6) ** 2))}]
+        if {$magnitude > 1} { set low $f } else { set high $f }
+    }
+    return [expr {180 - (atan($f / 1e4) + atan($f / 1e6)) * 180 / acos(-1)}]
+}
+
+test probe-margin {the probe gives the margin of a known two-pole loop} -body {
+    set values [run_case loop_two_pole.sp]
+    set error [expr {abs([dict get $values pm_deg] - [two_pole_margin])}]
+    list [expr {$error < 0.2}] [format %.0f [dict get $values loop_gain_db]]
+} -result {1 40}
+
+test probe-positive {a positive feedback loop gives no margin} -body {
+    set values [run_case loop_positive.sp]
+    dict exists $values pm_deg
+} -result 0
+
+# 2 us x ln(2.4 V / 4.8 mV) = 12.43 us, within the 10 ns time step
+test settle-rising {a 2 us RC step settles to 0.2 % in 12.43 us} -body {
+    expr {abs([dict get [run_case settle_rc.sp] settle_us] - 12.429) < 0.02}
+} -result 1
+
+test settle-falling {the falling step takes the same time} -body {
+    expr {abs([dict get [run_case settle_fall.sp] settle_us] - 12.429) < 0.02}
+} -result 1
+
+cleanupTests

@@ -1,0 +1,122 @@
+# ----------------------------------------------------------------------
+# trim.test  -  three-point trim on known answers
+# ----------------------------------------------------------------------
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] trim trim.tcl]
+set cases [file join $here cases]
+
+# ----------------------------------------------------------------------
+# arithmetic on synthetic tables
+# ----------------------------------------------------------------------
+# Outputs of an ideal 4 mV/nA channel with an offset at each point.
+proc outputs {offsets} {
+    lmap d $::trim::points offset $offsets {expr {1.5 + 4e-3 * ($d + $offset)}}
+}
+
+test gain-exact {the fitted gain of an ideal channel is 4 mV/nA} -body {
+    format %.9f [trim::gain [outputs {0.7 0.7 0.7}]]
+} -result 0.004000000
+
+test gain-negative {a channel whose output falls with d is refused} -body {
+    trim::gain {2.4 1.5 0.6}
+} -returnCodes error -match glob -result {*not positive*}
+
+test offsets-sign {offsets keep their sign at every point} -body {
+    lmap value [trim::offsets [outputs {-2.5 -2.5 -2.5}]] {format %.6f $value}
+} -result {-2.500000 -2.500000 -2.500000}
+
+# A table of codes for a channel with an offset that differs between
+# the low and the high point. The DAC adds (code - 15.5) nA.
+proc table {offsets} {
+    set table [dict create]
+    for {set code 0} {$code < 32} {incr code} {
+        dict set table $code [outputs [lmap offset $offsets {expr {$offset + $code - 15.5}}]]
+    }
+    return $table
+}
+
+test worst-order {the worst offset keeps its sign in either order} -body {
+    list [trim::worst {1.0 -3.0 2.0}] [trim::worst {2.0 -3.0 1.0}] [trim::worst {-1.0 3.0 -2.0}]
+} -result {-3.0 -3.0 3.0}
+
+# The fit takes the unequal end offsets as gain, so the middle point
+# decides: 0.6 nA above the ends, at 450/449.4 and at 450/450.6 of unity.
+test choose-low-worse {larger offset at the low point} -body {
+    lassign [trim::choose [table {3.5 2.9 2.9}]] code residual
+    list $code [format %.4f $residual]
+} -result {12 -0.6008}
+
+test choose-high-worse {larger offset at the high point} -body {
+    lassign [trim::choose [table {2.9 2.9 3.5}]] code residual
+    list $code [format %.4f $residual]
+} -result {12 -0.5992}
+
+test choose-negative {a negative offset picks a code above mid-scale} -body {
+    lassign [trim::choose [table {-4.6 -4.6 -4.6}]] code residual
+    list $code [format %.4f $residual]
+} -result {20 -0.1000}
+
+test dac-steps {an ideal DAC has 1 nA steps and a carry of one LSB} -body {
+    lmap value [trim::dac_steps [table {0 0 0}]] {format %.4f $value}
+} -result {1.0000 1.0000 1.0000}
+
+test dac-reversed {a DAC that lowers the offset with the code is refused} -body {
+    set table [dict create]
+    for {set code 0} {$code < 32} {incr code} {
+        dict set table $code [outputs [lrepeat 3 [expr {15.5 - $code}]]]
+    }
+    trim::dac_steps $table
+} -returnCodes error -match glob -result {*wrong way*}
+
+# ----------------------------------------------------------------------
+# input checks
+# ----------------------------------------------------------------------
+test rows-garbled {a garbled ngspice row voids the run} -body {
+    trim::rows [trim::read_file [file join $cases garbled.log]] 2
+} -returnCodes error -match glob -result {*garbled*}
+
+test rows-missing {a missing row voids the run} -body {
+    trim::rows "trimrow 0 1 2 3\n" 2
+} -returnCodes error -match glob -result {*expected 2*}
+
+# ----------------------------------------------------------------------
+# whole search through ngspice on synthetic channels
+# ----------------------------------------------------------------------
+set work [file join [file dirname $here] build tests trim]
+file mkdir $work
+set trim::top ""
+lassign [trim::operator_header $work tt 0] header
+
+test search-positive {an offset of +3.3 nA trims to code 12} -body {
+    set found [trim::search $work $header [file join $cases offset_positive.spice]]
+    list [dict get $found code] [format %.3f [dict get $found residual]] [format %.3f [dict get $found untrimmed]]
+} -result {12 -0.200 3.300}
+
+test search-negative {an offset of -4.6 nA trims to code 20} -body {
+    set found [trim::search $work $header [file join $cases offset_negative.spice]]
+    list [dict get $found code] [format %.3f [dict get $found residual]]
+} -result {20 -0.100}
+
+test search-handover {a handover step moves the code from 15 to 14} -body {
+    set found [trim::search $work $header [file join $cases handover_step.spice]]
+    list [dict get $found code] [format %.3f [dict get $found residual]]
+} -result {14 -0.599}
+
+test hold-flat {the held offset and the flat field of a trimmed ideal channel} -body {
+    set kept [trim::hold $work $header [file join $cases offset_positive.spice] 12 3.3 27]
+    list [llength [dict get $kept held]] [format %.3f [lindex [dict get $kept held] 0 2]] \
+        [format %.3f [trim::worst [lmap entry [dict get $kept flat] {lindex $entry 1}]]]
+} -result {9 -0.200 -0.200}
+
+test search-no-netlist {a missing netlist fails} -body {
+    trim::search $work $header [file join $cases no_such_netlist.spice]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test search-broken {a netlist that ngspice cannot read fails} -body {
+    trim::search $work $header [file join $cases broken_channel.spice]
+} -returnCodes error -match glob -result {trim: *}
+
+cleanupTests

@@ -1,0 +1,450 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------
+# trim.tcl  -  three-point offset trim, hold and flat-field check
+# ----------------------------------------------------------------------
+package require Tcl 8.6
+
+namespace eval trim {
+    variable root     [file dirname [file dirname [file normalize [info script]]]]
+    variable vref     1.5
+    variable points   {-225.0 0.0 225.0}
+    variable codes    32
+    variable trim_vdd 3.3
+    variable trim_temp 27.0
+    variable hold_vdd  {3.0 3.3 3.6}
+    variable hold_temp {-20.0 27.0 85.0}
+    variable flat      {50 100 150 200 250 300 350}
+    variable top       ""
+}
+
+# ----------------------------------------------------------------------
+# deck assembly and ngspice
+# ----------------------------------------------------------------------
+# The top level is read without its .include lines, because the leaf
+# cells come from the netlist that is being judged.
+proc trim::top_text {path} {
+    if {$path eq ""} { return "" }
+    set text ""
+    foreach line [split [trim::read_file $path] \n] {
+        if {![regexp -nocase {^\s*\.include\s} $line]} { append text $line \n }
+    }
+    return $text
+}
+
+proc trim::read_file {path} {
+    if {![file readable $path]} { error "trim: cannot read $path" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc trim::deck {header netlist control} {
+    variable root
+    variable top
+    foreach path [list $header $netlist] {
+        if {![file readable $path]} { error "trim: cannot read $path" }
+    }
+    set lines [list "* smoothread trim run" \
+        ".include \"$header\"" ".include \"$netlist\"" [trim::top_text $top] \
+        ".include \"$root/benches/channel.inc\"" ".include \"$root/benches/sweep.inc\"" \
+        "vdd  vdd  0  {vdd}" \
+        "xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8" \
+        "+    trim4 trim3 trim2 trim1 trim0 out smoothread" \
+        ".control" $control ".endc" ".end"]
+    return [join $lines \n]
+}
+
+# Runs one deck. A deck that ngspice cannot finish is an error, never a result.
+proc trim::ngspice {dir name text} {
+    set deck [file join $dir $name.sp]
+    set log  [file join $dir $name.log]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        error "trim: ngspice failed on $deck ($message); see $log"
+    }
+    set output [trim::read_file $log]
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|aborted|no such vector|cannot open|could not find} $line]} {
+            error "trim: ngspice reported '[string trim $line]'; see $log"
+        }
+    }
+    return $output
+}
+
+# Rows "trimrow KEY v1 v2 ..." as a dict of KEY to values. A row that is
+# not all numbers, or a count other than expected, makes the run void.
+proc trim::rows {output count} {
+    set found [dict create]
+    foreach line [split $output \n] {
+        if {![regexp {^trimrow\s+(\S+)\s+(.*)$} $line -> key rest]} { continue }
+        set values [regexp -all -inline {\S+} $rest]
+        foreach value $values {
+            if {![string is double -strict $value]} { error "trim: garbled row '$line'" }
+        }
+        dict set found $key $values
+    }
+    if {[dict size $found] != $count} {
+        error "trim: expected $count result rows, ngspice gave [dict size $found]"
+    }
+    return $found
+}
+
+# ----------------------------------------------------------------------
+# control text
+# ----------------------------------------------------------------------
+proc trim::bits {code vdd} {
+    set lines {}
+    foreach bit {4 3 2 1 0} {
+        set level [expr {(($code >> $bit) & 1) ? $vdd : 0.0}]
+        lappend lines "alter vtrim$bit dc = $level"
+    }
+    return [join $lines \n]
+}
+
+proc trim::condition {vdd temp} {
+    return "option temp=$temp\nalter vdd dc = $vdd"
+}
+
+# Three points about a 200 nA mean, one row under KEY.
+proc trim::three_points {key} {
+    return [join [list \
+        "alter vmean dc = 0.2" "alter vctlc dc = 0.4" \
+        "dc vhalf -0.1125 0.1125 0.1125" \
+        "let trim_m = v(out)\[0\]" "let trim_z = v(out)\[1\]" "let trim_p = v(out)\[2\]" \
+        "echo trimrow $key \$&trim_m \$&trim_z \$&trim_p"] \n]
+}
+
+# ----------------------------------------------------------------------
+# measurement
+# ----------------------------------------------------------------------
+# Least-squares gain through the three points, in V per nA.
+proc trim::gain {outputs} {
+    variable points
+    set mean_d 0.0
+    set mean_v 0.0
+    foreach d $points v $outputs {
+        set mean_d [expr {$mean_d + $d / 3.0}]
+        set mean_v [expr {$mean_v + $v / 3.0}]
+    }
+    set num 0.0
+    set den 0.0
+    foreach d $points v $outputs {
+        set num [expr {$num + ($d - $mean_d) * ($v - $mean_v)}]
+        set den [expr {$den + ($d - $mean_d) ** 2}]
+    }
+    set gain [expr {$num / $den}]
+    if {$gain <= 0} { error "trim: gain $gain V/nA is not positive" }
+    return $gain
+}
+
+# Input-referred offset at each point, in nA, with the gain fitted there.
+proc trim::offsets {outputs} {
+    variable points
+    variable vref
+    set gain [trim::gain $outputs]
+    set result {}
+    foreach d $points v $outputs {
+        lappend result [expr {($v - $vref) / $gain - $d}]
+    }
+    return $result
+}
+
+# The offset of largest magnitude, with its sign.
+proc trim::worst {values} {
+    set worst 0.0
+    foreach value $values {
+        if {abs($value) > abs($worst)} { set worst $value }
+    }
+    return $worst
+}
+
+# The code whose worst offset over the three points is least. Ties keep
+# the code nearer mid-scale.
+proc trim::choose {table} {
+    set best ""
+    foreach code [lsort -integer [dict keys $table]] {
+        set residual [trim::worst [trim::offsets [dict get $table $code]]]
+        set key [list [expr {abs($residual)}] [expr {abs($code - 15.5)}]]
+        if {$best eq "" || [lindex $key 0] < [lindex $bestkey 0] ||
+            ([lindex $key 0] == [lindex $bestkey 0] && [lindex $key 1] < [lindex $bestkey 1])} {
+            set best [list $code $residual]
+            set bestkey $key
+        }
+    }
+    if {$best eq ""} { error "trim: no code was measured" }
+    return $best
+}
+
+# Mean LSB and the largest and carry steps between adjacent codes, in LSB,
+# from the offsets at d = 0.
+proc trim::dac_steps {table} {
+    set codes [lsort -integer [dict keys $table]]
+    set middle {}
+    foreach code $codes {
+        lappend middle [lindex [trim::offsets [dict get $table $code]] 1]
+    }
+    set count [llength $codes]
+    set lsb [expr {([lindex $middle end] - [lindex $middle 0]) / ($count - 1)}]
+    if {$lsb <= 0} { error "trim: the DAC moves the offset the wrong way" }
+    set largest ""
+    set carry 0.0
+    for {set index 1} {$index < $count} {incr index} {
+        set step [expr {([lindex $middle $index] - [lindex $middle $index-1]) / $lsb}]
+        if {$largest eq "" || abs($step - 1) > abs($largest - 1)} { set largest $step }
+        if {[lindex $codes $index] == 16} { set carry $step }
+    }
+    return [list $lsb $largest $carry]
+}
+
+# ----------------------------------------------------------------------
+# procedure
+# ----------------------------------------------------------------------
+# Every code at the three points, at 27 C and 3.3 V.
+proc trim::search {dir header netlist} {
+    variable codes
+    variable trim_vdd
+    variable trim_temp
+    set control [list [trim::condition $trim_vdd $trim_temp]]
+    for {set code 0} {$code < $codes} {incr code} {
+        lappend control [trim::bits $code $trim_vdd] [trim::three_points $code]
+    }
+    set table [trim::rows [trim::ngspice $dir search [trim::deck $header $netlist [join $control \n]]] $codes]
+    lassign [trim::choose $table] code residual
+    lassign [trim::dac_steps $table] lsb largest carry
+
+    # untrimmed: the DAC at its mid-scale, halfway between codes 15 and 16
+    set untrimmed [expr {([lindex [trim::offsets [dict get $table 15]] 1] +
+                          [lindex [trim::offsets [dict get $table 16]] 1]) / 2.0}]
+    return [dict create code $code residual $residual lsb $lsb step_largest $largest \
+                step_carry $carry untrimmed $untrimmed]
+}
+
+# The code held at every supply and temperature, and the flat field at
+# one condition. Offsets use the gain fitted at the same condition.
+proc trim::hold {dir header netlist code flat_vdd flat_temp} {
+    variable hold_vdd
+    variable hold_temp
+    variable flat
+    variable vref
+    set control {}
+    set keys {}
+    foreach vdd $hold_vdd {
+        foreach temp $hold_temp {
+            lappend control [trim::condition $vdd $temp] [trim::bits $code $vdd] [trim::three_points "hold/$vdd/$temp"]
+            lappend keys "hold/$vdd/$temp"
+        }
+    }
+    lappend control [trim::condition $flat_vdd $flat_temp] [trim::bits $code $flat_vdd] [trim::three_points flatgain]
+    foreach current $flat {
+        set mean [expr {$current * 1e-3}]
+        lappend control "alter vhalf dc = 0" "alter vmean dc = $mean" "alter vctlc dc = [expr {2 * $mean}]" \
+            "op" "let trim_flat = v(out)" "echo trimrow flat/$current \$&trim_flat"
+    }
+    set count [expr {[llength $keys] + 1 + [llength $flat]}]
+    set table [trim::rows [trim::ngspice $dir hold [trim::deck $header $netlist [join $control \n]]] $count]
+
+    set held {}
+    foreach key $keys {
+        lassign [split $key /] - vdd temp
+        lappend held [list $vdd $temp [lindex [trim::offsets [dict get $table $key]] 1]]
+    }
+    set gain [trim::gain [dict get $table flatgain]]
+    set flat_errors {}
+    foreach current $flat {
+        lappend flat_errors [list $current [expr {([dict get $table flat/$current] - $vref) / $gain}]]
+    }
+    return [dict create held $held flat $flat_errors]
+}
+
+# ----------------------------------------------------------------------
+# sign-off bench: one sample at one corner
+# ----------------------------------------------------------------------
+proc trim::bench {} {
+    variable trim_temp
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
+        if {![info exists ::env($name)]} { error "trim: $name is not set" }
+    }
+    set dir $::env(SIGNOFF_DIR)
+    set found [trim::search $dir $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+    set code [dict get $found code]
+    set kept [trim::hold $dir $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $code $::env(SIGNOFF_VDD) $::env(SIGNOFF_TEMP)]
+    trim::report $found $kept
+}
+
+proc trim::report {found kept} {
+    variable trim_temp
+    variable trim_vdd
+    set held [lmap entry [dict get $kept held] {lindex $entry 2}]
+    set flat [lmap entry [dict get $kept flat] {lindex $entry 1}]
+    puts [format "trim_code = %d" [dict get $found code]]
+    puts [format "trim_residual_na = %.4f" [dict get $found residual]]
+    puts [format "trim_temp_c = %g" $trim_temp]
+    puts [format "trim_vdd_v = %g" $trim_vdd]
+    puts [format "dac_lsb_na = %.4f" [dict get $found lsb]]
+    puts [format "dac_step_largest_lsb = %.4f" [dict get $found step_largest]]
+    puts [format "dac_step_carry_lsb = %.4f" [dict get $found step_carry]]
+    foreach entry [dict get $kept held] {
+        lassign $entry vdd temp offset
+        puts [format "held %.1f V %5.1f C  offset %8.4f nA" $vdd $temp $offset]
+    }
+    foreach temp [lsort -unique -real [lmap entry [dict get $kept held] {lindex $entry 1}]] {
+        puts [format "hold_temp_c = %g" $temp]
+    }
+    foreach entry [dict get $kept flat] {
+        lassign $entry current error
+        puts [format "flat %3d nA  error %8.4f nA" $current $error]
+    }
+    puts [format "offset_untrimmed_na = %.4f" [expr {abs([dict get $found untrimmed])}]]
+    puts [format "offset_trimmed_na = %.4f" [expr {abs([trim::worst $held])}]]
+    puts [format "flat_field_na = %.4f" [expr {abs([trim::worst $flat])}]]
+}
+
+# ----------------------------------------------------------------------
+# operator runs: make trim and make verify-trim
+# ----------------------------------------------------------------------
+# The [[corner]] tables of the locked limits file, as a dict of dicts.
+proc trim::corners {path} {
+    set table [dict create]
+    set name ""
+    foreach line [split [trim::read_file $path] \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            set name ""
+            set inside [expr {$line eq {[[corner]]}}]
+            continue
+        }
+        if {![info exists inside] || !$inside} { continue }
+        if {[regexp {^(\w+)\s*=\s*"([^"]*)"} $line -> key value]} {
+            if {$key eq "name"} { set name $value; dict set table $name [dict create res typ cap typ hbt typ] }
+            if {$name ne ""} { dict set table $name $key $value }
+        } elseif {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> key value] && $name ne ""} {
+            dict set table $name $key $value
+        } elseif {[regexp {^params\s*=\s*\{(.*)\}} $line -> inner] && $name ne ""} {
+            foreach {- key value} [regexp -all -inline {(\w+)\s*=\s*([-+0-9.eE]+)} $inner] {
+                dict set table $name param_$key $value
+            }
+        }
+    }
+    return $table
+}
+
+# Model header and start-up file for one corner and mismatch seed, as
+# the sign-off command writes them.
+proc trim::operator_header {dir corner seed} {
+    variable root
+    if {![info exists ::env(PDK_ROOT)]} { error "trim: PDK_ROOT is not set" }
+    set corners [trim::corners [file join $root signoff smoothread.limits.toml]]
+    if {![dict exists $corners $corner]} { error "trim: no corner $corner in the limits file" }
+    set entry [dict get $corners $corner]
+    set process [dict get $entry process]
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set end [expr {$seed > 0 ? "_mismatch" : ""}]
+    set diode [expr {$process in {ss ff} ? $process : "tt"}]
+    set lines [list \
+        ".lib $models/cornerMOSlv.lib mos_$process$end" \
+        ".lib $models/cornerMOShv.lib mos_$process$end" \
+        ".lib $models/cornerRES.lib res_[dict get $entry res]$end" \
+        ".lib $models/cornerCAP.lib cap_[dict get $entry cap]$end" \
+        ".lib $models/cornerHBT.lib hbt_[dict get $entry hbt]$end" \
+        ".lib $models/cornerDIO.lib dio_$diode" \
+        ".include $models/sg13g2_bondpad.lib" \
+        ".option seed=[expr {max($seed, 1)}] method=gear reltol=1e-4" \
+        ".temp [dict get $entry temp]" \
+        ".param vdd=[dict get $entry vdd]"]
+    dict for {key value} $entry {
+        if {[string match param_* $key]} { lappend lines ".param [string range $key 6 end]=$value" }
+    }
+    set header [file join $dir header.spice]
+    set channel [open $header w]
+    puts $channel [join $lines \n]
+    close $channel
+
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set init [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"]
+    foreach file [lsort [glob -directory $osdi *.osdi]] { lappend init "osdi $file" }
+    lappend init "osdi [file join $root build pixel.osdi]"
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel [join $init \n]
+    close $channel
+    set ::env(SPICE_USERINIT_DIR) $dir
+    return [list $header [dict get $entry vdd] [dict get $entry temp]]
+}
+
+proc trim::operator {command corner seed} {
+    variable root
+    variable top
+    set dir [file join $root build trim $corner-seed$seed]
+    file mkdir $dir
+    set top [file join $root cells smoothread.spice]
+    lassign [trim::operator_header $dir $corner $seed] header vdd temp
+    set netlist [file join $dir cells.spice]
+    set channel [open $netlist w]
+    foreach cell {sr_bias sr_input sr_mirror sr_dac sr_tia sr_buffer} {
+        puts $channel [trim::read_file [file join $root cells $cell.spice]]
+    }
+    close $channel
+    set record [file join $root build trim $corner-seed$seed.code]
+
+    if {$command eq "trim"} {
+        set found [trim::search $dir $header $netlist]
+        set channel [open $record w]
+        puts $channel "code [dict get $found code]"
+        puts $channel [format "residual_na %.4f" [dict get $found residual]]
+        close $channel
+        puts [format "corner %s seed %d: code %d, residual %.4f nA, untrimmed %.4f nA, LSB %.4f nA" \
+            $corner $seed [dict get $found code] [dict get $found residual] \
+            [dict get $found untrimmed] [dict get $found lsb]]
+        puts "written to $record"
+        return 0
+    }
+
+    if {![file readable $record]} { error "trim: no trim record $record; run make trim first" }
+    set saved [trim::read_file $record]
+    if {![regexp {code\s+(\d+)} $saved -> code]} { error "trim: $record holds no code" }
+    set kept [trim::hold $dir $header $netlist $code $vdd $temp]
+    set worst 0.0
+    foreach entry [dict get $kept held] {
+        lassign $entry held_vdd held_temp offset
+        puts [format "code %d at %.1f V %5.1f C: offset %8.4f nA" $code $held_vdd $held_temp $offset]
+        if {abs($offset) > abs($worst)} { set worst $offset }
+    }
+    puts [format "worst held offset %.4f nA against 2.0 nA" [expr {abs($worst)}]]
+    return [expr {abs($worst) <= 2.0 ? 0 : 1}]
+}
+
+# ----------------------------------------------------------------------
+# command line
+# ----------------------------------------------------------------------
+proc trim::main {argv} {
+    set command [lindex $argv 0]
+    set options [dict create --corner tt --seed 0]
+    foreach {key value} [lrange $argv 1 end] {
+        if {![dict exists $options $key]} { error "trim: unknown option $key" }
+        dict set options $key $value
+    }
+    switch -- $command {
+        bench {
+            variable top
+            set top [file join $trim::root cells smoothread.spice]
+            trim::bench
+            return 0
+        }
+        trim - verify {
+            set seed [dict get $options --seed]
+            if {![string is integer -strict $seed] || $seed < 0} { error "trim: --seed takes a whole number" }
+            return [trim::operator $command [dict get $options --corner] $seed]
+        }
+        default { error "usage: trim.tcl bench | trim --corner NAME --seed N | verify --corner NAME --seed N" }
+    }
+}
+
+if {[info script] eq $::argv0} {
+    if {[catch {trim::main $::argv} result]} {
+        puts stderr $result
+        exit 1
+    }
+    exit $result
+}
