@@ -75,7 +75,7 @@ test dac-reversed {a DAC that lowers the offset with the code is refused} -body 
 # input checks
 # ----------------------------------------------------------------------
 test rows-garbled {a garbled ngspice row voids the run} -body {
-    trim::rows [trim::read_file [file join $cases garbled.log]] 2
+    trim::rows [trim::read_file [file join $cases garbled_output.txt]] 2
 } -returnCodes error -match glob -result {*garbled*}
 
 test rows-missing {a missing row voids the run} -body {
