@@ -4,6 +4,7 @@ smoothread buffer_loop: output buffer loop opened at its inverting input, whole 
 * ----------------------------------------------------------------------
 .include ../cells/smoothread.spice
 .include channel.inc
+.include trim_pins.inc
 .include sweep.inc
 
 vdd  vdd  0  {vdd}

@@ -1,8 +1,6 @@
 * ----------------------------------------------------------------------
 * channel.inc  -  pixel columns, reference, trim pins and ADC load
 * ----------------------------------------------------------------------
-.param code=16
-
 * ----------------------------------------------------------------------
 * pixel columns, 1 uA per volt of control, 1 pF each
 * ----------------------------------------------------------------------
@@ -23,15 +21,6 @@ npixn8  pixn8  ctln8  ctlnref  pixmod
 * ----------------------------------------------------------------------
 vrefsrc  vrefsrc  0  {vref}
 xrref    vrefsrc  vref  0  rppd  w=1u  l=4u
-
-* ----------------------------------------------------------------------
-* static trim pins, offset binary
-* ----------------------------------------------------------------------
-vtrim4  trim4  0  {vdd*floor(code/16)}
-vtrim3  trim3  0  {vdd*(floor(code/8)-2*floor(code/16))}
-vtrim2  trim2  0  {vdd*(floor(code/4)-2*floor(code/8))}
-vtrim1  trim1  0  {vdd*(floor(code/2)-2*floor(code/4))}
-vtrim0  trim0  0  {vdd*(code-2*floor(code/2))}
 
 * ----------------------------------------------------------------------
 * ADC input, 2 pF

@@ -4,6 +4,7 @@ smoothread dac_loop: trim DAC reference loop opened at its OTA input, whole chan
 * ----------------------------------------------------------------------
 .include ../cells/smoothread.spice
 .include channel.inc
+.include trim_pins.inc
 .include sweep.inc
 
 vdd  vdd  0  {vdd}

@@ -4,6 +4,7 @@ smoothread input_loop: centre input stage loop opened at its amplifier, whole ch
 * ----------------------------------------------------------------------
 .include ../cells/smoothread.spice
 .include channel.inc
+.include trim_pins.inc
 .include sweep.inc
 
 vdd  vdd  0  {vdd}
@@ -23,8 +24,6 @@ set probe_y = pixc
 * flat field at both ends of the pixel range
 foreach level 0.05 0.35
   alter vmean dc = $level
-  let ctl_centre = 2*$level
-  alter vctlc dc = $&ctl_centre
   .include loop_probe.inc
 end
 .endc

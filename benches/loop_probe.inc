@@ -7,27 +7,28 @@
 * two injections are combined here.
 alter @vinj[acmag] = 1
 alter @iinj[acmag] = 0
-ac dec 20 10 1g
+ac dec 20 10m 1g
 let loop_tv = -v($probe_y)/v($probe_x)
 set loop_vplot = $curplot
 
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
-ac dec 20 10 1g
+ac dec 20 10m 1g
 let loop_ti = -(1 + i(vinj))/i(vinj)
 let loop_t = ({$loop_vplot}.loop_tv*loop_ti - 1)/({$loop_vplot}.loop_tv + loop_ti + 2)
 alter @iinj[acmag] = 0
 
-* margin at the last unity crossing
+* margin at the last unity crossing, from the principal phase there,
+* because the phase unwrapped from the lowest frequency is not reliable
+* where the loop gain is 1e6 or more
 let loop_mag = abs(loop_t)
-let loop_phase = 180/pi*cph(loop_t)
-let loop_dc = real(loop_t[0])
+let loop_phase = 180/pi*ph(loop_t)
 meas ac loop_fc when loop_mag=1 fall=last
 meas ac loop_phc find loop_phase at=loop_fc
-if loop_dc gt 1
+if loop_phc le 0
   let pm_deg = 180 + loop_phc
-  let loop_gain_db = db(loop_dc)
-  print pm_deg loop_gain_db
 else
-  echo "loop_open: no negative feedback at low frequency, margin not reported"
+  let pm_deg = loop_phc - 180
 end
+let loop_gain_db = db(loop_mag[0])
+print pm_deg loop_gain_db

@@ -4,6 +4,7 @@ smoothread noise: input-referred noise from 100 Hz to 100 kHz
 * ----------------------------------------------------------------------
 .include ../cells/smoothread.spice
 .include channel.inc
+.include trim_pins.inc
 .include sweep.inc
 
 vdd  vdd  0  {vdd}
@@ -12,10 +13,10 @@ xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8
 
 .control
 * The pixel model is noiseless, so shot noise stays out. vhalf carries
-* d/2 at 1 uA/V, so its input-referred voltage times 2 uA/V is d.
+* d at 1 uA/V, so its input-referred voltage in V is d in uA.
 noise v(out) vhalf dec 20 100 100k
 setplot noise2
-let in_rms_na = 2e3*inoise_total
+let in_rms_na = 1e3*inoise_total
 print in_rms_na
 .endc
 .end

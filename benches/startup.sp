@@ -4,6 +4,7 @@ smoothread startup: supply ramps of 1 us and 100 us at a known d
 * ----------------------------------------------------------------------
 .include ../cells/smoothread.spice
 .include channel.inc
+.include trim_pins.inc
 .include sweep.inc
 
 * vstart = vdd holds the supply flat for the reference operating point
@@ -14,7 +15,7 @@ xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8
 
 .control
 * d = +150 nA, so a dead channel cannot sit at the reference level
-alter vhalf dc = 0.075
+alter vhalf dc = 0.15
 
 * reference: the running channel at this corner
 op
@@ -36,7 +37,7 @@ alterparam vstart = 0
 foreach ramp 1u 100u
   alterparam tramp = $ramp
   reset
-  alter vhalf dc = 0.075
+  alter vhalf dc = 0.15
   tran 20n 300u 0 50n
   meas tran t_supply when v(vdd)=$supply_90 rise=1
   set settle_node = out

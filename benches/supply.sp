@@ -4,6 +4,7 @@ smoothread supply: supply current at equal 200 nA inputs
 * ----------------------------------------------------------------------
 .include ../cells/smoothread.spice
 .include channel.inc
+.include trim_pins.inc
 .include sweep.inc
 
 vdd  vdd  0  {vdd}

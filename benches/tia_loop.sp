@@ -4,6 +4,7 @@ smoothread tia_loop: transimpedance loop opened at the OTA input, whole channel
 * ----------------------------------------------------------------------
 .include ../cells/smoothread.spice
 .include channel.inc
+.include trim_pins.inc
 .include sweep.inc
 
 vdd  vdd  0  {vdd}

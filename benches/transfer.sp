@@ -4,6 +4,7 @@ smoothread transfer: DC sweep of d from -300 to +300 nA at a 200 nA mean
 * ----------------------------------------------------------------------
 .include ../cells/smoothread.spice
 .include channel.inc
+.include trim_pins.inc
 .include sweep.inc
 
 vdd  vdd  0  {vdd}
@@ -12,8 +13,8 @@ xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8
 
 .control
 * 25 points, 25 nA apart in d
-dc vhalf -0.15 0.15 0.0125
-let d_na = 2e3*(v(dh) - v(ctlmean))
+dc vhalf -0.3 0.3 0.025
+let d_na = 1e3*(v(ctlup) - v(ctldown))
 let vout = v(out)
 
 * gain between d = -225 and +225 nA

@@ -4,6 +4,7 @@ smoothread window: scan of textured windows and a full-scale step, whole channel
 * ----------------------------------------------------------------------
 .include ../cells/smoothread.spice
 .include channel.inc
+.include trim_pins.inc
 
 vdd  vdd  0  {vdd}
 xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8
@@ -162,7 +163,7 @@ let window_move_mv = 1e3*vecmax(moves)
 print window_move_mv
 
 * textured windows against the ideal filter at 4.0 mV/nA about 1.5 V
-compose d_scan values 25 -87.5 55 215 -130 0
+compose d_scan values 25 (-87.5) 55 215 (-130) 0
 compose out_scan values $&out3 $&out4 $&out5 $&out6 $&out7 $&out8
 let error_nominal = (out_scan - 1.5)/4e-3 - d_scan
 

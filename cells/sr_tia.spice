@@ -4,22 +4,22 @@
 .subckt sr_tia vdd vss vref sum inn out ib
 
 * bias reference
-xbias     ib       ib       vdd     vdd  sg13_hv_pmos  w=10u   l=1u  ng=1    $ 0.1 uA/sq, outputs saturate near 0.15 V
+xbias     ib       ib       vdd     vdd  sg13_hv_pmos  w=10u   l=1u    ng=1    $ 0.1 uA/sq, mirror outputs saturate at 0.12 V
 
 * tail
-xtail     common   ib       vdd     vdd  sg13_hv_pmos  w=50u   l=1u  ng=5    $ 5 uA, GBW for the 1.5 pF SUM crossover
+xtail     common   ib       vdd     vdd  sg13_hv_pmos  w=50u   l=1u    ng=5    $ 5 uA, GBW for the 1.5 pF SUM crossover
 
 * input pair
-xinputn   mirror   inn      common  vdd  sg13_hv_pmos  w=20u   l=2u  ng=2    $ 40 um2 for 1.0 mV pair offset sigma
-xinputp   stage1   vref     common  vdd  sg13_hv_pmos  w=20u   l=2u  ng=2    $ 40 um2 for 1.0 mV pair offset sigma
+xinputn   mirror   inn      common  vdd  sg13_hv_pmos  w=20u   l=2u    ng=2    $ 40 um2 for 1.0 mV pair offset sigma
+xinputp   stage1   vref     common  vdd  sg13_hv_pmos  w=20u   l=2u    ng=2    $ 40 um2 for 1.0 mV pair offset sigma
 
 * load mirror
-xloadd    mirror   mirror   vss     vss  sg13_hv_nmos  w=4u    l=8u  ng=1    $ 32 um2, gm half the pair's, for 0.8 mV sigma
-xload     stage1   mirror   vss     vss  sg13_hv_nmos  w=4u    l=8u  ng=1    $ 32 um2, gm half the pair's, for 0.8 mV sigma
+xloadd    mirror   mirror   vss     vss  sg13_hv_nmos  w=4u    l=8u    ng=1    $ 32 um2, gm half the pair's, for 0.8 mV sigma
+xload     stage1   mirror   vss     vss  sg13_hv_nmos  w=4u    l=8u    ng=1    $ 32 um2, gm half the pair's, for 0.8 mV sigma
 
 * output stage
-xdrive    out      stage1   vss     vss  sg13_hv_nmos  w=30u   l=0.5u ng=3   $ gm/Id 20, saturated at 0.15 V; short L for p2
-xsource   out      ib       vdd     vdd  sg13_hv_pmos  w=140u  l=1u  ng=14   $ 14 uA, saturated up to VDD - 0.15 V
+xdrive    out      stage1   vss     vss  sg13_hv_nmos  w=30u   l=0.5u  ng=3    $ gm/Id 20, saturated at 0.15 V; short L for p2
+xsource   out      ib       vdd     vdd  sg13_hv_pmos  w=140u  l=1u    ng=14   $ 14 uA, saturated up to VDD - 0.15 V
 
 * compensation
 xzero     stage1   zero     vss     rppd      w=1u      l=97u                $ 25 kOhm moves the Miller zero to the left half plane
@@ -53,9 +53,28 @@ xcf       sum      out      cap_cmim  w=18.25u  l=18.25u
 * ----------------------------------------------------------------------
 * wire loads
 * ----------------------------------------------------------------------
-cw_common   common   vss  5f
-cw_mirror   mirror   vss  5f
-cw_stage1   stage1   vss  8f
-cw_zero     zero     vss  3f
+cw_common        common       vss  5f
+cw_mirror        mirror       vss  5f
+cw_stage1        stage1       vss  8f
+cw_zero          zero         vss  3f
+cw_feedback1     feedback1    vss  1f
+cw_feedback2     feedback2    vss  1f
+cw_feedback3     feedback3    vss  1f
+cw_feedback4     feedback4    vss  1f
+cw_feedback5     feedback5    vss  1f
+cw_feedback6     feedback6    vss  1f
+cw_feedback7     feedback7    vss  1f
+cw_feedback8     feedback8    vss  1f
+cw_feedback9     feedback9    vss  1f
+cw_feedback10    feedback10   vss  1f
+cw_feedback11    feedback11   vss  1f
+cw_feedback12    feedback12   vss  1f
+cw_feedback13    feedback13   vss  1f
+cw_feedback14    feedback14   vss  1f
+cw_feedback15    feedback15   vss  1f
+cw_feedback16    feedback16   vss  1f
+cw_feedback17    feedback17   vss  1f
+cw_feedback18    feedback18   vss  1f
+cw_feedback19    feedback19   vss  1f
 
 .ends sr_tia

@@ -37,10 +37,11 @@ test probe-margin {the probe gives the margin of a known two-pole loop} -body {
     list [expr {$error < 0.2}] [format %.0f [dict get $values loop_gain_db]]
 } -result {1 40}
 
-test probe-positive {a positive feedback loop gives no margin} -body {
+test probe-positive {a positive feedback loop has a negative margin} -body {
     set values [run_case loop_positive.sp]
-    dict exists $values pm_deg
-} -result 0
+    set error [expr {abs([dict get $values pm_deg] - ([two_pole_margin] - 180))}]
+    expr {$error < 0.2}
+} -result 1
 
 # 2 us x ln(2.4 V / 4.8 mV) = 12.43 us, within the 10 ns time step
 test settle-rising {a 2 us RC step settles to 0.2 % in 12.43 us} -body {

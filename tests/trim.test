@@ -74,13 +74,17 @@ test dac-reversed {a DAC that lowers the offset with the code is refused} -body 
 # ----------------------------------------------------------------------
 # input checks
 # ----------------------------------------------------------------------
-test rows-garbled {a garbled ngspice row voids the run} -body {
-    trim::rows [trim::read_file [file join $cases garbled_output.txt]] 2
+test values-garbled {a garbled ngspice value voids the run} -body {
+    trim::values [file join $cases garbled_output.txt] 3
 } -returnCodes error -match glob -result {*garbled*}
 
-test rows-missing {a missing row voids the run} -body {
-    trim::rows "trimrow 0 1 2 3\n" 2
-} -returnCodes error -match glob -result {*expected 2*}
+test values-short {a missing value voids the run} -body {
+    trim::values [file join $cases short_output.txt] 3
+} -returnCodes error -match glob -result {*expected 3*}
+
+test values-missing {a missing output file voids the run} -body {
+    trim::values [file join $cases no_such_output.txt] 3
+} -returnCodes error -match glob -result {*cannot read*}
 
 # ----------------------------------------------------------------------
 # whole search through ngspice on synthetic channels

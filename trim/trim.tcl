@@ -51,7 +51,14 @@ proc trim::deck {header netlist control} {
         "vdd  vdd  0  {vdd}" \
         "xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8" \
         "+    trim4 trim3 trim2 trim1 trim0 out smoothread" \
-        ".control" $control ".endc" ".end"]
+        "" "* trim pins decoded from one swept code, so a DC sweep steps the code" \
+        "vcode  code  0  dc 16"]
+    foreach bit {4 3 2 1 0} {
+        set weight [expr {1 << $bit}]
+        lappend lines [format "btrim%d  trim%d  0  v = v(vdd)*(floor(v(code)/%d + 1e-3) - 2*floor(v(code)/%d + 1e-3))" \
+            $bit $bit $weight [expr {2 * $weight}]]
+    }
+    lappend lines ".control" $control ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -74,20 +81,19 @@ proc trim::ngspice {dir name text} {
     return $output
 }
 
-# Rows "trimrow KEY v1 v2 ..." as a dict of KEY to values. A row that is
-# not all numbers, or a count other than expected, makes the run void.
-proc trim::rows {output count} {
-    set found [dict create]
-    foreach line [split $output \n] {
-        if {![regexp {^trimrow\s+(\S+)\s+(.*)$} $line -> key rest]} { continue }
-        set values [regexp -all -inline {\S+} $rest]
-        foreach value $values {
-            if {![string is double -strict $value]} { error "trim: garbled row '$line'" }
-        }
-        dict set found $key $values
+# The output column of a file from wrdata. A value that is not a number,
+# or a count other than expected, makes the run void.
+proc trim::values {path count} {
+    set found {}
+    foreach line [split [trim::read_file $path] \n] {
+        if {[string trim $line] eq ""} { continue }
+        set words [regexp -all -inline {\S+} $line]
+        set value [lindex $words end]
+        if {[llength $words] != 2 || ![string is double -strict $value]} { error "trim: garbled line '$line' in $path" }
+        lappend found $value
     }
-    if {[dict size $found] != $count} {
-        error "trim: expected $count result rows, ngspice gave [dict size $found]"
+    if {[llength $found] != $count} {
+        error "trim: expected $count values in $path, ngspice gave [llength $found]"
     }
     return $found
 }
@@ -95,26 +101,26 @@ proc trim::rows {output count} {
 # ----------------------------------------------------------------------
 # control text
 # ----------------------------------------------------------------------
-proc trim::bits {code vdd} {
-    set lines {}
-    foreach bit {4 3 2 1 0} {
-        set level [expr {(($code >> $bit) & 1) ? $vdd : 0.0}]
-        lappend lines "alter vtrim$bit dc = $level"
-    }
-    return [join $lines \n]
-}
-
 proc trim::condition {vdd temp} {
     return "option temp=$temp\nalter vdd dc = $vdd"
 }
 
-# Three points about a 200 nA mean, one row under KEY.
-proc trim::three_points {key} {
-    return [join [list \
-        "alter vmean dc = 0.2" "alter vctlc dc = 0.4" \
-        "dc vhalf -0.1125 0.1125 0.1125" \
-        "let trim_m = v(out)\[0\]" "let trim_z = v(out)\[1\]" "let trim_p = v(out)\[2\]" \
-        "echo trimrow $key \$&trim_m \$&trim_z \$&trim_p"] \n]
+# d = -225, 0 and +225 nA about a 200 nA mean; the inner sweep of a DC run
+proc trim::three_points {} {
+    return "vhalf -0.225 0.225 0.225"
+}
+
+proc trim::write {dir name} {
+    return "wrdata [file join $dir $name.txt] v(out)"
+}
+
+# Consecutive groups of three outputs, one group a code or a condition.
+proc trim::triples {values} {
+    set groups {}
+    for {set index 0} {$index < [llength $values]} {incr index 3} {
+        lappend groups [lrange $values $index $index+2]
+    }
+    return $groups
 }
 
 # ----------------------------------------------------------------------
@@ -202,16 +208,21 @@ proc trim::dac_steps {table} {
 # ----------------------------------------------------------------------
 # procedure
 # ----------------------------------------------------------------------
-# Every code at the three points, at 27 C and 3.3 V.
+# Every code at the three points, at 27 C and 3.3 V, in one DC sweep.
 proc trim::search {dir header netlist} {
     variable codes
     variable trim_vdd
     variable trim_temp
-    set control [list [trim::condition $trim_vdd $trim_temp]]
-    for {set code 0} {$code < $codes} {incr code} {
-        lappend control [trim::bits $code $trim_vdd] [trim::three_points $code]
+    file delete [file join $dir search.txt]
+    set control [join [list [trim::condition $trim_vdd $trim_temp] \
+        "dc [trim::three_points] vcode 0 [expr {$codes - 1}] 1" [trim::write $dir search]] \n]
+    trim::ngspice $dir search [trim::deck $header $netlist $control]
+    set table [dict create]
+    set code 0
+    foreach group [trim::triples [trim::values [file join $dir search.txt] [expr {3 * $codes}]]] {
+        dict set table $code $group
+        incr code
     }
-    set table [trim::rows [trim::ngspice $dir search [trim::deck $header $netlist [join $control \n]]] $codes]
     lassign [trim::choose $table] code residual
     lassign [trim::dac_steps $table] lsb largest carry
 
@@ -229,32 +240,34 @@ proc trim::hold {dir header netlist code flat_vdd flat_temp} {
     variable hold_temp
     variable flat
     variable vref
-    set control {}
-    set keys {}
-    foreach vdd $hold_vdd {
-        foreach temp $hold_temp {
-            lappend control [trim::condition $vdd $temp] [trim::bits $code $vdd] [trim::three_points "hold/$vdd/$temp"]
-            lappend keys "hold/$vdd/$temp"
-        }
+    set supply [format "%g %g %g" [lindex $hold_vdd 0] [lindex $hold_vdd end] \
+        [expr {([lindex $hold_vdd end] - [lindex $hold_vdd 0]) / ([llength $hold_vdd] - 1)}]]
+    set control [list "alter vcode dc = $code"]
+    foreach temp $hold_temp {
+        lappend control "option temp=$temp" "dc [trim::three_points] vdd $supply" [trim::write $dir hold$temp]
     }
-    lappend control [trim::condition $flat_vdd $flat_temp] [trim::bits $code $flat_vdd] [trim::three_points flatgain]
-    foreach current $flat {
-        set mean [expr {$current * 1e-3}]
-        lappend control "alter vhalf dc = 0" "alter vmean dc = $mean" "alter vctlc dc = [expr {2 * $mean}]" \
-            "op" "let trim_flat = v(out)" "echo trimrow flat/$current \$&trim_flat"
+    set first [lindex $flat 0]
+    set step [expr {[lindex $flat 1] - $first}]
+    lappend control [trim::condition $flat_vdd $flat_temp] \
+        "dc [trim::three_points]" [trim::write $dir flatgain] \
+        "alter vhalf dc = 0" [format "dc vmean %g %g %g" [expr {$first * 1e-3}] [expr {[lindex $flat end] * 1e-3}] [expr {$step * 1e-3}]] \
+        [trim::write $dir flat]
+    foreach name [list {*}[lmap temp $hold_temp {string cat hold $temp}] flatgain flat] {
+        file delete [file join $dir $name.txt]
     }
-    set count [expr {[llength $keys] + 1 + [llength $flat]}]
-    set table [trim::rows [trim::ngspice $dir hold [trim::deck $header $netlist [join $control \n]]] $count]
+    trim::ngspice $dir hold [trim::deck $header $netlist [join $control \n]]
 
     set held {}
-    foreach key $keys {
-        lassign [split $key /] - vdd temp
-        lappend held [list $vdd $temp [lindex [trim::offsets [dict get $table $key]] 1]]
+    foreach temp $hold_temp {
+        set groups [trim::triples [trim::values [file join $dir hold$temp.txt] [expr {3 * [llength $hold_vdd]}]]]
+        foreach vdd $hold_vdd group $groups {
+            lappend held [list $vdd $temp [lindex [trim::offsets $group] 1]]
+        }
     }
-    set gain [trim::gain [dict get $table flatgain]]
+    set gain [trim::gain [trim::values [file join $dir flatgain.txt] 3]]
     set flat_errors {}
-    foreach current $flat {
-        lappend flat_errors [list $current [expr {([dict get $table flat/$current] - $vref) / $gain}]]
+    foreach current $flat output [trim::values [file join $dir flat.txt] [llength $flat]] {
+        lappend flat_errors [list $current [expr {($output - $vref) / $gain}]]
     }
     return [dict create held $held flat $flat_errors]
 }
