@@ -63,6 +63,18 @@ test dac-steps {an ideal DAC has 1 nA steps and a carry of one LSB} -body {
     lmap value [trim::dac_steps [table {0 0 0}]] {format %.4f $value}
 } -result {1.0000 1.0000 1.0000}
 
+test predict-code {the predicted code of a +3.3 nA offset is 12, and of -4.6 nA is 20} -body {
+    list [trim::predict [table {3.3 3.3 3.3}]] [trim::predict [table {-4.6 -4.6 -4.6}]]
+} -result {12 20}
+
+test dac-carry {0.3 nA more at the 15 to 16 carry: 1.3 nA over an LSB of 16.3/16 nA} -body {
+    set table [table {0 0 0}]
+    for {set code 16} {$code < 32} {incr code} {
+        dict set table $code [outputs [lrepeat 3 [expr {$code - 15.5 + 0.3}]]]
+    }
+    lmap value [lrange [trim::dac_steps $table] 1 2] {format %.4f $value}
+} -result {1.2761 1.2761}
+
 test dac-reversed {a DAC that lowers the offset with the code is refused} -body {
     set table [dict create]
     for {set code 0} {$code < 32} {incr code} {

@@ -9,6 +9,9 @@ namespace eval trim {
     variable vref     1.5
     variable points   {-225.0 0.0 225.0}
     variable codes    32
+    # the codes below each carry, and those above; by superposition their
+    # five steps are every step between adjacent codes
+    variable carries  {0 1 2 3 4 7 8 15 16}
     variable trim_vdd 3.3
     variable trim_temp 27.0
     variable hold_vdd  {3.0 3.3 3.6}
@@ -184,44 +187,78 @@ proc trim::choose {table} {
     return $best
 }
 
-# Mean LSB and the largest and carry steps between adjacent codes, in LSB,
-# from the offsets at d = 0.
+# Mean LSB and the largest and the 15 to 16 steps, in LSB, from the
+# offsets at d = 0 at the carry codes. In a binary DAC every step between
+# adjacent codes switches the same bits as one of the five carries.
 proc trim::dac_steps {table} {
-    set codes [lsort -integer [dict keys $table]]
-    set middle {}
-    foreach code $codes {
-        lappend middle [lindex [trim::offsets [dict get $table $code]] 1]
+    variable carries
+    set middle [dict create]
+    foreach code $carries {
+        if {![dict exists $table $code]} { error "trim: code $code was not measured" }
+        dict set middle $code [lindex [trim::offsets [dict get $table $code]] 1]
     }
-    set count [llength $codes]
-    set lsb [expr {([lindex $middle end] - [lindex $middle 0]) / ($count - 1)}]
+    set lsb [expr {([dict get $middle 16] - [dict get $middle 0]) / 16.0}]
     if {$lsb <= 0} { error "trim: the DAC moves the offset the wrong way" }
     set largest ""
-    set carry 0.0
-    for {set index 1} {$index < $count} {incr index} {
-        set step [expr {([lindex $middle $index] - [lindex $middle $index-1]) / $lsb}]
+    foreach high {1 2 4 8 16} {
+        set step [expr {([dict get $middle $high] - [dict get $middle [expr {$high - 1}]]) / $lsb}]
         if {$largest eq "" || abs($step - 1) > abs($largest - 1)} { set largest $step }
-        if {[lindex $codes $index] == 16} { set carry $step }
     }
-    return [list $lsb $largest $carry]
+    return [list $lsb $largest $step]
+}
+
+# The code where the mean offset of the three points crosses zero, from a
+# straight line through the measured codes, limited to the code range.
+proc trim::predict {table} {
+    variable codes
+    set sum_c 0.0; set sum_o 0.0; set sum_cc 0.0; set sum_co 0.0
+    set count 0
+    dict for {code outputs} $table {
+        set offset [expr {[tcl::mathop::+ {*}[trim::offsets $outputs]] / 3.0}]
+        set sum_c  [expr {$sum_c + $code}]
+        set sum_o  [expr {$sum_o + $offset}]
+        set sum_cc [expr {$sum_cc + $code * $code}]
+        set sum_co [expr {$sum_co + $code * $offset}]
+        incr count
+    }
+    set slope [expr {($count * $sum_co - $sum_c * $sum_o) / ($count * $sum_cc - $sum_c ** 2)}]
+    set intercept [expr {($sum_o - $slope * $sum_c) / $count}]
+    set code [expr {round(-$intercept / $slope)}]
+    return [expr {min(max($code, 0), $codes - 1)}]
 }
 
 # ----------------------------------------------------------------------
 # procedure
 # ----------------------------------------------------------------------
-# Every code at the three points, at 27 C and 3.3 V, in one DC sweep.
-proc trim::search {dir header netlist} {
-    variable codes
+# Codes measured at the three points at 27 C and 3.3 V, added to table.
+# ngspice needs a fresh operating point for every code, so each costs one.
+proc trim::measure {dir header netlist name codes table} {
     variable trim_vdd
     variable trim_temp
-    file delete [file join $dir search.txt]
-    set control [join [list [trim::condition $trim_vdd $trim_temp] \
-        "dc [trim::three_points] vcode 0 [expr {$codes - 1}] 1" [trim::write $dir search]] \n]
-    trim::ngspice $dir search [trim::deck $header $netlist $control]
-    set table [dict create]
-    set code 0
-    foreach group [trim::triples [trim::values [file join $dir search.txt] [expr {3 * $codes}]]] {
-        dict set table $code $group
-        incr code
+    set control [list [trim::condition $trim_vdd $trim_temp]]
+    foreach code $codes {
+        file delete [file join $dir $name$code.txt]
+        lappend control "alter vcode dc = $code" "dc [trim::three_points]" [trim::write $dir $name$code]
+    }
+    trim::ngspice $dir $name [trim::deck $header $netlist [join $control \n]]
+    foreach code $codes {
+        dict set table $code [trim::values [file join $dir $name$code.txt] 3]
+    }
+    return $table
+}
+
+# The carry codes first, then the codes about the predicted best one.
+proc trim::search {dir header netlist} {
+    variable carries
+    variable codes
+    set table [trim::measure $dir $header $netlist search $carries [dict create]]
+    set centre [trim::predict $table]
+    set more {}
+    foreach code [list [expr {$centre - 1}] $centre [expr {$centre + 1}]] {
+        if {$code >= 0 && $code < $codes && ![dict exists $table $code]} { lappend more $code }
+    }
+    if {[llength $more]} {
+        set table [trim::measure $dir $header $netlist near $more $table]
     }
     lassign [trim::choose $table] code residual
     lassign [trim::dac_steps $table] lsb largest carry
