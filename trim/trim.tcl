@@ -42,7 +42,7 @@ proc trim::read_file {path} {
     return $text
 }
 
-proc trim::deck {header netlist control} {
+proc trim::deck {header netlist control {extra {}}} {
     variable root
     variable top
     foreach path [list $header $netlist] {
@@ -61,27 +61,65 @@ proc trim::deck {header netlist control} {
         lappend lines [format "btrim%d  trim%d  0  v = v(vdd)*(floor(v(code)/%d + 1e-3) - 2*floor(v(code)/%d + 1e-3))" \
             $bit $bit $weight [expr {2 * $weight}]]
     }
-    lappend lines ".control" $control ".endc" ".end"
+    lappend lines {*}$extra ".control" $control ".endc" ".end"
     return [join $lines \n]
 }
 
-# Runs one deck. A deck that ngspice cannot finish is an error, never a result.
+# Runs one deck and returns its log. Whether each analysis gave its
+# result is judged by the files it was to write, never by the exit code.
 proc trim::ngspice {dir name text} {
     set deck [file join $dir $name.sp]
     set log  [file join $dir $name.log]
     set channel [open $deck w]
     puts $channel $text
     close $channel
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        error "trim: ngspice failed on $deck ($message); see $log"
+    catch {exec ngspice -b $deck >& $log}
+    return [trim::read_file $log]
+}
+
+# Runs units, each {control files}, in one deck. ngspice finds some
+# operating points of this channel only from a good start, so a unit whose
+# files are missing runs again alone, from the node voltages of the
+# snapshot operating point. A unit that fails twice is an error.
+proc trim::session {dir name header netlist units} {
+    set control {}
+    foreach unit $units {
+        lassign $unit lines files
+        foreach file $files { file delete [file join $dir $file] }
+        lappend control "destroy all" $lines
     }
-    set output [trim::read_file $log]
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|aborted|no such vector|cannot open|could not find} $line]} {
-            error "trim: ngspice reported '[string trim $line]'; see $log"
+    trim::ngspice $dir $name [trim::deck $header $netlist [join $control \n]]
+    set index 0
+    foreach unit $units {
+        lassign $unit lines files
+        if {[trim::written $dir $files]} { continue }
+        set retry $name.retry[incr index]
+        trim::ngspice $dir $retry [trim::deck $header $netlist $lines [trim::nodesets $dir]]
+        if {![trim::written $dir $files]} {
+            error "trim: ngspice found no operating point for [join $files {, }]; see [file join $dir $retry.log]"
         }
     }
-    return $output
+}
+
+proc trim::written {dir files} {
+    foreach file $files {
+        if {![file exists [file join $dir $file]] || [file size [file join $dir $file]] == 0} { return 0 }
+    }
+    return 1
+}
+
+# .nodeset lines from the snapshot, less the nodes that a code sets.
+proc trim::nodesets {dir} {
+    set path [file join $dir snapshot.txt]
+    if {![file exists $path]} { return {} }
+    set lines {}
+    foreach line [split [trim::read_file $path] \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> node value] && ![string match *#* $node] &&
+            ![regexp {^(code|trim\d)$} $node] && [string is double -strict $value]} {
+            lappend lines ".nodeset v($node)=$value"
+        }
+    }
+    return $lines
 }
 
 # The output column of a file from wrdata. A value that is not a number,
@@ -232,15 +270,20 @@ proc trim::predict {table} {
 # ----------------------------------------------------------------------
 # Codes measured at the three points at 27 C and 3.3 V, added to table.
 # ngspice needs a fresh operating point for every code, so each costs one.
+# The first session also keeps a snapshot of the code-16 operating point.
 proc trim::measure {dir header netlist name codes table} {
     variable trim_vdd
     variable trim_temp
-    set control [list [trim::condition $trim_vdd $trim_temp]]
-    foreach code $codes {
-        file delete [file join $dir $name$code.txt]
-        lappend control "alter vcode dc = $code" "dc [trim::three_points]" [trim::write $dir $name$code]
+    set units {}
+    if {$name eq "search"} {
+        lappend units [list [join [list [trim::condition $trim_vdd $trim_temp] "alter vcode dc = 16" \
+            "op" "print all > [file join $dir snapshot.txt]"] \n] snapshot.txt]
     }
-    trim::ngspice $dir $name [trim::deck $header $netlist [join $control \n]]
+    foreach code $codes {
+        lappend units [list [join [list [trim::condition $trim_vdd $trim_temp] "alter vcode dc = $code" \
+            "dc [trim::three_points]" [trim::write $dir $name$code]] \n] $name$code.txt]
+    }
+    trim::session $dir $name $header $netlist $units
     foreach code $codes {
         dict set table $code [trim::values [file join $dir $name$code.txt] 3]
     }
@@ -279,20 +322,18 @@ proc trim::hold {dir header netlist code flat_vdd flat_temp} {
     variable vref
     set supply [format "%g %g %g" [lindex $hold_vdd 0] [lindex $hold_vdd end] \
         [expr {([lindex $hold_vdd end] - [lindex $hold_vdd 0]) / ([llength $hold_vdd] - 1)}]]
-    set control [list "alter vcode dc = $code"]
+    set units {}
     foreach temp $hold_temp {
-        lappend control "option temp=$temp" "dc [trim::three_points] vdd $supply" [trim::write $dir hold$temp]
+        lappend units [list [join [list "alter vcode dc = $code" "option temp=$temp" \
+            "dc [trim::three_points] vdd $supply" [trim::write $dir hold$temp]] \n] hold$temp.txt]
     }
     set first [lindex $flat 0]
     set step [expr {[lindex $flat 1] - $first}]
-    lappend control [trim::condition $flat_vdd $flat_temp] \
+    lappend units [list [join [list "alter vcode dc = $code" [trim::condition $flat_vdd $flat_temp] \
         "dc [trim::three_points]" [trim::write $dir flatgain] \
         "alter vhalf dc = 0" [format "dc vmean %g %g %g" [expr {$first * 1e-3}] [expr {[lindex $flat end] * 1e-3}] [expr {$step * 1e-3}]] \
-        [trim::write $dir flat]
-    foreach name [list {*}[lmap temp $hold_temp {string cat hold $temp}] flatgain flat] {
-        file delete [file join $dir $name.txt]
-    }
-    trim::ngspice $dir hold [trim::deck $header $netlist [join $control \n]]
+        [trim::write $dir flat]] \n] {flatgain.txt flat.txt}]
+    trim::session $dir hold $header $netlist $units
 
     set held {}
     foreach temp $hold_temp {

@@ -1,0 +1,43 @@
+.. ----------------------------------------------------------------------
+.. failures.rst  -  design failures met, with cause and fix
+.. ----------------------------------------------------------------------
+
+smoothread design failures
+==========================
+
+Each note gives what failed, why, and what was changed.
+
+1. **Input-stage loop gain below its range.** The first diode-stack load of the
+   regulating amplifier (1u/1u over 1u/2u) gave a loop gain of 6.3 at 350 nA,
+   under the 8 to 12 of the plan, because the stack carried a third of the
+   amplifier current. The upper device was lengthened to 2 um, which gives 8.7
+   to 13.2 over 50 to 350 nA at tt, ss, ff and both crossings, with at least
+   63.5 degrees of margin (scratch bench, 1 pF column).
+
+2. **Pixel model lost current at its compliance edge.** A compliance knee of
+   60 mV left the bench pixel 0.7 % short at 0.3 V. The knee is 40 mV, so the
+   current is within 0.06 % at 0.3 V and exact at the 0.5 to 1.0 V the input
+   stages hold.
+
+3. **Loop probe called the buffer loop open.** The first probe judged the sign
+   of the loop gain at its lowest frequency. The buffer's loop gain there is
+   about 1e6 and its computed phase sat near -180 degrees, so no margin was
+   printed although the loop is stable (a 200 s follower transient holds to
+   the microvolt). The margin is now taken from the principal phase at the
+   last unity crossing, which also gives a negative margin for a loop with
+   positive feedback (tested on a known two-pole loop of either sign).
+
+4. **Scan error of 215 nA from a parsing slip.** ngspice's compose command read
+   the list "25 -87.5" as one difference, so the ideal filter values were
+   wrong. Negative entries are now in parentheses.
+
+5. **Comparison read as a redirect.** In ngspice's control language "a > b"
+   in a let line redirects output to a file. Comparisons use gt and lt.
+
+6. **Trim search too slow.** Each change of trim code needs a fresh operating
+   point, which ngspice reaches only by gmin stepping (about 2800 Newton
+   iterations, 5 s). A search over all 32 codes took 150 s of one core. The
+   search now measures the nine codes about the DAC's carries, predicts the
+   best code from a straight line through them and adds its neighbours. One
+   sample still takes about 115 s against the 60 s aimed at, and the item is
+   open.
