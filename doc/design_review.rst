@@ -83,4 +83,9 @@ that was made, and the test or run that now covers it.
        running channel (OUT near 2.1 V and more than 30 uA of supply). A run
        whose OUT does not end within 4.8 mV of that point prints no figure,
        so the row fails.
-     - startup row at every corner.
+     - startup row at every corner. On a copy of the bias with its start-up
+       device removed, ``signoff sim signoff/smoothread.toml startup --corner
+       ss`` (schematic) found no running operating point and printed
+       startup_dead for both ramps, so no settle_us was printed. It is not a
+       planted fault, because the operating point itself does not converge
+       there and a crash does not count as a catch.
