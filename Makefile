@@ -9,9 +9,9 @@ SEED    ?= 1
 
 .PHONY: all typical trim verify-trim test clean
 
-all: build/pixel.osdi
+all: build/pixel.osdi build/smoothread.osdi
 
-build/pixel.osdi: models/pixel.va
+build/%.osdi: models/%.va
 	mkdir -p build
 	openvaf $< -o $@
 

@@ -41,3 +41,18 @@ Each note gives what failed, why, and what was changed.
    best code from a straight line through them and adds its neighbours. One
    sample still takes about 115 s against the 60 s aimed at, and the item is
    open.
+
+7. **Operating points that ngspice did not find.** In the first whole sign-off
+   run, 10 of the 30 trim samples stopped because the operating point at one
+   trim code failed in gmin stepping, source stepping and the transient
+   fallback alike. The same code solved from another start. The trim
+   procedure now takes a snapshot of the code-16 operating point and runs a
+   failed analysis again alone, from those node voltages. An analysis that
+   fails twice still fails the bench, and a failed analysis can no longer
+   leave the previous result behind, since every analysis starts with
+   ``destroy all``.
+
+8. **Model test read the wrong channel.** The first model tests passed the
+   synthetic channel as the netlist, and ngspice keeps the first definition of
+   a subcircuit, so the model was never simulated and every gain read 4.0
+   mV/nA. The model tests use a netlist with no cells.

@@ -90,6 +90,10 @@ test values-garbled {a garbled ngspice value voids the run} -body {
     trim::values [file join $cases garbled_output.txt] 3
 } -returnCodes error -match glob -result {*garbled*}
 
+test values-nan {a value that is not a number voids the run} -body {
+    trim::values [file join $cases nan_output.txt] 3
+} -returnCodes error -match glob -result {*garbled*}
+
 test values-short {a missing value voids the run} -body {
     trim::values [file join $cases short_output.txt] 3
 } -returnCodes error -match glob -result {*expected 3*}

@@ -108,6 +108,11 @@ proc trim::written {dir files} {
     return 1
 }
 
+# A finite real number; Tcl's own test also takes nan and inf.
+proc trim::is_number {word} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]
+}
+
 # .nodeset lines from the snapshot, less the nodes that a code sets.
 proc trim::nodesets {dir} {
     set path [file join $dir snapshot.txt]
@@ -115,7 +120,7 @@ proc trim::nodesets {dir} {
     set lines {}
     foreach line [split [trim::read_file $path] \n] {
         if {[regexp {^(\S+) = (\S+)$} $line -> node value] && ![string match *#* $node] &&
-            ![regexp {^(code|trim\d)$} $node] && [string is double -strict $value]} {
+            ![regexp {^(code|trim\d)$} $node] && [trim::is_number $value]} {
             lappend lines ".nodeset v($node)=$value"
         }
     }
@@ -130,7 +135,7 @@ proc trim::values {path count} {
         if {[string trim $line] eq ""} { continue }
         set words [regexp -all -inline {\S+} $line]
         set value [lindex $words end]
-        if {[llength $words] != 2 || ![string is double -strict $value]} { error "trim: garbled line '$line' in $path" }
+        if {[llength $words] != 2 || ![trim::is_number $value]} { error "trim: garbled line '$line' in $path" }
         lappend found $value
     }
     if {[llength $found] != $count} {
@@ -456,7 +461,7 @@ proc trim::operator_header {dir corner seed} {
     set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
     set init [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"]
     foreach file [lsort [glob -directory $osdi *.osdi]] { lappend init "osdi $file" }
-    lappend init "osdi [file join $root build pixel.osdi]"
+    foreach file {pixel.osdi smoothread.osdi} { lappend init "osdi [file join $root build $file]" }
     set channel [open [file join $dir .spiceinit] w]
     puts $channel [join $init \n]
     close $channel

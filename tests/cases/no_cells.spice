@@ -1,0 +1,1 @@
+* no leaf cells: the model stands for the whole channel

@@ -60,15 +60,18 @@ row and where it occurred.
 | supply_current | at most 200 uA | 89.0 uA | tt |
 | function_typical, scan error against the ideal filter | at most 6 nA | 0.484 nA | tt |
 | function_corners, scan error after a two-point calibration | at most 6 nA | 0.082 nA | ff |
-| model_agreement | at most 3 % | not built | |
+| model_agreement, Verilog-A model against the transistors on gain | at most 3 % | 0.0013 % | ss |
 | noise, 100 Hz to 100 kHz (stretch, from .noise) | at most 0.2 nA | 0.046 nA | ff |
 | offset_untrimmed_sigma (reported) | none | 0.593 to 0.631 nA | sigma of ten samples at each corner |
 
 In the same run the trim bench chose codes 14 to 18, with residuals of at
 most 0.62 nA at the trim point, an LSB of 0.90 to 1.12 nA (rppd wcs to bcs),
 and steps between adjacent codes of 0.92 to 1.06 LSB. The verdict of that run
-was SIGNOFF OPEN, with model_agreement the only failing row. The open items
-are listed in signoff/pending.
+was SIGNOFF OPEN, with model_agreement the only failing row, because the
+model was not built yet. The model was then run alone with `signoff sim
+signoff/smoothread.toml model --corner tt,ss,ff` (schematic), which gave
+0.0012 to 0.0013 % at the three corners. The open items are listed in
+signoff/pending.
 
 The crossings that the corners leave out were run once, outside CI, with
 `signoff sim signoff/smoothread.toml transfer input_loop tia_loop buffer_loop
@@ -78,7 +81,17 @@ dac_loop startup` on the schematic, at ss with `--at temp=85` and at ff with
 phase margins were 64.5 and 64.1 degrees (input stage) and 65.3 degrees
 (buffer at ff, -20 C).
 
-## 3 Use
+## 3 Model
+
+models/smoothread.va follows the equations of the channel. The pixel
+currents are taken from columns held at 0.7 V, the current pulled out of SUM
+is the neighbours' sum less 8 ratio c plus (code - 15.5) times the 8 nA
+step, and OUT = VREF + Rf T/(1 + T) times that current, where T is the
+transimpedance loop gain. The model bench (models/model_bench.tcl) takes Rf,
+the mirror ratio and T from block fixtures at the corner (models/blocks.inc),
+then compares the model's gain with the transistors' over d = -225 to +225 nA.
+
+## 4 Use
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command), ngspice, OpenVAF, Tcl 8.6 with tcllib, and the SG13G2 kit under
@@ -95,12 +108,12 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item stands in signoff/pending,
 which lists each figure not yet met and each part not yet built.
 
-## 4 Files
+## 5 Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one leaf subcircuit a file, and the top level |
-| models/ | the bench pixel model (Verilog-A, compiled into build/ by `make`) |
+| models/ | the bench pixel model, the channel model (Verilog-A, compiled into build/ by `make`) and the model bench |
 | benches/ | ngspice decks, one a figure group, and their shared includes |
 | trim/ | the trim procedure |
 | tests/ | tcltest files, synthetic cases and the planted fault |
