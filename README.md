@@ -36,8 +36,9 @@ The following table lists the ports of `smoothread` (cells/smoothread.spice).
 
 ## 2 Results
 
-All figures below come from one run of `signoff run signoff/smoothread.toml`
-(make test) on the schematic netlists with estimated wire loads, at the
+All figures below come from one run of `make test` (tcltest, then
+`signoff run signoff/smoothread.toml`) in a fresh clone, on the schematic
+netlists with estimated wire loads, at the
 corners tt (3.3 V, 27 C), ss (3.0 V, -20 C, rppd and cmim wcs) and ff (3.6 V,
 85 C, bcs), unless the row names fewer. Rows with samples use ten fixed-seed
 mismatch samples at each corner. The centre mirror array is not drawn yet,
@@ -66,12 +67,13 @@ row and where it occurred.
 
 In the same run the trim bench chose codes 14 to 18, with residuals of at
 most 0.62 nA at the trim point, an LSB of 0.90 to 1.12 nA (rppd wcs to bcs),
-and steps between adjacent codes of 0.92 to 1.06 LSB. The verdict of that run
-was SIGNOFF OPEN, with model_agreement the only failing row, because the
-model was not built yet. The model was then run alone with `signoff sim
-signoff/smoothread.toml model --corner tt,ss,ff` (schematic), which gave
-0.0012 to 0.0013 % at the three corners. The open items are listed in
-signoff/pending.
+and steps between adjacent codes of 0.92 to 1.06 LSB. The run took 15.5
+minutes on 8 cores and ended SIGNOFF PASS. That verdict covers what the
+sign-off command checks. The centre array is not drawn, so the rows stated on
+the extracted array are met on the schematic only, and these items stand open
+in signoff/pending. Both planted faults were caught in that run: the input
+stage without its diode-stack load fails input_stage_phase_margin, and Rf
+drawn with 24 segments fails gain at ss and moves the model's gain with it.
 
 The crossings that the corners leave out were run once, outside CI, with
 `signoff sim signoff/smoothread.toml transfer input_loop tia_loop buffer_loop
