@@ -54,7 +54,7 @@ proc trim::deck {header netlist control {extra {}}} {
         "vdd  vdd  0  {vdd}" \
         "xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8" \
         "+    trim4 trim3 trim2 trim1 trim0 out smoothread" \
-        "" "* trim pins decoded from one swept code, so a DC sweep steps the code" \
+        "" "* trim pins decoded from one code source, at the rails of VDD as it is swept" \
         "vcode  code  0  dc 16"]
     foreach bit {4 3 2 1 0} {
         set weight [expr {1 << $bit}]
@@ -359,7 +359,6 @@ proc trim::hold {dir header netlist code flat_vdd flat_temp} {
 # sign-off bench: one sample at one corner
 # ----------------------------------------------------------------------
 proc trim::bench {} {
-    variable trim_temp
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
         if {![info exists ::env($name)]} { error "trim: $name is not set" }
     }
