@@ -28,7 +28,9 @@ xr3    nr2   vss   vss  rppd  w=1u  l=97u
 * ----------------------------------------------------------------------
 * start-up
 * ----------------------------------------------------------------------
-* The pull-up stack draws about 0.1 uA for good; xms3 is off once the core runs.
+* The pull-up stack draws 0.63 to 1.54 uA for good over the corners, under what
+* xms2 sinks, so xms3 is off once the core runs. Weaker pull-ups stalled the
+* channel's operating point (design failures, note 10).
 xms1a  st1   vss   vdd   vdd  sg13_hv_pmos  w=0.3u l=10u  ng=1
 xms1b  st2   vss   st1   vdd  sg13_hv_pmos  w=0.3u l=10u  ng=1
 xms1c  st    vss   st2   vdd  sg13_hv_pmos  w=0.3u l=10u  ng=1

@@ -6,11 +6,12 @@
 * ----------------------------------------------------------------------
 * cascode bias
 * ----------------------------------------------------------------------
-* The bias sink's node is the cascode gate. A narrower replica of a unit
-* leaves each unit about 0.5 V of Vsd.
-xbd1   vb1   ib    vdd   vdd  sg13_hv_pmos  w=0.8u l=7.5u ng=1
-xbd2   vb2   ib    vb1   vdd  sg13_hv_pmos  w=0.8u l=7.5u ng=1
-xbd3   ib    ib    vb2   vdd  sg13_hv_pmos  w=0.8u l=7.5u ng=1
+* Two diodes in series, a wide one in weak inversion and a cascode replica,
+* keep the units about 0.45 V of Vsd. Its fall with temperature follows
+* the diode leg's Vsg, so every cascode and unit stays saturated from 50 to
+* 350 nA where a fixed replica of the unit could not.
+xbd1   vbc   vbc   vdd   vdd  sg13_hv_pmos  w=20u  l=2u   ng=1   $ weak inversion, sets unit Vsd
+xbd2   ib    ib    vbc   vdd  sg13_hv_pmos  w=24u  l=1u   ng=1   $ cascode replica, 4u/1u at a sixth of its density
 
 * ----------------------------------------------------------------------
 * unit array
@@ -73,8 +74,10 @@ xu33c   u33d   in    u33s2  vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
 xu33k   out   ib    u33d   vdd  sg13_hv_pmos  w=4u   l=1u   ng=1
 
 * ----------------------------------------------------------------------
-* dummy ring, sixteen units tied off
+* dummy ring, 28 segments tied off
 * ----------------------------------------------------------------------
+* A row of eleven above and below the units and one segment at each end
+* of every unit row.
 xdum00  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
 xdum01  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
 xdum02  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
@@ -91,11 +94,17 @@ xdum12  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
 xdum13  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
 xdum14  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
 xdum15  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
-
-* ----------------------------------------------------------------------
-* estimated wire loads
-* ----------------------------------------------------------------------
-cw_in    in    vss  40f
-cw_ib    ib    vss  20f
+xdum16  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum17  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum18  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum19  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum20  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum21  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum22  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum23  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum24  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum25  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum26  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
+xdum27  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=1.6u l=7.5u ng=1
 
 .ends sr_mirror

@@ -98,6 +98,48 @@ test values-short {a missing value voids the run} -body {
     trim::values [file join $cases short_output.txt] 3
 } -returnCodes error -match glob -result {*expected 3*}
 
+# A sweep that ngspice aborted part way leaves a short file, which must count
+# as unwritten so that its unit runs again.
+test written-short {a file short of its count is not written} -body {
+    list [trim::written $cases short_output.txt 3] [trim::written $cases short_output.txt 2] \
+        [trim::written $cases short_output.txt]
+} -result {0 1 1}
+
+test written-missing {a missing file is not written, whatever its count} -body {
+    list [trim::written $cases no_such_output.txt] [trim::written $cases no_such_output.txt 3]
+} -result {0 0}
+
+test written-pairs {each file is held to its own count} -body {
+    list [trim::written $cases {short_output.txt short_output.txt} {2 3}] \
+        [trim::written $cases {short_output.txt short_output.txt} {3 2}] \
+        [trim::written $cases {short_output.txt short_output.txt} {2 2}]
+} -result {0 0 1}
+
+# What a script prints to stdout, caught by a stand-in puts
+proc printed_by {script} {
+    rename ::puts ::puts_saved
+    set ::printed_text ""
+    proc ::puts {args} { append ::printed_text [lindex $args end] \n }
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ::puts {}
+        rename ::puts_saved ::puts
+    }
+    return $::printed_text
+}
+
+# The untrimmed row is a sigma over samples, so its sign must survive.
+test report-untrimmed-signed {the untrimmed offset is printed with its sign} -body {
+    set found [dict create code 20 residual -0.1 lsb 1.0 step_largest 1.02 step_carry 0.98 untrimmed -4.6]
+    set kept [dict create held {{3.3 27 -0.1}} flat {{200 -0.1}}]
+    set printed [list]
+    foreach line [split [printed_by {trim::report $found $kept}] \n] {
+        if {[regexp {^offset_(un)?trimmed_na = (\S+)$} $line -> un value]} { lappend printed $value }
+    }
+    set printed
+} -result {-4.6000 0.1000}
+
 test values-missing {a missing output file voids the run} -body {
     trim::values [file join $cases no_such_output.txt] 3
 } -returnCodes error -match glob -result {*cannot read*}

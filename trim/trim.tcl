@@ -77,9 +77,10 @@ proc trim::ngspice {dir name text} {
     return [trim::read_file $log]
 }
 
-# Runs units, each {control files}, in one deck. ngspice finds some
+# Runs units, each {control files ?counts?}, in one deck. ngspice finds some
 # operating points of this channel only from a good start, so a unit whose
-# files are missing runs again alone, from the node voltages of the
+# files are missing, or short of their counts of values (a sweep that ngspice
+# aborted part way), runs again alone, from the node voltages of the
 # snapshot operating point. A unit that fails twice is an error.
 proc trim::session {dir name header netlist units} {
     set control {}
@@ -91,21 +92,33 @@ proc trim::session {dir name header netlist units} {
     trim::ngspice $dir $name [trim::deck $header $netlist [join $control \n]]
     set index 0
     foreach unit $units {
-        lassign $unit lines files
-        if {[trim::written $dir $files]} { continue }
+        lassign $unit lines files counts
+        if {[trim::written $dir $files $counts]} { continue }
+        foreach file $files { file delete [file join $dir $file] }
         set retry $name.retry[incr index]
         trim::ngspice $dir $retry [trim::deck $header $netlist $lines [trim::nodesets $dir]]
-        if {![trim::written $dir $files]} {
+        if {![trim::written $dir $files $counts]} {
             error "trim: ngspice found no operating point for [join $files {, }]; see [file join $dir $retry.log]"
         }
     }
 }
 
-proc trim::written {dir files} {
-    foreach file $files {
-        if {![file exists [file join $dir $file]] || [file size [file join $dir $file]] == 0} { return 0 }
+# Every file is there and not empty, and holds its count of lines, if given.
+proc trim::written {dir files {counts {}}} {
+    foreach file $files count $counts {
+        set path [file join $dir $file]
+        if {![file exists $path] || [file size $path] == 0} { return 0 }
+        if {$count ne "" && [trim::line_count $path] != $count} { return 0 }
     }
     return 1
+}
+
+proc trim::line_count {path} {
+    set count 0
+    foreach line [split [trim::read_file $path] \n] {
+        if {[string trim $line] ne ""} { incr count }
+    }
+    return $count
 }
 
 # A finite real number; Tcl's own test also takes nan and inf.
@@ -286,7 +299,7 @@ proc trim::measure {dir header netlist name codes table} {
     }
     foreach code $codes {
         lappend units [list [join [list [trim::condition $trim_vdd $trim_temp] "alter vcode dc = $code" \
-            "dc [trim::three_points]" [trim::write $dir $name$code]] \n] $name$code.txt]
+            "dc [trim::three_points]" [trim::write $dir $name$code]] \n] $name$code.txt 3]
     }
     trim::session $dir $name $header $netlist $units
     foreach code $codes {
@@ -330,14 +343,15 @@ proc trim::hold {dir header netlist code flat_vdd flat_temp} {
     set units {}
     foreach temp $hold_temp {
         lappend units [list [join [list "alter vcode dc = $code" "option temp=$temp" \
-            "dc [trim::three_points] vdd $supply" [trim::write $dir hold$temp]] \n] hold$temp.txt]
+            "dc [trim::three_points] vdd $supply" [trim::write $dir hold$temp]] \n] hold$temp.txt \
+            [expr {3 * [llength $hold_vdd]}]]
     }
     set first [lindex $flat 0]
     set step [expr {[lindex $flat 1] - $first}]
     lappend units [list [join [list "alter vcode dc = $code" [trim::condition $flat_vdd $flat_temp] \
         "dc [trim::three_points]" [trim::write $dir flatgain] \
         "alter vhalf dc = 0" [format "dc vmean %g %g %g" [expr {$first * 1e-3}] [expr {[lindex $flat end] * 1e-3}] [expr {$step * 1e-3}]] \
-        [trim::write $dir flat]] \n] {flatgain.txt flat.txt}]
+        [trim::write $dir flat]] \n] {flatgain.txt flat.txt} [list 3 [llength $flat]]]
     trim::session $dir hold $header $netlist $units
 
     set held {}
@@ -392,7 +406,7 @@ proc trim::report {found kept} {
         lassign $entry current error
         puts [format "flat %3d nA  error %8.4f nA" $current $error]
     }
-    puts [format "offset_untrimmed_na = %.4f" [expr {abs([dict get $found untrimmed])}]]
+    puts [format "offset_untrimmed_na = %.4f" [dict get $found untrimmed]]
     puts [format "offset_trimmed_na = %.4f" [expr {abs([trim::worst $held])}]]
     puts [format "flat_field_na = %.4f" [expr {abs([trim::worst $flat])}]]
 }
@@ -446,7 +460,7 @@ proc trim::operator_header {dir corner seed} {
         ".lib $models/cornerHBT.lib hbt_[dict get $entry hbt]$end" \
         ".lib $models/cornerDIO.lib dio_$diode" \
         ".include $models/sg13g2_bondpad.lib" \
-        ".option seed=[expr {max($seed, 1)}] method=gear reltol=1e-4" \
+        ".option seed=[expr {max($seed, 1)}] method=gear reltol=1e-4 itl1=500" \
         ".temp [dict get $entry temp]" \
         ".param vdd=[dict get $entry vdd]"]
     dict for {key value} $entry {
