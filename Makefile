@@ -4,10 +4,13 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/smoothread.toml
 BENCHES := transfer window supply noise tia_loop buffer_loop input_loop dac_loop startup trim
+CROSSINGS := ss_hot ff_cold_low ff_hot_low ss_bcs ff_wcs
+SHORTEST  := transfer input_loop tia_loop buffer_loop dac_loop startup
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CORNER  ?= tt
 SEED    ?= 1
 
-.PHONY: all typical trim verify-trim test clean
+.PHONY: all gds png typical crossings trim verify-trim test clean
 
 all: build/pixel.osdi build/smoothread.osdi
 
@@ -15,10 +18,28 @@ build/%.osdi: models/%.va
 	mkdir -p build
 	openvaf $< -o $@
 
+# the drawn centre array and its picture
+gds:
+	$(KLAYOUT) layout/sr_mirror.py
+
+png: gds
+	$(KLAYOUT) layout/render.py
+
 # every bench once at tt, nominal devices, then the table of figures
 typical: all
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/typical
 	cat build/typical/spec/table.md
+
+# each block's shortest bench once at every crossing, outside CI
+crossings: all gds
+	status=0; \
+	for corner in $(CROSSINGS); do \
+	    signoff sim benches/crossings.toml $(SHORTEST) --corner $$corner --samples 0 --out build/crossings/$$corner || status=1; \
+	    signoff sim benches/crossings_array.toml array --corner $$corner --samples 0 --out build/crossings/array_$$corner || status=1; \
+	done; \
+	signoff sim signoff/array_bias.toml array_bias --out build/crossings/array_bias || status=1; \
+	cat build/crossings/*/spec/table.md; \
+	exit $$status
 
 trim: all
 	tclsh trim/trim.tcl trim --corner $(CORNER) --seed $(SEED)
@@ -27,7 +48,7 @@ verify-trim: all
 	tclsh trim/trim.tcl verify --corner $(CORNER) --seed $(SEED)
 
 # tcltest, then the whole sign-off of each configuration
-test: all
+test: all gds
 	tclsh tests/all.tcl
 	status=0; \
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \

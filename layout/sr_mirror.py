@@ -1,0 +1,445 @@
+# ----------------------------------------------------------------------
+# sr_mirror.py  -  draws the centre mirror array
+# ----------------------------------------------------------------------
+import os
+import pya
+
+# ----------------------------------------------------------------------
+# devices (um)
+# ----------------------------------------------------------------------
+SEGMENT  = {"w": 1.6, "l": 7.5}
+CASCODE  = {"w": 4.0, "l": 1.0}
+
+# cascode bias stack, ordered from vdd to ib; each gate on ib or on its drain
+BIAS = [
+    {"name": "xbd1", "w": 20.0, "l": 2.0, "gate": "drain"},
+    {"name": "xbd2", "w": 24.0, "l": 1.0, "gate": "ib"},
+]
+
+# ----------------------------------------------------------------------
+# layers (GDS layer, datatype)
+# ----------------------------------------------------------------------
+ACTIV    = (1, 0)
+GATPOLY  = (5, 0)
+CONT     = (6, 0)
+METAL1   = (8, 0)
+VIA1     = (19, 0)
+METAL2   = (10, 0)
+VIA2     = (29, 0)
+METAL3   = (30, 0)
+PSD      = (14, 0)
+NWELL    = (31, 0)
+THICKOX  = (44, 0)
+PIN      = 2
+TEXT     = 25
+
+# ----------------------------------------------------------------------
+# floorplan (um)
+# ----------------------------------------------------------------------
+PITCH    = 2.7      # segment pitch, three to a grid cell
+ROW_GAP  = 1.0      # between segment rows
+CONTACT  = 0.16
+END      = 0.34     # active edge to gate, across the contact row
+VIA      = 0.19
+WIRE     = 0.3
+STRAP    = (-0.05, 0.30)   # end strap about the contact row, from the active edge
+TRACK    = 0.6      # channel track pitch
+RISE     = 1.0      # shortest output drop below a cascode drain
+TAP      = 1.0      # ntap1 narrower than 1 um fails NBL.a
+CORNER   = 0.4      # tap ring corner gap
+
+UNIT_ROWS = ["u11 u12 u13", "u21 u22 u23", "u31 u32 u33"]
+UNITS     = [name for row in UNIT_ROWS for name in row.split()]
+DIODE     = "u22"
+
+OUTPUT    = "build/gds/sr_mirror.gds"
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("sr_mirror")
+variants = {}
+
+
+# ----------------------------------------------------------------------
+# drawing helpers
+# ----------------------------------------------------------------------
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(layout.layer(*layer)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(layer, x, y, size):
+    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via1(x, y):
+    square(VIA1, x, y, VIA)
+    square(METAL1, x, y, WIRE)
+    square(METAL2, x, y, WIRE)
+
+
+def via2(x, y):
+    square(VIA2, x, y, VIA)
+    square(METAL2, x, y, WIRE)
+    square(METAL3, x, y, WIRE)
+
+
+def gate_contact(x, y, poly=True):
+    square(CONT, x, y, CONTACT)
+    if poly:
+        square(GATPOLY, x, y, CONTACT + 0.14)
+    square(METAL1, x, y, 0.36)
+
+
+def label(metal, text, x, y):
+    rect((metal, PIN), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    top.shapes(layout.layer(metal, TEXT)).insert(pya.DText(text, x, y))
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in variants:
+        variants[key] = layout.create_cell(name, "SG13_dev", dict(params))
+    return variants[key]
+
+
+def pmos(w, l):
+    return pcell("pmosHV", w="%gu" % w, l="%gu" % l, ng="1")
+
+
+def active_length(l):
+    return l + 2 * END
+
+
+def segment(x, y, w, l, flipped=False):
+    """A rotated pmosHV with its active at x..x+w, y..y+length; source at the bottom unless flipped."""
+    cell = pmos(w, l)
+    if flipped:
+        trans = pya.DCplxTrans(1, 270, False, x, y + active_length(l))
+    else:
+        trans = pya.DCplxTrans(1, 90, False, x + w, y)
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+
+def strap(x1, x2, y, length, end):
+    """Metal1 over a segment's end contact row; end is 'bottom' or 'top'."""
+    if end == "bottom":
+        rect(METAL1, x1, y + STRAP[0], x2, y + STRAP[1])
+    else:
+        rect(METAL1, x1, y + length - STRAP[1], x2, y + length - STRAP[0])
+
+
+def strap_y(y, length, end):
+    middle = (STRAP[0] + STRAP[1]) / 2
+    return y + middle if end == "bottom" else y + length - middle
+
+
+def poly_sheet(x1, x2, y, l):
+    rect(GATPOLY, x1, y + END, x2, y + active_length(l) - END)
+
+
+def tap_ring(kind, x1, y1, x2, y2):
+    """Four tap strips whose outer edges are x1..x2, y1..y2, joined on Metal1 at the corners."""
+    x1, y1, x2, y2 = (round(value, 2) for value in (x1, y1, x2, y2))
+    span = round(y2 - y1, 2)
+    for x in (x1, x2 - TAP):
+        top.insert(pya.DCellInstArray(pcell(kind, w="%gu" % TAP, l="%gu" % span).cell_index(), pya.DCplxTrans(1, 0, False, x, y1)))
+
+    # Strips that abut put contacts too close at the corners, so the
+    # horizontal ones stop short and Metal1 bridges the gap.
+    span = round(x2 - x1 - 2 * TAP - 2 * CORNER, 2)
+    for y in (y1, y2 - TAP):
+        top.insert(pya.DCellInstArray(pcell(kind, w="%gu" % TAP, l="%gu" % span).cell_index(), pya.DCplxTrans(1, 90, False, x2 - TAP - CORNER, y)))
+    inset = 0.08
+    rect(METAL1, x1 + inset, y1 + inset, x2 - inset, y1 + TAP - inset)
+    rect(METAL1, x1 + inset, y2 - TAP + inset, x2 - inset, y2 - inset)
+    rect(METAL1, x1 + inset, y1 + inset, x1 + TAP - inset, y2 - inset)
+    rect(METAL1, x2 - TAP + inset, y1 + inset, x2 - inset, y2 - inset)
+
+
+# ----------------------------------------------------------------------
+# grid
+# ----------------------------------------------------------------------
+w, l      = SEGMENT["w"], SEGMENT["l"]
+height    = active_length(l)
+row_pitch = height + ROW_GAP
+gap       = PITCH - w
+columns   = 3 * 3 + 2
+left      = 0.0
+right     = left + (columns - 1) * PITCH
+spine_left   = left - gap / 2
+spine_right   = right + w + gap / 2
+in_x      = left + w / 2
+
+
+def row_y(index):
+    """Active bottom of grid row index, 0 the bottom dummy row and 4 the top one."""
+    return index * row_pitch
+
+
+# ----------------------------------------------------------------------
+# dummy ring
+# ----------------------------------------------------------------------
+dummies = 0
+for index in (0, 4):
+    y = row_y(index)
+    for column in range(columns):
+        segment(left + column * PITCH, y, w, l)
+        dummies += 1
+    poly_sheet(spine_left - 0.15, spine_right + 0.15, y, l)
+    strap(spine_left - 0.2, spine_right + 0.2, y, height, "bottom")
+    strap(spine_left - 0.2, spine_right + 0.2, y, height, "top")
+    for column in range(-1, columns):
+        x = left + column * PITCH + w + gap / 2
+        gate_contact(x, y + height / 2, poly=False)
+        rect(METAL1, x - 0.2, y, x + 0.2, y + height)
+
+for index in (1, 2, 3):
+    y = row_y(index)
+    for x, contact in ((left, spine_left), (right, spine_right)):
+        segment(x, y, w, l)
+        dummies += 1
+        poly_sheet(x - 0.18, x + w + 0.18, y, l)
+        rect(GATPOLY, contact, y + height / 2 - 0.15, x + w / 2, y + height / 2 + 0.15)
+        gate_contact(contact, y + height / 2)
+        strap(min(x, contact - 0.2), max(x + w, contact + 0.2), y, height, "bottom")
+        strap(min(x, contact - 0.2), max(x + w, contact + 0.2), y, height, "top")
+
+# vdd spines
+for x in (spine_left, spine_right):
+    rect(METAL1, x - 0.2, row_y(0) + STRAP[0], x + 0.2, row_y(4) + height - STRAP[0])
+
+# ----------------------------------------------------------------------
+# units
+# ----------------------------------------------------------------------
+# Every unit is drawn alike: a (vdd at the bottom), b flipped, c (drain at
+# the top), gate contacts in the two gaps, vdd via on a and drain via on c.
+tracks = {}
+for row, names in enumerate(UNIT_ROWS):
+    y = row_y(3 - row)
+    middle = y + height / 2
+    for column, name in enumerate(names.split()):
+        x = left + (1 + 3 * column) * PITCH
+        for index in range(3):
+            segment(x + index * PITCH, y, w, l, flipped=index == 1)
+        poly_sheet(x - 0.18, x + 2 * PITCH + w + 0.18, y, l)
+
+        # series straps
+        strap(x, x + w, y, height, "bottom")
+        strap(x, x + PITCH + w, y, height, "top")
+        strap(x + PITCH, x + 2 * PITCH + w, y, height, "bottom")
+        strap(x + 2 * PITCH, x + 2 * PITCH + w, y, height, "top")
+
+        # gate, source and drain vias
+        for index in (0, 1):
+            gate_contact(x + index * PITCH + w + gap / 2, middle, poly=False)
+            via1(x + index * PITCH + w + gap / 2, middle)
+        via1(x + w / 2, strap_y(y, height, "bottom"))
+        via1(x + 2 * PITCH + w / 2, strap_y(y, height, "top"))
+
+        # drain bar and its track
+        # A unit in row r takes the track over its r-th segment, so the
+        # three units of a column never share a track.
+        top_y = strap_y(y, height, "top")
+        rect(METAL2, x, y + height - STRAP[1], x + 2 * PITCH + w, y + height - STRAP[0])
+        tracks[name] = (x + row * PITCH + w / 2, top_y)
+        via2(*tracks[name])
+
+    # vdd bar and gate line
+    bottom_y = strap_y(y, height, "bottom")
+    rect(METAL2, spine_left, y + STRAP[0], spine_right, y + STRAP[1])
+    via1(spine_left, bottom_y)
+    via1(spine_right, bottom_y)
+    rect(METAL2, in_x - WIRE / 2, middle - WIRE / 2, x + PITCH + w + gap / 2 + WIRE / 2, middle + WIRE / 2)
+    via2(in_x, middle)
+
+# ----------------------------------------------------------------------
+# cascode row
+# ----------------------------------------------------------------------
+# Sources sit half a pitch from the array's tracks, so each channel lane
+# is one straight Metal2 run between two Metal3 drops.
+channel_top = row_y(0) + STRAP[0] - 0.75
+channel     = {name: channel_top - n * TRACK for n, name in enumerate(UNITS)}
+cascode_w   = CASCODE["w"]
+cascode_x0  = tracks["u11"][0] + PITCH / 2 - 0.15
+ib_bottom   = min(channel.values()) - WIRE / 2 - 0.3
+cascode_y   = ib_bottom - 0.23 - cascode_w
+ib_y        = ib_bottom + WIRE / 2
+source_y    = cascode_y + cascode_w - 0.4
+drain_y     = cascode_y + 0.4
+
+# Cascodes are drawn unrotated, source on the left and drain on the right.
+drains = {}
+for index, name in enumerate(UNITS):
+    x = cascode_x0 + index * PITCH
+    top.insert(pya.DCellInstArray(pmos(cascode_w, CASCODE["l"]).cell_index(), pya.DCplxTrans(1, 0, False, x, cascode_y)))
+    rect(GATPOLY, x + END, cascode_y + cascode_w, x + END + CASCODE["l"], ib_y + 0.15)
+    gate_contact(x + END + CASCODE["l"] / 2, ib_y, poly=False)
+
+    # source via stack and channel route
+    source_x = x + 0.15
+    via1(source_x, source_y)
+    via2(source_x, source_y)
+    rect(METAL2, source_x - WIRE / 2, source_y - 0.25, source_x + WIRE / 2, source_y + 0.25)
+    track_x, track_y = tracks[name]
+    lane = channel[name]
+    rect(METAL3, track_x - WIRE / 2, lane - WIRE / 2, track_x + WIRE / 2, track_y + WIRE / 2)
+    rect(METAL3, source_x - WIRE / 2, source_y, source_x + WIRE / 2, lane + WIRE / 2)
+    rect(METAL2, min(track_x, source_x) - WIRE / 2, lane - WIRE / 2, max(track_x, source_x) + WIRE / 2, lane + WIRE / 2)
+    via2(track_x, lane)
+    via2(source_x, lane)
+
+    drains[name] = x + active_length(CASCODE["l"]) - 0.15
+    via1(drains[name], drain_y)
+    rect(METAL2, drains[name] - WIRE / 2, drain_y - 0.25, drains[name] + WIRE / 2, drain_y + 0.25)
+
+cascode_right = cascode_x0 + (len(UNITS) - 1) * PITCH + active_length(CASCODE["l"])
+
+# ----------------------------------------------------------------------
+# output comb
+# ----------------------------------------------------------------------
+# Each output drain drops on Metal2 and runs to the diode's column on
+# Metal3, so drop plus run is the same for all eight.
+centre  = UNITS.index(DIODE)
+out_x   = drains[DIODE]
+reach   = max(abs(index - centre) for index in range(len(UNITS)))
+lanes   = {}
+for index, name in enumerate(UNITS):
+    if name == DIODE:
+        continue
+    offset = abs(index - centre)
+    lanes[offset] = drain_y - RISE - (reach - offset) * PITCH
+    rect(METAL2, drains[name] - WIRE / 2, lanes[offset], drains[name] + WIRE / 2, drain_y)
+    rect(METAL3, drains[name], lanes[offset] - WIRE / 2, out_x, lanes[offset] + WIRE / 2)
+    via2(drains[name], lanes[offset])
+rect(METAL3, out_x - WIRE / 2, min(lanes.values()) - WIRE / 2, out_x + WIRE / 2, max(lanes.values()) + WIRE / 2)
+
+# diode drain to the gate spine
+in_lane = min(lanes.values()) - 1.0
+rect(METAL2, out_x - WIRE / 2, in_lane - WIRE / 2, out_x + WIRE / 2, drain_y)
+rect(METAL2, in_x - WIRE / 2, in_lane - WIRE / 2, out_x + WIRE / 2, in_lane + WIRE / 2)
+via2(in_x, in_lane)
+rect(METAL3, in_x - WIRE / 2, in_lane, in_x + WIRE / 2, row_y(3) + height / 2)
+
+# ----------------------------------------------------------------------
+# cascode bias stack
+# ----------------------------------------------------------------------
+# The stack runs from ib beside the last cascode out to vdd at the ring.
+# A device longer than it is wide stands rotated with its drain at the
+# top; a wide one stands unrotated and mirrored, drain column on the left.
+bias_top = ib_bottom - 0.45
+x        = cascode_right + gap
+lowest   = bias_top
+source   = None
+
+
+def level(terminal, y):
+    """The height at which a wire meets a terminal; a column takes any y along it."""
+    kind, edge, low, high = terminal
+    return min(max(y, low + WIRE / 2), high - WIRE / 2)
+
+
+for device in reversed(BIAS):
+    width, length = device["w"], active_length(device["l"])
+    if length > width:
+        flipped = source is not None and source[0] == "strip" and source[2] < bias_top - 0.5
+        bottom  = bias_top - length
+        segment(x, bottom, width, device["l"], flipped)
+        strap(x, x + width, bottom, length, "bottom")
+        strap(x, x + width, bottom, length, "top")
+        drain_level  = strap_y(bottom, length, "bottom" if flipped else "top")
+        source_level = strap_y(bottom, length, "top" if flipped else "bottom")
+        drain   = ("strip", x, drain_level, drain_level)
+        after   = ("strip", x + width, source_level, source_level)
+
+        # gate out to the left gap and up to ib on Metal2
+        middle = bottom + length / 2
+        contact_x = x - gap / 2
+        rect(GATPOLY, contact_x, middle - 0.15, x, middle + 0.15)
+        gate_contact(contact_x, middle)
+        via1(contact_x, middle)
+        rect(METAL2, contact_x - WIRE / 2, middle, contact_x + WIRE / 2, ib_y)
+        via1(contact_x, ib_y)
+        end = x + width
+    else:
+        bottom = bias_top - width
+        trans  = pya.DCplxTrans(1, 180, True, x + length, bottom)
+        top.insert(pya.DCellInstArray(pmos(width, device["l"]).cell_index(), trans))
+        rect(GATPOLY, x + END, bias_top, x + END + device["l"], ib_y + 0.15)
+        gate_contact(x + END + device["l"] / 2, ib_y)
+        drain  = ("column", x + 0.15, bottom, bias_top)
+        after  = ("column", x + length - 0.15, bottom, bias_top)
+        end    = x + length
+
+        # A diode on its own drain takes its gate back to the bend before it,
+        # clear of the ib line, which stops at the last gate on ib.
+        if device["gate"] == "drain":
+            assert source is not None, "a drain-gated device cannot start the stack"
+            bend = x - gap / 2
+            rect(METAL1, bend - WIRE / 2, ib_y - WIRE / 2, x + END + device["l"] / 2 + CONTACT, ib_y + WIRE / 2)
+            rect(METAL1, bend - WIRE / 2, bias_top - 0.5, bend + WIRE / 2, ib_y)
+    assert device["gate"] in ("ib", "drain")
+    assert device["gate"] == "ib" or length <= width, "only an unrotated device can take its gate to its drain"
+    if device["gate"] == "ib":
+        ib_right = end
+    lowest = min(lowest, bottom)
+
+    # drain to ib, or to the source before it
+    if source is None and drain[0] == "strip":
+        rect(METAL1, x, drain[2] - WIRE / 2, x + width, ib_y)
+    elif source is None:
+        rect(METAL1, drain[1] - WIRE / 2, bias_top - WIRE, drain[1] + WIRE / 2, ib_y)
+    else:
+        wanted = source[2] if source[0] == "strip" else drain[2] if drain[0] == "strip" else bias_top - 0.5
+        start, finish, bend = level(source, wanted), level(drain, wanted), x - gap / 2
+        rect(METAL1, source[1], start - WIRE / 2, bend + WIRE / 2, start + WIRE / 2)
+        rect(METAL1, bend - WIRE / 2, min(start, finish) - WIRE / 2, bend + WIRE / 2, max(start, finish) + WIRE / 2)
+        rect(METAL1, bend - WIRE / 2, finish - WIRE / 2, drain[1], finish + WIRE / 2)
+    source = after
+    x = end + gap
+
+stack_right = end
+supply = source
+
+# ib line over the cascode and bias gates
+rect(METAL1, cascode_x0, ib_y - WIRE / 2, ib_right, ib_y + WIRE / 2)
+
+# ----------------------------------------------------------------------
+# well, implants and taps
+# ----------------------------------------------------------------------
+inner_left   = spine_left - 0.2 - 0.4
+inner_right  = max(spine_right + 0.2, stack_right + 0.4) + 0.5
+inner_top    = row_y(4) + height + 0.6
+inner_bottom = min(in_lane - WIRE / 2, lowest - 0.4) - 0.6
+
+# implants
+rect(PSD, left - 0.4, row_y(0) - 0.18, right + w + 0.4, row_y(4) + height + 0.18)
+rect(PSD, cascode_x0 - 0.4, min(cascode_y, lowest) - 0.4, stack_right + 0.4, ib_y + 0.4)
+
+# well taps and their vdd joins
+tap_ring("ntap1", inner_left - TAP, inner_bottom - TAP, inner_right + TAP, inner_top + TAP)
+rect(METAL1, inner_left - 0.3, row_y(0) + STRAP[0], spine_left, row_y(4) + height - STRAP[0])
+rect(METAL1, spine_left - 0.2, row_y(4) + height - STRAP[1], spine_right + 0.2, inner_top + 0.1)
+supply_y = level(supply, bias_top - 0.5)
+rect(METAL1, supply[1], supply_y - WIRE / 2, inner_right + 0.3, supply_y + WIRE / 2)
+
+# well, thick oxide and substrate taps
+well = (inner_left - TAP - 0.7, inner_bottom - TAP - 0.7, inner_right + TAP + 0.7, inner_top + TAP + 0.7)
+rect(NWELL, *well)
+rect(THICKOX, *well)
+
+outer = 1.0
+tap_ring("ptap1", well[0] - outer - TAP, well[1] - outer - TAP, well[2] + outer + TAP, well[3] + outer + TAP)
+
+# ----------------------------------------------------------------------
+# ports
+# ----------------------------------------------------------------------
+label(METAL1[0], "vdd", (inner_left + inner_right) / 2, inner_top + TAP / 2)
+label(METAL1[0], "vss", (well[0] + well[2]) / 2, well[3] + outer + TAP / 2)
+label(METAL3[0], "in", in_x, (in_lane + cascode_y) / 2)
+label(METAL3[0], "out", out_x, (min(lanes.values()) + max(lanes.values())) / 2)
+label(METAL1[0], "ib", cascode_x0 + 0.5, ib_y)
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
+print("sr_mirror: %d dummies, %.1f x %.1f um" % (dummies, top.dbbox().width(), top.dbbox().height()))
