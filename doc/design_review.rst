@@ -10,8 +10,11 @@ smoothread design review
 
 The plan was reviewed by hand calculation before any circuit was drawn, and
 again by reading after the first review. Each finding below is a case that
-failed on the plan as first written. The table gives its severity, the fix
-that was made, and the test or run that now covers it.
+failed on the plan as first written. Rows 8 to 12 come from a later review
+of the built channel on its schematic, by reading and by operating-point,
+noise and loop runs at the corners and crossings, and rows 13 to 15 from the
+review of the plan for the drawn array. The table gives each finding's
+severity, the fix that was made, and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -89,3 +92,93 @@ that was made, and the test or run that now covers it.
        startup_dead for both ramps, so no settle_us was printed. It is not a
        planted fault, because the operating point itself does not converge
        there and a crash does not count as a catch.
+   * - 8
+     - ff, 85 C, 3.0 and 3.6 V, centre current 50 to 200 nA. The diode
+       leg's cascode had 2 mV of Vsd against a Vdsat of 0.19 V (the
+       review's operating-point runs, schematic; -0.19 V of margin in the
+       array_bias bench, schematic), because its bias replica carried the
+       PTAT bias current and its Vsg rose while the units' fell.
+     - moderate
+     - The cascode bias is two diode-connected devices in series, a 20u/2u
+       in weak inversion that sets the units' Vsd and a 24u/1u replica of
+       the cascodes, so both track the diode leg's own Vsg.
+     - cascode_margin row (at least 50 mV) of signoff/array_bias.toml, an
+       operating-point sweep of the schematic array from 375 down to 50 nA
+       at tt, ss, ff and both passive crossings, each at 3.0 and 3.6 V and
+       -20 and 85 C; least 78.5 mV at ff, 85 C, 3.6 V in the whole sign-off
+       run of ``.ci/run`` (schematic).
+   * - 9
+     - Every corner. The start-up pull-up drew 0.63 to 1.54 uA for good
+       (array_bias bench, schematic), and at ff, -20 C, 3.6 V took 1.54 uA
+       of the pull-down's 2.3 uA (the review's runs, schematic).
+     - minor
+     - Not mended. Four weaker start-ups were tried (note 10 of the design
+       failures); the best drew 80 nA at most (array_bias bench, schematic)
+       and met the startup row, but left operating points of the channel
+       unsolved or unsettled in the whole sign-off run (extracted array), so
+       the old pull-up is kept.
+     - startup_current row (at most 100 nA) of signoff/array_bias.toml at
+       every corner and crossing, which misses at 1542 nA in the whole
+       sign-off run (schematic) and stands in signoff/pending; the startup
+       and supply rows in the same run (extracted array).
+   * - 10
+     - The untrimmed offset sigma of ten samples was taken over the offsets'
+       magnitudes, about 0.6 of the signed sigma for a zero-mean normal
+       spread (by calculation), and it ignored the mean.
+     - moderate
+     - The trim bench prints the signed untrimmed offset under
+       offset_untrimmed_na, so offset_untrimmed_sigma is the signed sigma.
+     - offset_untrimmed_sigma row in the sign-off run (0.999 to 1.063 nA
+       at the three corners, extracted array); tcltest
+       report-untrimmed-signed (tests/trim.test) holds the sign.
+   * - 11
+     - The crossings run before were ss at 85 C and ff at -20 C, 3.0 V.
+       ff at 85 C and 3.0 V, and the devices crossed against the passives
+       (ss with bcs, ff with wcs), had not been run.
+     - moderate
+     - Each block's shortest bench and the array's bench run once at all
+       five crossings with ``make crossings``, outside CI.
+     - ``make crossings`` (benches/crossings.toml and
+       benches/crossings_array.toml); results in the smoothread overview,
+       section 2, Results.
+   * - 12
+     - The pending list named parts not built under keys with a colon, which
+       the sign-off command reads as its own checks.
+     - minor
+     - A part not built is listed under a key with no colon, and a missed
+       figure under its sign-off key.
+     - signoff/pending, printed by every CI run.
+   * - 13
+     - A script that places the diode unit in a corner of the grid passes
+       DRC, LVS and every simulated row, because extraction is capacitance
+       only and the kit's mismatch does not depend on position. On silicon
+       a 0.05 mV/um gradient would then give about 0.7 nA at 200 nA (a hand
+       estimate, not simulated).
+     - moderate
+     - The centroid bench (layout/centroid.py) reads the GDS, finds the
+       units by connectivity and prints the distance in x and y from the
+       output units' gate-area centroid to the diode unit's; the
+       array_centroid row holds it at 0.1 um or less.
+     - array_centroid row of signoff/sr_mirror.toml; the fault
+       diode_in_corner swaps the diode unit with a corner unit in a copy and
+       must fail that row (caught at 10.33 um in the sign-off run); tcltest
+       centroid tests (tests/centroid.test) on placements of known answer
+       and a missing GDS.
+   * - 14
+     - The extracted array. Devices are renumbered by extraction, so a row
+       that reads each cascode's Vdsat as a device quantity cannot run there.
+     - moderate
+     - The margin rows live in a configuration of their own,
+       signoff/array_bias.toml, where sr_mirror stays schematic.
+     - cascode_margin and unit_margin rows of signoff/array_bias.toml in
+       every CI run.
+   * - 15
+     - A 4 % ratio error in the array leaves array_flat_field near its 6 nA
+       limit, which passes, while the channel's flat field would exceed
+       6 nA (a hand estimate from the ratio, not simulated).
+     - minor
+     - The array also holds its budgeted share, 1.5 nA (two sigma of a
+       0.5 % ratio over 150 nA), in a row of the project's own.
+     - array_flat_field_budget row of signoff/sr_mirror.toml, on the
+       extracted array at tt, ss and ff with ten samples (worst 0.741 nA in
+       the sign-off run).

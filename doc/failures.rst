@@ -62,3 +62,95 @@ Each note gives what failed, why, and what was changed.
    synthetic channel as the netlist, and ngspice keeps the first definition of
    a subcircuit, so the model was never simulated and every gain read 4.0
    mV/nA. The model tests use a netlist with no cells.
+
+9. **Diode-leg cascode in triode when hot.** The cascode bias of the centre
+   array was a replica stack of three 0.8u/7.5u devices carrying the PTAT bias
+   current, and the diode leg's cascode sat at -0.19 V of margin at ff, 85 C
+   (array_bias bench, schematic). Three biases were tried, each run with
+   ``signoff sim signoff/array_bias.toml array_bias`` at tt, ss, ff and both
+   passive crossings. (1) The old stack: the replica's Vsg rose with its PTAT
+   current while the units' fell with their own. (2) A 1.2u/10u device in
+   triode above a 12u/1u cascode replica: every cascode kept at least 97 mV,
+   but the units lost their own margin, down to -106 mV at ss, -20 C,
+   because the triode device's Vsd is PTAT while the units' Vsat is not.
+   (3) Two diode-connected devices, a 20u/2u in weak inversion that gives the
+   unit segments their Vsd and a 24u/1u cascode replica: the least cascode
+   margin is 78.5 mV (ff, 85 C, 3.6 V, in the whole sign-off run of
+   ``.ci/run``, schematic), and the units keep at least +14.8 mV except at
+   ff devices with wcs passives, 85 C, where they stand at -11.3 mV (3.0 V)
+   and -9.3 mV (3.6 V) (array_bias bench in ``make crossings``, schematic).
+   That figure is a stretch row (unit_margin), and the array alone keeps a
+   flat field of 0.038 nA there (``make crossings``, nominal devices,
+   extracted array). The third bias is the one built.
+
+10. **Start-up pull-up drew microamps; not mended.** The pull-up of the
+    bias's start-up node is three 0.3u/10u devices with their gates at VSS,
+    and draws 0.63 to 1.54 uA once the core runs (array_bias bench,
+    schematic, every corner and crossing). Four cures were tried, each with
+    ``signoff sim signoff/array_bias.toml array_bias`` at every corner and
+    crossing and a cold operating point of the startup bench at ss.
+    (1) A kick released by a node that the running core charges through a
+    small mirror, held low at power-up by a capacitor: it draws nothing, but
+    that node has no DC path once the supply is up, so a core stopped by a
+    glitch is not kicked again until the supply dips. It was not kept.
+    (2) A series stack of 24 0.3u/20u devices: 33 to 96 nA, but the
+    operating point failed at -20 C in every homotopy, ending with NaN at
+    every node. (3) One 0.3u/560u device: 33 to 80 nA, but the channel's
+    operating point at ss failed in gmin stepping, source stepping and the
+    transient fallback alike. Pull-ups of 0.3u/30u and 0.3u/100u solved
+    there and 0.3u/200u did not: the homotopy needs a strong pull-up while
+    gmin is large. (4) The keeper of (3) plus the old three-device kick,
+    gated by a node that a second 0.3u/560u device charges to VDD with no DC
+    current and a 150 fF capacitor holds low after a fast ramp: 33 to 80 nA
+    for good, the startup row met at tt, ss and ff on both ramps, and the
+    array's cold operating points solved by gmin stepping at all six cold
+    corners. In the whole sign-off run (``.ci/run`` in a fresh clone, the
+    channel with the extracted array), though, the input-stage loop and the
+    model bench at ff found no operating point, the trim hold at 85 C failed
+    at ss sample 1, and the array bench at ff sample 3 printed a flat field
+    of 4.56 nA from an operating point of the transient fallback, where the
+    old pull-up gives at most 0.65 nA over the ten samples (``signoff sim
+    signoff/sr_mirror.toml array --corner ff``, extracted array, on a copy
+    with each pull-up). At ff devices with wcs passives the loop benches
+    failed too (``make crossings``, extracted array). The old pull-up is
+    kept and the figure stands open in the pending list: the homotopy fails
+    at the rppd segment nodes, and that operating-point fault has to go
+    before a weak start-up can. Raising ngspice's DC iteration limit itl1
+    from 100 to 500 came from this work and is kept in every configuration
+    and in the operators' trim deck; with it, gmin stepping solved the
+    startup bench's reference at ff for (4), which had fallen back to a
+    transient whose 10 us left OUT 11 mV short.
+
+11. **Centroid bench refused for not reading the netlist.** The first
+    centroid bench read only the GDS, and the sign-off command refused a
+    command bench that never reads ``$SIGNOFF_NETLIST``. The bench now also
+    counts the devices gated on IN and IB in that netlist and fails unless
+    the drawn counts equal it, so a unit lost from the drawing is seen there
+    too.
+
+12. **Transient fallback left operating points unsettled.** Where gmin and
+    source stepping fail, ngspice runs a 10 us transient and takes its end as
+    the operating point. In cold operating points of the array at -20 C
+    (array_bias deck, schematic), the fallback's diode node stood 1.5 to
+    3 mV from the value that gmin stepping found for the same core with the
+    start-up of note 10, attempt 4, which leaves the core's DC state
+    unchanged. With that start-up, the least cascode margin at ff devices
+    with wcs passives, 85 C, 3.0 V read 98.6 mV from a cold point at 50 nA
+    and 106.2 mV from a point solved from its neighbour. The bench now
+    sweeps the input down from 375 nA, outside the range, so only that first
+    point starts cold and it is not judged; every judged point is solved
+    from its neighbour. The array bench (benches/array.sp) had the same
+    fault: at ff devices, -20 C, 3.0 V (``make crossings``, nominal devices,
+    extracted array) its cold first point at 50 nA gave a flat field of
+    0.759 nA, against 0.00013 nA now that the sweep also starts at 375 nA.
+
+13. **A trim hold sweep that ngspice aborted part way.** In a whole
+    sign-off run on the extracted array (``.ci/run`` in a fresh clone), the
+    hold of ff sample 3 at -20 C lost its operating point at the third
+    supply of its sweep, so ngspice wrote six of the nine values and the
+    sample failed, since the trim procedure retried only units whose files
+    were missing. A unit now also runs again, alone and from the snapshot's
+    node voltages, when a file is short of its count of values; the retry
+    solved that sample (the trim bench run by hand on the same netlist and
+    header). tcltest written-short, written-missing and written-pairs hold
+    the count check.

@@ -13,12 +13,15 @@ production.
 The eight neighbour stages pull their currents straight out of the summing
 node SUM. The centre current is copied eight times by nine matched 1:1 PMOS
 units in a 3x3 common-centroid array, so each unit carries one full pixel
-current. The transimpedance stage holds SUM at VREF.
+current. The transimpedance stage holds SUM at VREF. The centre array is
+drawn (layout/sr_mirror.py) and every bench of the channel simulates its
+extracted layout; the other blocks are schematic netlists with estimated
+wire loads.
 
 ```
  PIXN1..8 --[sr_input x8]-----------------------------+
                                                        |  SUM (held at VREF)
- PIXC -----[sr_input]--> sr_mirror 1:8 (3x3 CC) ------+---[sr_tia: OTA, Rf 500k rppd, Cf]--[sr_buffer]-- OUT (2 pF)
+ PIXC -----[sr_input]--> sr_mirror 1:8 (3x3 CC, drawn)+---[sr_tia: OTA, Rf 500k rppd, Cf]--[sr_buffer]-- OUT (2 pF)
                                                        |
  TRIM4..0 -[sr_dac: VREF/R_D reference, 5 bits]--------+
  sr_bias: beta multiplier with start-up --> bias currents to every block
@@ -36,52 +39,79 @@ The following table lists the ports of `smoothread` (cells/smoothread.spice).
 
 ## 2 Results
 
-All figures below come from one run of `make test` (tcltest, then
-`signoff run signoff/smoothread.toml`) in a fresh clone, on the schematic
-netlists with estimated wire loads, at the
-corners tt (3.3 V, 27 C), ss (3.0 V, -20 C, rppd and cmim wcs) and ff (3.6 V,
-85 C, bcs), unless the row names fewer. Rows with samples use ten fixed-seed
-mismatch samples at each corner. The centre mirror array is not drawn yet,
-so the rows that the specification states on the extracted array are met on
-the schematic array only. The following table gives the worst value of each
-row and where it occurred.
+All figures below come from one run of `.ci/run` (tcltest, then `signoff
+run` on signoff/array_bias.toml, signoff/smoothread.toml and
+signoff/sr_mirror.toml) in a fresh clone, which took 15.6 minutes on 8 cores.
+The View column says what was simulated. "Extracted array" means the
+channel, or the array alone, with sr_mirror extracted from its drawn layout
+(capacitance only, 128.3 fF of wiring, by the sign-off command's pex check)
+and every other block from its schematic with estimated wire loads;
+"schematic" means every block from its schematic. Rows run at the corners
+tt (3.3 V, 27 C), ss (3.0 V, -20 C, rppd and cmim wcs) and ff (3.6 V, 85 C,
+bcs) unless the row names fewer, and rows with samples use ten fixed-seed
+mismatch samples at each corner. The sign-off command's own lines call the
+channel's figures "schematic"; its note in the same run lists the blocks
+that it simulated from schematics, and sr_mirror is not among them.
 
-| Row | Limit | Worst (schematic) | Where |
-|---|---|---|---|
-| offset_trimmed, input-referred offset after trim, held over 3.0 to 3.6 V and -20 to 85 C | at most 2 nA | 0.697 nA | ff, sample 2 |
-| flat_field, nine equal inputs from 50 to 350 nA after trim | at most 6 nA | 1.495 nA | ff, sample 7 |
-| gain, untrimmed | 3.2 to 4.8 mV/nA | 3.639 to 4.366 mV/nA | ff and ss |
-| nonlinearity over -300 to +300 nA, share of 2.4 V | at most 0.3 % | 0.0003 % | ss, 85 C |
-| settling after the full-scale window step, centre to 50 nA | at most 20 us | 13.09 us | ff |
-| buffer_phase_margin at OUT = 0.17 to 2.83 V | at least 55 deg | 65.3 deg | ff |
-| tia_phase_margin at OUT = 0.17 to 2.83 V | at least 55 deg | 74.6 deg | ff |
-| input_stage_phase_margin at 50 and 350 nA | at least 55 deg | 63.5 deg | ss |
-| dac_reference_phase_margin | at least 55 deg | 72.1 deg | ff |
-| startup, 1 us and 100 us ramps | at most 100 us | 11.4 us | ff |
-| supply_current | at most 200 uA | 89.0 uA | tt |
-| function_typical, scan error against the ideal filter | at most 6 nA | 0.484 nA | tt |
-| function_corners, scan error after a two-point calibration | at most 6 nA | 0.082 nA | ff |
-| model_agreement, Verilog-A model against the transistors on gain | at most 3 % | 0.0013 % | ss |
-| noise, 100 Hz to 100 kHz (stretch, from .noise) | at most 0.2 nA | 0.046 nA | ff |
-| offset_untrimmed_sigma (reported) | none | 0.593 to 0.631 nA | sigma of ten samples at each corner |
+| Row | Limit | Worst | View | Where |
+|---|---|---|---|---|
+| offset_trimmed, input-referred offset after trim, held over 3.0 to 3.6 V and -20 to 85 C | at most 2 nA | 0.645 nA | extracted array | ff, sample 8 |
+| flat_field, nine equal inputs from 50 to 350 nA after trim | at most 6 nA | 1.409 nA | extracted array | ff, sample 8 |
+| gain, untrimmed | 3.2 to 4.8 mV/nA | 3.639 to 4.366 mV/nA | extracted array | ff and ss |
+| nonlinearity over -300 to +300 nA, share of 2.4 V | at most 0.3 % | 0.0003 % | extracted array | ss, 85 C |
+| settling after the full-scale window step, centre to 50 nA | at most 20 us | 13.02 us | extracted array | ff |
+| buffer_phase_margin at OUT = 0.17 to 2.83 V | at least 55 deg | 65.3 deg | extracted array | ff |
+| tia_phase_margin at OUT = 0.17 to 2.83 V | at least 55 deg | 74.6 deg | extracted array | ff |
+| input_stage_phase_margin at 50 and 350 nA | at least 55 deg | 63.5 deg | extracted array | ss |
+| dac_reference_phase_margin | at least 55 deg | 72.1 deg | extracted array | ff |
+| startup, 1 us and 100 us ramps | at most 100 us | 10.8 us | extracted array | ss |
+| supply_current | at most 200 uA | 89.0 uA | extracted array | tt |
+| function_typical, scan error against the ideal filter | at most 6 nA | 0.484 nA | extracted array | tt |
+| function_corners, scan error after a two-point calibration | at most 6 nA | 0.070 nA | extracted array | ff |
+| model_agreement, Verilog-A model against the transistors on gain | at most 3 % | 0.0019 % | extracted array | ff |
+| noise, 100 Hz to 100 kHz (stretch, from .noise) | at most 0.2 nA | 0.046 nA | extracted array | ff |
+| offset_untrimmed_sigma, signed (reported) | none | 0.999 to 1.063 nA | extracted array | sigma of ten samples at each corner |
+| array_flat_field, the array alone at VREF, 50 to 350 nA, less its error at 200 nA | at most 6 nA | 0.741 nA | extracted array | ss, sample 6 |
+| array_flat_field_budget, the array's share (project's own) | at most 1.5 nA | 0.741 nA | extracted array | ss, sample 6 |
+| array_centroid, output units' gate-area centroid from the diode unit's (project's own) | at most 0.1 um | 0 um | drawn GDS | x and y |
+| cascode_margin, Vsd less Vdsat of the nine cascodes, 50 to 350 nA (project's own) | at least 50 mV | 78.5 mV | schematic | ff, 85 C, 3.6 V |
+| unit_margin, the same for the units' drain-end segments (stretch, project's own) | at least 0 mV | -11.3 mV, missed | schematic | ff devices, wcs passives, 85 C, 3.0 V |
+| startup_current, start-up pull-up once the core runs (project's own) | at most 100 nA | 1542.5 nA, missed, open | schematic | ff, -20 C, 3.6 V |
 
-In the same run the trim bench chose codes 14 to 18, with residuals of at
-most 0.62 nA at the trim point, an LSB of 0.90 to 1.12 nA (rppd wcs to bcs),
-and steps between adjacent codes of 0.92 to 1.06 LSB. The run took 15.5
-minutes on 8 cores and ended SIGNOFF PASS. That verdict covers what the
-sign-off command checks. The centre array is not drawn, so the rows stated on
-the extracted array are met on the schematic only, and these items stand open
-in signoff/pending. Both planted faults were caught in that run: the input
-stage without its diode-stack load fails input_stage_phase_margin, and Rf
-drawn with 24 segments fails gain at ss and moves the model's gain with it.
+The drawn array (build/gds/sr_mirror.gds, from layout/sr_mirror.py) has zero
+DRC errors in the kit's KLayout deck, matches its schematic in LVS (66
+devices, 5 ports), covers 3720.5 um2 and carries 128.3 fF of extracted
+wiring, all from the same run. doc/img/sr_mirror_layout.png is rendered from
+that GDS by layout/render.py (`make png`).
+
+In the same run the trim bench chose codes 14 to 17, with residuals of at
+most 0.64 nA at the trim point, an LSB of 0.90 to 1.14 nA (rppd wcs to bcs),
+and steps between adjacent codes of 0.94 to 1.11 LSB. The signed untrimmed
+offsets of the thirty samples ran from -2.07 to +1.25 nA, with means of
+-0.14 to -0.19 nA at the three corners. The channel's and the array's
+configurations ended SIGNOFF PASS, and the array bias configuration ended
+SIGNOFF OPEN, with its start-up current in signoff/pending. The planted
+faults were caught in that run: the input stage without its diode-stack load
+fails input_stage_phase_margin, Rf drawn with 24 segments fails gain at ss
+and moves the model's gain with it, and the diode unit swapped with a corner
+unit in the layout script fails array_centroid at 10.33 um.
 
 The crossings that the corners leave out were run once, outside CI, with
-`signoff sim signoff/smoothread.toml transfer input_loop tia_loop buffer_loop
-dac_loop startup` on the schematic, at ss with `--at temp=85` and at ff with
-`--at temp=-20 --at vdd=3.0`. Every row met its limit there. The gain was
-4.446 mV/nA at ss, 85 C and 3.575 mV/nA at ff, -20 C, 3.0 V, and the least
-phase margins were 64.5 and 64.1 degrees (input stage) and 65.3 degrees
-(buffer at ff, -20 C).
+`make crossings`: the shortest bench of each block (transfer, input_loop,
+tia_loop, buffer_loop, dac_loop, startup) on the channel with the extracted
+array, and the array bench on the extracted array alone, with nominal
+devices, then the array bias bench (schematic). The crossings are ss at
+85 C, ff at -20 C and 3.0 V, ff at 85 C and 3.0 V, ss devices with bcs
+passives (3.0 V, -20 C) and ff devices with wcs passives (3.6 V, 85 C).
+Every locked row met its limit at each of them. The gain ran from 3.575
+mV/nA (bcs passives) to 4.446 mV/nA (wcs), the nonlinearity was at most
+0.0031 %, the least phase margins were 63.5 degrees (input stage, ff
+devices with wcs passives), 64.8 degrees (buffer, ff at 85 C and 3.0 V),
+73.5 degrees (TIA, ff at -20 C and 3.0 V) and 72.3 degrees (DAC reference,
+ff at 85 C and 3.0 V), start-up took at most 11.0 us, and the array
+alone had at most 0.038 nA of flat field (ff devices with wcs passives). The
+array bias rows are those of the table above, whose corners include both
+passive crossings.
 
 ## 3 Model
 
@@ -96,13 +126,17 @@ then compares the model's gain with the transistors' over d = -225 to +225 nA.
 ## 4 Use
 
 The project needs these tools on the machine: `signoff` (the sign-off
-command), ngspice, OpenVAF, Tcl 8.6 with tcllib, and the SG13G2 kit under
-`$PDK_ROOT`. `.ci/run` installs the Debian packages that are missing.
+command), ngspice, OpenVAF, KLayout, Magic, Netgen, Tcl 8.6 with tcllib, and
+the SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages that
+are missing.
 
 | Command | What it does |
 |---|---|
+| `make gds` | draws the centre array with the kit's PCells into build/gds/sr_mirror.gds (KLayout, layout/sr_mirror.py) |
+| `make png` | renders doc/img/sr_mirror_layout.png from that GDS (layout/render.py); the committed picture is made this way |
 | `make typical` | every bench once at tt through `signoff sim`, then the table of figures |
 | `make test` | tcltest, then `signoff run` whole on each configuration in signoff/, then signoff/pending |
+| `make crossings` | each block's shortest bench and the array's benches once at the five crossings, outside CI |
 | `make trim CORNER=ss SEED=3` | the three-point trim of one mismatch sample at 27 C and 3.3 V; writes build/trim/ss-seed3.code |
 | `make verify-trim CORNER=ss SEED=3` | holds that code at 3.0, 3.3 and 3.6 V and -20, 27 and 85 C |
 
@@ -114,10 +148,11 @@ which lists each figure not yet met and each part not yet built.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one leaf subcircuit a file, and the top level |
+| cells/ | one leaf subcircuit a file, and the top level; cells/sr_mirror.spice is also the LVS reference of the drawn array |
+| layout/ | the array's KLayout script, the centroid bench and the script that renders the layout picture |
 | models/ | the bench pixel model, the channel model (Verilog-A, compiled into build/ by `make`) and the model bench |
-| benches/ | ngspice decks, one a figure group, and their shared includes |
+| benches/ | ngspice decks, one a figure group, their shared includes, and the crossing configurations |
 | trim/ | the trim procedure |
-| tests/ | tcltest files, synthetic cases and the planted fault |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the notes on design failures |
+| tests/ | tcltest files, synthetic cases and the planted faults |
+| signoff/ | the three sign-off configurations (channel, drawn array, array bias), the locked limits and the pending list |
+| doc/ | the design review table, the notes on design failures, and the layout picture |
