@@ -41,7 +41,7 @@ The following table lists the ports of `smoothread` (cells/smoothread.spice).
 
 All figures below come from one run of `.ci/run` (tcltest, then `signoff
 run` on signoff/array_bias.toml, signoff/smoothread.toml and
-signoff/sr_mirror.toml) in a fresh clone, which took 15.6 minutes on 8 cores.
+signoff/sr_mirror.toml) in a fresh clone, which took 12.6 minutes on 8 cores.
 The View column says what was simulated. "Extracted array" means the
 channel, or the array alone, with sr_mirror extracted from its drawn layout
 (capacitance only, 128.3 fF of wiring, by the sign-off command's pex check)
