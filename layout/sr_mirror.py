@@ -325,77 +325,54 @@ rect(METAL3, in_x - WIRE / 2, in_lane, in_x + WIRE / 2, row_y(3) + height / 2)
 # cascode bias stack
 # ----------------------------------------------------------------------
 # The stack runs from ib beside the last cascode out to vdd at the ring.
-# A device longer than it is wide stands rotated with its drain at the
-# top; a wide one stands unrotated and mirrored, drain column on the left.
+# Every device is wider than it is long, so each stands unrotated and
+# mirrored: drain column on the left, source column on the right, each a
+# terminal (x, low, high).
 bias_top = ib_bottom - 0.45
+join_y   = bias_top - 0.5      # Metal1 joins from one device to the next
 x        = cascode_right + gap
 lowest   = bias_top
 source   = None
 
 
 def level(terminal, y):
-    """The height at which a wire meets a terminal; a column takes any y along it."""
-    kind, edge, low, high = terminal
+    """The height at which a wire meets a terminal column, within its length."""
+    _, low, high = terminal
     return min(max(y, low + WIRE / 2), high - WIRE / 2)
 
 
 for device in reversed(BIAS):
     width, length = device["w"], active_length(device["l"])
-    if length > width:
-        flipped = source is not None and source[0] == "strip" and source[2] < bias_top - 0.5
-        bottom  = bias_top - length
-        segment(x, bottom, width, device["l"], flipped)
-        strap(x, x + width, bottom, length, "bottom")
-        strap(x, x + width, bottom, length, "top")
-        drain_level  = strap_y(bottom, length, "bottom" if flipped else "top")
-        source_level = strap_y(bottom, length, "top" if flipped else "bottom")
-        drain   = ("strip", x, drain_level, drain_level)
-        after   = ("strip", x + width, source_level, source_level)
-
-        # gate out to the left gap and up to ib on Metal2
-        middle = bottom + length / 2
-        contact_x = x - gap / 2
-        rect(GATPOLY, contact_x, middle - 0.15, x, middle + 0.15)
-        gate_contact(contact_x, middle)
-        via1(contact_x, middle)
-        rect(METAL2, contact_x - WIRE / 2, middle, contact_x + WIRE / 2, ib_y)
-        via1(contact_x, ib_y)
-        end = x + width
-    else:
-        bottom = bias_top - width
-        trans  = pya.DCplxTrans(1, 180, True, x + length, bottom)
-        top.insert(pya.DCellInstArray(pmos(width, device["l"]).cell_index(), trans))
-        rect(GATPOLY, x + END, bias_top, x + END + device["l"], ib_y + 0.15)
-        gate_contact(x + END + device["l"] / 2, ib_y)
-        drain  = ("column", x + 0.15, bottom, bias_top)
-        after  = ("column", x + length - 0.15, bottom, bias_top)
-        end    = x + length
-
-        # A diode on its own drain takes its gate back to the bend before it,
-        # clear of the ib line, which stops at the last gate on ib.
-        if device["gate"] == "drain":
-            assert source is not None, "a drain-gated device cannot start the stack"
-            bend = x - gap / 2
-            rect(METAL1, bend - WIRE / 2, ib_y - WIRE / 2, x + END + device["l"] / 2 + CONTACT, ib_y + WIRE / 2)
-            rect(METAL1, bend - WIRE / 2, bias_top - 0.5, bend + WIRE / 2, ib_y)
+    assert length <= width, "a bias device must be wider than it is long"
     assert device["gate"] in ("ib", "drain")
-    assert device["gate"] == "ib" or length <= width, "only an unrotated device can take its gate to its drain"
-    if device["gate"] == "ib":
-        ib_right = end
+    bottom = bias_top - width
+    trans  = pya.DCplxTrans(1, 180, True, x + length, bottom)
+    top.insert(pya.DCellInstArray(pmos(width, device["l"]).cell_index(), trans))
+    rect(GATPOLY, x + END, bias_top, x + END + device["l"], ib_y + 0.15)
+    gate_contact(x + END + device["l"] / 2, ib_y)
+    drain  = (x + 0.15, bottom, bias_top)
+    end    = x + length
     lowest = min(lowest, bottom)
 
-    # drain to ib, or to the source before it
-    if source is None and drain[0] == "strip":
-        rect(METAL1, x, drain[2] - WIRE / 2, x + width, ib_y)
-    elif source is None:
-        rect(METAL1, drain[1] - WIRE / 2, bias_top - WIRE, drain[1] + WIRE / 2, ib_y)
+    # A diode on its own drain takes its gate back to the bend before it,
+    # clear of the ib line, which stops at the last gate on ib.
+    if device["gate"] == "drain":
+        assert source is not None, "a drain-gated device cannot start the stack"
+        bend = x - gap / 2
+        rect(METAL1, bend - WIRE / 2, ib_y - WIRE / 2, x + END + device["l"] / 2 + CONTACT, ib_y + WIRE / 2)
+        rect(METAL1, bend - WIRE / 2, join_y, bend + WIRE / 2, ib_y)
     else:
-        wanted = source[2] if source[0] == "strip" else drain[2] if drain[0] == "strip" else bias_top - 0.5
-        start, finish, bend = level(source, wanted), level(drain, wanted), x - gap / 2
-        rect(METAL1, source[1], start - WIRE / 2, bend + WIRE / 2, start + WIRE / 2)
+        ib_right = end
+
+    # drain to ib, or to the source before it
+    if source is None:
+        rect(METAL1, drain[0] - WIRE / 2, bias_top - WIRE, drain[0] + WIRE / 2, ib_y)
+    else:
+        start, finish, bend = level(source, join_y), level(drain, join_y), x - gap / 2
+        rect(METAL1, source[0], start - WIRE / 2, bend + WIRE / 2, start + WIRE / 2)
         rect(METAL1, bend - WIRE / 2, min(start, finish) - WIRE / 2, bend + WIRE / 2, max(start, finish) + WIRE / 2)
-        rect(METAL1, bend - WIRE / 2, finish - WIRE / 2, drain[1], finish + WIRE / 2)
-    source = after
+        rect(METAL1, bend - WIRE / 2, finish - WIRE / 2, drain[0], finish + WIRE / 2)
+    source = (end - 0.15, bottom, bias_top)
     x = end + gap
 
 stack_right = end
@@ -420,8 +397,8 @@ rect(PSD, cascode_x0 - 0.4, min(cascode_y, lowest) - 0.4, stack_right + 0.4, ib_
 tap_ring("ntap1", inner_left - TAP, inner_bottom - TAP, inner_right + TAP, inner_top + TAP)
 rect(METAL1, inner_left - 0.3, row_y(0) + STRAP[0], spine_left, row_y(4) + height - STRAP[0])
 rect(METAL1, spine_left - 0.2, row_y(4) + height - STRAP[1], spine_right + 0.2, inner_top + 0.1)
-supply_y = level(supply, bias_top - 0.5)
-rect(METAL1, supply[1], supply_y - WIRE / 2, inner_right + 0.3, supply_y + WIRE / 2)
+supply_y = level(supply, join_y)
+rect(METAL1, supply[0], supply_y - WIRE / 2, inner_right + 0.3, supply_y + WIRE / 2)
 
 # well, thick oxide and substrate taps
 well = (inner_left - TAP - 0.7, inner_bottom - TAP - 0.7, inner_right + TAP + 0.7, inner_top + TAP + 0.7)
