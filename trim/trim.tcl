@@ -108,17 +108,14 @@ proc trim::written {dir files {counts {}}} {
     foreach file $files count $counts {
         set path [file join $dir $file]
         if {![file exists $path] || [file size $path] == 0} { return 0 }
-        if {$count ne "" && [trim::line_count $path] != $count} { return 0 }
+        if {$count ne "" && [llength [trim::lines $path]] != $count} { return 0 }
     }
     return 1
 }
 
-proc trim::line_count {path} {
-    set count 0
-    foreach line [split [trim::read_file $path] \n] {
-        if {[string trim $line] ne ""} { incr count }
-    }
-    return $count
+# The lines of a file that are not blank.
+proc trim::lines {path} {
+    return [lsearch -all -inline -not -regexp [split [trim::read_file $path] \n] {^\s*$}]
 }
 
 # A finite real number; Tcl's own test also takes nan and inf.
@@ -144,8 +141,7 @@ proc trim::nodesets {dir} {
 # or a count other than expected, makes the run void.
 proc trim::values {path count} {
     set found {}
-    foreach line [split [trim::read_file $path] \n] {
-        if {[string trim $line] eq ""} { continue }
+    foreach line [trim::lines $path] {
         set words [regexp -all -inline {\S+} $line]
         set value [lindex $words end]
         if {[llength $words] != 2 || ![trim::is_number $value]} { error "trim: garbled line '$line' in $path" }
