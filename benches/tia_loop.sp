@@ -20,11 +20,6 @@ iinj  0       sum  dc 0 ac 0
 .control
 set probe_x = tiainn
 set probe_y = sum
-.include level.inc
-foreach level 0.17 0.6 1.5 2.4 2.83
-  let dh_level = ($level - $out_mid)/$out_slope
-  alter vhalf dc = $&dh_level
-  .include loop_probe.inc
-end
+.include output_levels.inc
 .endc
 .end

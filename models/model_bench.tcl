@@ -3,10 +3,10 @@
 # model_bench.tcl  -  Verilog-A model gain against the transistors
 # ----------------------------------------------------------------------
 package require Tcl 8.6
-source [file join [file dirname [file dirname [file normalize [info script]]]] trim trim.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib spice.tcl]
 
 namespace eval model {
-    variable root $trim::root
+    variable root $spice::root
 }
 
 # Rf, the closed-loop transresistance and the mirror ratio from the blocks.
@@ -21,8 +21,8 @@ proc model::parameters {dir header netlist} {
     set text [join [list "* smoothread model parameters" ".include \"$header\"" ".include \"$netlist\"" \
         ".include \"$root/models/blocks.inc\"" ".control" $control ".endc" ".end"] \n]
     file delete $file
-    trim::ngspice $dir blocks $text
-    if {![trim::written $dir blocks.txt]} { error "model: the block fixtures gave no result; see [file join $dir blocks.log]" }
+    spice::ngspice $dir blocks $text
+    if {![spice::written $dir blocks.txt]} { error "model: the block fixtures gave no result; see [file join $dir blocks.log]" }
     lassign [model::read_blocks $file] rf loop_rf ratio
     return [dict create rf $rf ratio $ratio loop [expr {$loop_rf / ($rf - $loop_rf)}]]
 }
@@ -30,31 +30,33 @@ proc model::parameters {dir header netlist} {
 # Rf, the closed-loop transresistance and the ratio from a wrdata row.
 proc model::read_blocks {file} {
     # wrdata puts the sweep value before each vector; the first row is read
-    set words [regexp -all -inline {\S+} [lindex [split [string trim [trim::read_file $file]] \n] 0]]
+    set words [regexp -all -inline {\S+} [lindex [split [string trim [spice::read_file $file]] \n] 0]]
     if {[llength $words] != 6} { error "model: garbled block results in $file" }
     lassign $words - rf - loop_rf - ratio
     foreach value [list $rf $loop_rf $ratio] {
-        if {![trim::is_number $value] || $value <= 0} { error "model: block result '$value' is not a positive number" }
+        if {![spice::is_number $value] || $value <= 0} { error "model: block result '$value' is not a positive number" }
     }
     if {$loop_rf >= $rf} { error "model: the closed loop gives more than Rf, so the loop gain is not finite and positive" }
     return [list $rf $loop_rf $ratio]
 }
 
-# Gain in mV/nA of whatever top level trim::top names, from the three points.
+# Gain in mV/nA of whatever top level spice::top names, between d = -225
+# and +225 nA.
 proc model::gain {dir header netlist name {extra {}}} {
-    set control [join [list "alter vcode dc = 16" "dc [trim::three_points]" [trim::write $dir $name]] \n]
+    set control [join [list "alter vcode dc = 16" "dc vhalf -0.225 0.225 0.45" [spice::write $dir $name]] \n]
     file delete [file join $dir $name.txt]
-    trim::ngspice $dir $name [trim::deck $header $netlist $control $extra]
-    if {![trim::written $dir $name.txt]} { error "model: no transfer from the $name run; see [file join $dir $name.log]" }
-    return [expr {1e3 * [trim::gain [trim::values [file join $dir $name.txt] 3]]}]
+    spice::ngspice $dir $name [spice::deck $header $netlist $control $extra]
+    if {![spice::written $dir $name.txt]} { error "model: no transfer from the $name run; see [file join $dir $name.log]" }
+    lassign [spice::values [file join $dir $name.txt] 2] low high
+    return [expr {1e3 * ($high - $low) / 450.0}]
 }
 
 proc model::compare {dir header netlist transistor_top} {
     variable root
     set found [model::parameters $dir $header $netlist]
-    set trim::top $transistor_top
+    set spice::top $transistor_top
     set transistors [model::gain $dir $header $netlist transistors]
-    set trim::top [file join $root models smoothread_model.spice]
+    set spice::top [file join $root models smoothread_model.spice]
     set extra [list [format ".param model_rf=%.9g model_ratio=%.9g model_loop=%.9g" \
         [dict get $found rf] [dict get $found ratio] [dict get $found loop]]]
     set model [model::gain $dir $header $netlist model $extra]

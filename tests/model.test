@@ -9,7 +9,7 @@ source [file join [file dirname $here] models model_bench.tcl]
 set cases [file join $here cases]
 set work [file join [file dirname $here] build tests model]
 file mkdir $work
-lassign [trim::operator_header $work tt 0] header
+lassign [spice::corner_header $work tt 0] header
 set synthetic [file join $cases offset_positive.spice]
 
 test blocks-read {Rf, the loop transresistance and the ratio are read in order} -body {
@@ -27,12 +27,12 @@ test blocks-open-loop {a closed loop above Rf is refused} -body {
 # The synthetic channel has 4.0 mV/nA exactly. The model gives
 # 4 rf (1 + ratio) loop / (1 + loop) per ampere.
 test gain-synthetic {the ideal synthetic channel measures 4.0 mV/nA} -body {
-    set trim::top ""
+    set spice::top ""
     format %.4f [model::gain $work $header $synthetic synthetic]
 } -result 4.0000
 
 proc model_gain {rf ratio loop} {
-    set trim::top [file join $model::root models smoothread_model.spice]
+    set spice::top [file join $model::root models smoothread_model.spice]
     model::gain $::work $::header [file join $::cases no_cells.spice] model \
         [list ".param model_rf=$rf model_ratio=$ratio model_loop=$loop"]
 }
@@ -50,7 +50,7 @@ test gain-model-loop {a loop gain of 9 keeps nine tenths} -body {
 } -result 3.6000
 
 test gain-no-netlist {a missing netlist fails} -body {
-    set trim::top ""
+    set spice::top ""
     model::gain $work $header [file join $cases no_such_netlist.spice] synthetic
 } -returnCodes error -match glob -result {*cannot read*}
 

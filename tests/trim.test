@@ -87,32 +87,32 @@ test dac-reversed {a DAC that lowers the offset with the code is refused} -body 
 # input checks
 # ----------------------------------------------------------------------
 test values-garbled {a garbled ngspice value voids the run} -body {
-    trim::values [file join $cases garbled_output.txt] 3
+    spice::values [file join $cases garbled_output.txt] 3
 } -returnCodes error -match glob -result {*garbled*}
 
 test values-nan {a value that is not a number voids the run} -body {
-    trim::values [file join $cases nan_output.txt] 3
+    spice::values [file join $cases nan_output.txt] 3
 } -returnCodes error -match glob -result {*garbled*}
 
 test values-short {a missing value voids the run} -body {
-    trim::values [file join $cases short_output.txt] 3
+    spice::values [file join $cases short_output.txt] 3
 } -returnCodes error -match glob -result {*expected 3*}
 
 # A sweep that ngspice aborted part way leaves a short file, which must count
 # as unwritten so that its unit runs again.
 test written-short {a file short of its count is not written} -body {
-    list [trim::written $cases short_output.txt 3] [trim::written $cases short_output.txt 2] \
-        [trim::written $cases short_output.txt]
+    list [spice::written $cases short_output.txt 3] [spice::written $cases short_output.txt 2] \
+        [spice::written $cases short_output.txt]
 } -result {0 1 1}
 
 test written-missing {a missing file is not written, whatever its count} -body {
-    list [trim::written $cases no_such_output.txt] [trim::written $cases no_such_output.txt 3]
+    list [spice::written $cases no_such_output.txt] [spice::written $cases no_such_output.txt 3]
 } -result {0 0}
 
 test written-pairs {each file is held to its own count} -body {
-    list [trim::written $cases {short_output.txt short_output.txt} {2 3}] \
-        [trim::written $cases {short_output.txt short_output.txt} {3 2}] \
-        [trim::written $cases {short_output.txt short_output.txt} {2 2}]
+    list [spice::written $cases {short_output.txt short_output.txt} {2 3}] \
+        [spice::written $cases {short_output.txt short_output.txt} {3 2}] \
+        [spice::written $cases {short_output.txt short_output.txt} {2 2}]
 } -result {0 0 1}
 
 # What a script prints to stdout, caught by a stand-in puts
@@ -141,7 +141,7 @@ test report-untrimmed-signed {the untrimmed offset is printed with its sign} -bo
 } -result {-4.6000 0.1000}
 
 test values-missing {a missing output file voids the run} -body {
-    trim::values [file join $cases no_such_output.txt] 3
+    spice::values [file join $cases no_such_output.txt] 3
 } -returnCodes error -match glob -result {*cannot read*}
 
 # ----------------------------------------------------------------------
@@ -149,8 +149,8 @@ test values-missing {a missing output file voids the run} -body {
 # ----------------------------------------------------------------------
 set work [file join [file dirname $here] build tests trim]
 file mkdir $work
-set trim::top ""
-lassign [trim::operator_header $work tt 0] header
+set spice::top ""
+lassign [spice::corner_header $work tt 0] header
 
 test search-positive {an offset of +3.3 nA trims to code 12} -body {
     set found [trim::search $work $header [file join $cases offset_positive.spice]]
@@ -179,6 +179,6 @@ test search-no-netlist {a missing netlist fails} -body {
 
 test search-broken {a netlist that ngspice cannot read fails} -body {
     trim::search $work $header [file join $cases broken_channel.spice]
-} -returnCodes error -match glob -result {trim: *}
+} -returnCodes error -match glob -result {spice: *}
 
 cleanupTests

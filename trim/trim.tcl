@@ -3,9 +3,10 @@
 # trim.tcl  -  three-point offset trim, hold and flat-field check
 # ----------------------------------------------------------------------
 package require Tcl 8.6
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib spice.tcl]
 
 namespace eval trim {
-    variable root     [file dirname [file dirname [file normalize [info script]]]]
+    variable root     $spice::root
     variable vref     1.5
     variable points   {-225.0 0.0 225.0}
     variable codes    32
@@ -17,156 +18,14 @@ namespace eval trim {
     variable hold_vdd  {3.0 3.3 3.6}
     variable hold_temp {-20.0 27.0 85.0}
     variable flat      {50 100 150 200 250 300 350}
-    variable top       ""
-}
-
-# ----------------------------------------------------------------------
-# deck assembly and ngspice
-# ----------------------------------------------------------------------
-# The top level is read without its .include lines, because the leaf
-# cells come from the netlist that is being judged.
-proc trim::top_text {path} {
-    if {$path eq ""} { return "" }
-    set text ""
-    foreach line [split [trim::read_file $path] \n] {
-        if {![regexp -nocase {^\s*\.include\s} $line]} { append text $line \n }
-    }
-    return $text
-}
-
-proc trim::read_file {path} {
-    if {![file readable $path]} { error "trim: cannot read $path" }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc trim::deck {header netlist control {extra {}}} {
-    variable root
-    variable top
-    foreach path [list $header $netlist] {
-        if {![file readable $path]} { error "trim: cannot read $path" }
-    }
-    set lines [list "* smoothread trim run" \
-        ".include \"$header\"" ".include \"$netlist\"" [trim::top_text $top] \
-        ".include \"$root/benches/channel.inc\"" ".include \"$root/benches/sweep.inc\"" \
-        "vdd  vdd  0  {vdd}" \
-        "xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8" \
-        "+    trim4 trim3 trim2 trim1 trim0 out smoothread" \
-        "" "* trim pins decoded from one code source, at the rails of VDD as it is swept" \
-        "vcode  code  0  dc 16"]
-    foreach bit {4 3 2 1 0} {
-        set weight [expr {1 << $bit}]
-        lappend lines [format "btrim%d  trim%d  0  v = v(vdd)*(floor(v(code)/%d + 1e-3) - 2*floor(v(code)/%d + 1e-3))" \
-            $bit $bit $weight [expr {2 * $weight}]]
-    }
-    lappend lines {*}$extra ".control" $control ".endc" ".end"
-    return [join $lines \n]
-}
-
-# Runs one deck and returns its log. Whether each analysis gave its
-# result is judged by the files it was to write, never by the exit code.
-proc trim::ngspice {dir name text} {
-    set deck [file join $dir $name.sp]
-    set log  [file join $dir $name.log]
-    set channel [open $deck w]
-    puts $channel $text
-    close $channel
-    catch {exec ngspice -b $deck >& $log}
-    return [trim::read_file $log]
-}
-
-# Runs units, each {control files ?counts?}, in one deck. ngspice finds some
-# operating points of this channel only from a good start, so a unit whose
-# files are missing, or short of their counts of values (a sweep that ngspice
-# aborted part way), runs again alone, from the node voltages of the
-# snapshot operating point. A unit that fails twice is an error.
-proc trim::session {dir name header netlist units} {
-    set control {}
-    foreach unit $units {
-        lassign $unit lines files
-        foreach file $files { file delete [file join $dir $file] }
-        lappend control "destroy all" $lines
-    }
-    trim::ngspice $dir $name [trim::deck $header $netlist [join $control \n]]
-    set index 0
-    foreach unit $units {
-        lassign $unit lines files counts
-        if {[trim::written $dir $files $counts]} { continue }
-        foreach file $files { file delete [file join $dir $file] }
-        set retry $name.retry[incr index]
-        trim::ngspice $dir $retry [trim::deck $header $netlist $lines [trim::nodesets $dir]]
-        if {![trim::written $dir $files $counts]} {
-            error "trim: ngspice found no operating point for [join $files {, }]; see [file join $dir $retry.log]"
-        }
-    }
-}
-
-# Every file is there and not empty, and holds its count of lines, if given.
-proc trim::written {dir files {counts {}}} {
-    foreach file $files count $counts {
-        set path [file join $dir $file]
-        if {![file exists $path] || [file size $path] == 0} { return 0 }
-        if {$count ne "" && [llength [trim::lines $path]] != $count} { return 0 }
-    }
-    return 1
-}
-
-# The lines of a file that are not blank.
-proc trim::lines {path} {
-    return [lsearch -all -inline -not -regexp [split [trim::read_file $path] \n] {^\s*$}]
-}
-
-# A finite real number; Tcl's own test also takes nan and inf.
-proc trim::is_number {word} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]
-}
-
-# .nodeset lines from the snapshot, less the nodes that a code sets.
-proc trim::nodesets {dir} {
-    set path [file join $dir snapshot.txt]
-    if {![file exists $path]} { return {} }
-    set lines {}
-    foreach line [split [trim::read_file $path] \n] {
-        if {[regexp {^(\S+) = (\S+)$} $line -> node value] && ![string match *#* $node] &&
-            ![regexp {^(code|trim\d)$} $node] && [trim::is_number $value]} {
-            lappend lines ".nodeset v($node)=$value"
-        }
-    }
-    return $lines
-}
-
-# The output column of a file from wrdata. A value that is not a number,
-# or a count other than expected, makes the run void.
-proc trim::values {path count} {
-    set found {}
-    foreach line [trim::lines $path] {
-        set words [regexp -all -inline {\S+} $line]
-        set value [lindex $words end]
-        if {[llength $words] != 2 || ![trim::is_number $value]} { error "trim: garbled line '$line' in $path" }
-        lappend found $value
-    }
-    if {[llength $found] != $count} {
-        error "trim: expected $count values in $path, ngspice gave [llength $found]"
-    }
-    return $found
 }
 
 # ----------------------------------------------------------------------
 # control text
 # ----------------------------------------------------------------------
-proc trim::condition {vdd temp} {
-    return "option temp=$temp\nalter vdd dc = $vdd"
-}
-
 # d = -225, 0 and +225 nA about a 200 nA mean; the inner sweep of a DC run
 proc trim::three_points {} {
     return "vhalf -0.225 0.225 0.225"
-}
-
-proc trim::write {dir name} {
-    return "wrdata [file join $dir $name.txt] v(out)"
 }
 
 # Consecutive groups of three outputs, one group a code or a condition.
@@ -290,16 +149,16 @@ proc trim::measure {dir header netlist name codes table} {
     variable trim_temp
     set units {}
     if {$name eq "search"} {
-        lappend units [list [join [list [trim::condition $trim_vdd $trim_temp] "alter vcode dc = 16" \
+        lappend units [list [join [list [spice::condition $trim_vdd $trim_temp] "alter vcode dc = 16" \
             "op" "print all > [file join $dir snapshot.txt]"] \n] snapshot.txt]
     }
     foreach code $codes {
-        lappend units [list [join [list [trim::condition $trim_vdd $trim_temp] "alter vcode dc = $code" \
-            "dc [trim::three_points]" [trim::write $dir $name$code]] \n] $name$code.txt 3]
+        lappend units [list [join [list [spice::condition $trim_vdd $trim_temp] "alter vcode dc = $code" \
+            "dc [trim::three_points]" [spice::write $dir $name$code]] \n] $name$code.txt 3]
     }
-    trim::session $dir $name $header $netlist $units
+    spice::session $dir $name $header $netlist $units
     foreach code $codes {
-        dict set table $code [trim::values [file join $dir $name$code.txt] 3]
+        dict set table $code [spice::values [file join $dir $name$code.txt] 3]
     }
     return $table
 }
@@ -339,27 +198,27 @@ proc trim::hold {dir header netlist code flat_vdd flat_temp} {
     set units {}
     foreach temp $hold_temp {
         lappend units [list [join [list "alter vcode dc = $code" "option temp=$temp" \
-            "dc [trim::three_points] vdd $supply" [trim::write $dir hold$temp]] \n] hold$temp.txt \
+            "dc [trim::three_points] vdd $supply" [spice::write $dir hold$temp]] \n] hold$temp.txt \
             [expr {3 * [llength $hold_vdd]}]]
     }
     set first [lindex $flat 0]
     set step [expr {[lindex $flat 1] - $first}]
-    lappend units [list [join [list "alter vcode dc = $code" [trim::condition $flat_vdd $flat_temp] \
-        "dc [trim::three_points]" [trim::write $dir flatgain] \
+    lappend units [list [join [list "alter vcode dc = $code" [spice::condition $flat_vdd $flat_temp] \
+        "dc [trim::three_points]" [spice::write $dir flatgain] \
         "alter vhalf dc = 0" [format "dc vmean %g %g %g" [expr {$first * 1e-3}] [expr {[lindex $flat end] * 1e-3}] [expr {$step * 1e-3}]] \
-        [trim::write $dir flat]] \n] {flatgain.txt flat.txt} [list 3 [llength $flat]]]
-    trim::session $dir hold $header $netlist $units
+        [spice::write $dir flat]] \n] {flatgain.txt flat.txt} [list 3 [llength $flat]]]
+    spice::session $dir hold $header $netlist $units
 
     set held {}
     foreach temp $hold_temp {
-        set groups [trim::triples [trim::values [file join $dir hold$temp.txt] [expr {3 * [llength $hold_vdd]}]]]
+        set groups [trim::triples [spice::values [file join $dir hold$temp.txt] [expr {3 * [llength $hold_vdd]}]]]
         foreach vdd $hold_vdd group $groups {
             lappend held [list $vdd $temp [lindex [trim::offsets $group] 1]]
         }
     }
-    set gain [trim::gain [trim::values [file join $dir flatgain.txt] 3]]
+    set gain [trim::gain [spice::values [file join $dir flatgain.txt] 3]]
     set flat_errors {}
-    foreach current $flat output [trim::values [file join $dir flat.txt] [llength $flat]] {
+    foreach current $flat output [spice::values [file join $dir flat.txt] [llength $flat]] {
         lappend flat_errors [list $current [expr {($output - $vref) / $gain}]]
     }
     return [dict create held $held flat $flat_errors]
@@ -410,85 +269,16 @@ proc trim::report {found kept} {
 # ----------------------------------------------------------------------
 # operator runs: make trim and make verify-trim
 # ----------------------------------------------------------------------
-# The [[corner]] tables of the locked limits file, as a dict of dicts.
-proc trim::corners {path} {
-    set table [dict create]
-    set name ""
-    foreach line [split [trim::read_file $path] \n] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            set name ""
-            set inside [expr {$line eq {[[corner]]}}]
-            continue
-        }
-        if {![info exists inside] || !$inside} { continue }
-        if {[regexp {^(\w+)\s*=\s*"([^"]*)"} $line -> key value]} {
-            if {$key eq "name"} { set name $value; dict set table $name [dict create res typ cap typ hbt typ] }
-            if {$name ne ""} { dict set table $name $key $value }
-        } elseif {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> key value] && $name ne ""} {
-            dict set table $name $key $value
-        } elseif {[regexp {^params\s*=\s*\{(.*)\}} $line -> inner] && $name ne ""} {
-            foreach {- key value} [regexp -all -inline {(\w+)\s*=\s*([-+0-9.eE]+)} $inner] {
-                dict set table $name param_$key $value
-            }
-        }
-    }
-    return $table
-}
-
-# Model header and start-up file for one corner and mismatch seed, as
-# the sign-off command writes them.
-proc trim::operator_header {dir corner seed} {
-    variable root
-    if {![info exists ::env(PDK_ROOT)]} { error "trim: PDK_ROOT is not set" }
-    set corners [trim::corners [file join $root signoff smoothread.limits.toml]]
-    if {![dict exists $corners $corner]} { error "trim: no corner $corner in the limits file" }
-    set entry [dict get $corners $corner]
-    set process [dict get $entry process]
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set end [expr {$seed > 0 ? "_mismatch" : ""}]
-    set diode [expr {$process in {ss ff} ? $process : "tt"}]
-    set lines [list \
-        ".lib $models/cornerMOSlv.lib mos_$process$end" \
-        ".lib $models/cornerMOShv.lib mos_$process$end" \
-        ".lib $models/cornerRES.lib res_[dict get $entry res]$end" \
-        ".lib $models/cornerCAP.lib cap_[dict get $entry cap]$end" \
-        ".lib $models/cornerHBT.lib hbt_[dict get $entry hbt]$end" \
-        ".lib $models/cornerDIO.lib dio_$diode" \
-        ".include $models/sg13g2_bondpad.lib" \
-        ".option seed=[expr {max($seed, 1)}] method=gear reltol=1e-4 itl1=500" \
-        ".temp [dict get $entry temp]" \
-        ".param vdd=[dict get $entry vdd]"]
-    dict for {key value} $entry {
-        if {[string match param_* $key]} { lappend lines ".param [string range $key 6 end]=$value" }
-    }
-    set header [file join $dir header.spice]
-    set channel [open $header w]
-    puts $channel [join $lines \n]
-    close $channel
-
-    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set init [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"]
-    foreach file [lsort [glob -directory $osdi *.osdi]] { lappend init "osdi $file" }
-    foreach file {pixel.osdi smoothread.osdi} { lappend init "osdi [file join $root build $file]" }
-    set channel [open [file join $dir .spiceinit] w]
-    puts $channel [join $init \n]
-    close $channel
-    set ::env(SPICE_USERINIT_DIR) $dir
-    return [list $header [dict get $entry vdd] [dict get $entry temp]]
-}
-
 proc trim::operator {command corner seed} {
     variable root
-    variable top
     set dir [file join $root build trim $corner-seed$seed]
     file mkdir $dir
-    set top [file join $root cells smoothread.spice]
-    lassign [trim::operator_header $dir $corner $seed] header vdd temp
+    set spice::top [file join $root cells smoothread.spice]
+    lassign [spice::corner_header $dir $corner $seed] header vdd temp
     set netlist [file join $dir cells.spice]
     set channel [open $netlist w]
     foreach cell {sr_bias sr_input sr_mirror sr_dac sr_tia sr_buffer} {
-        puts $channel [trim::read_file [file join $root cells $cell.spice]]
+        puts $channel [spice::read_file [file join $root cells $cell.spice]]
     }
     close $channel
     set record [file join $root build trim $corner-seed$seed.code]
@@ -507,7 +297,7 @@ proc trim::operator {command corner seed} {
     }
 
     if {![file readable $record]} { error "trim: no trim record $record; run make trim first" }
-    set saved [trim::read_file $record]
+    set saved [spice::read_file $record]
     if {![regexp {code\s+(\d+)} $saved -> code]} { error "trim: $record holds no code" }
     set kept [trim::hold $dir $header $netlist $code $vdd $temp]
     set worst 0.0
@@ -532,8 +322,7 @@ proc trim::main {argv} {
     }
     switch -- $command {
         bench {
-            variable top
-            set top [file join $trim::root cells smoothread.spice]
+            set spice::top [file join $trim::root cells smoothread.spice]
             trim::bench
             return 0
         }

@@ -1,0 +1,223 @@
+# ----------------------------------------------------------------------
+# spice.tcl  -  channel decks, ngspice runs and their output files
+# ----------------------------------------------------------------------
+package require Tcl 8.6
+
+namespace eval spice {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable top  ""
+}
+
+# ----------------------------------------------------------------------
+# deck assembly and ngspice
+# ----------------------------------------------------------------------
+# The top level is read without its .include lines, because the leaf
+# cells come from the netlist that is being judged.
+proc spice::top_text {path} {
+    if {$path eq ""} { return "" }
+    set text ""
+    foreach line [split [spice::read_file $path] \n] {
+        if {![regexp -nocase {^\s*\.include\s} $line]} { append text $line \n }
+    }
+    return $text
+}
+
+proc spice::read_file {path} {
+    if {![file readable $path]} { error "spice: cannot read $path" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spice::deck {header netlist control {extra {}}} {
+    variable root
+    variable top
+    foreach path [list $header $netlist] {
+        if {![file readable $path]} { error "spice: cannot read $path" }
+    }
+    set lines [list "* smoothread channel run" \
+        ".include \"$header\"" ".include \"$netlist\"" [spice::top_text $top] \
+        ".include \"$root/benches/channel.inc\"" ".include \"$root/benches/sweep.inc\"" \
+        "vdd  vdd  0  {vdd}" \
+        "xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8" \
+        "+    trim4 trim3 trim2 trim1 trim0 out smoothread" \
+        "" "* trim pins decoded from one code source, at the rails of VDD as it is swept" \
+        "vcode  code  0  dc 16"]
+    foreach bit {4 3 2 1 0} {
+        set weight [expr {1 << $bit}]
+        lappend lines [format "btrim%d  trim%d  0  v = v(vdd)*(floor(v(code)/%d + 1e-3) - 2*floor(v(code)/%d + 1e-3))" \
+            $bit $bit $weight [expr {2 * $weight}]]
+    }
+    lappend lines {*}$extra ".control" $control ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Runs one deck and returns its log. Whether each analysis gave its
+# result is judged by the files it was to write, never by the exit code.
+proc spice::ngspice {dir name text} {
+    set deck [file join $dir $name.sp]
+    set log  [file join $dir $name.log]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    catch {exec ngspice -b $deck >& $log}
+    return [spice::read_file $log]
+}
+
+# Runs units, each {control files ?counts?}, in one deck. ngspice finds some
+# operating points of this channel only from a good start, so a unit whose
+# files are missing, or short of their counts of values (a sweep that ngspice
+# aborted part way), runs again alone, from the node voltages of the
+# snapshot operating point. A unit that fails twice is an error.
+proc spice::session {dir name header netlist units} {
+    set control {}
+    foreach unit $units {
+        lassign $unit lines files
+        foreach file $files { file delete [file join $dir $file] }
+        lappend control "destroy all" $lines
+    }
+    spice::ngspice $dir $name [spice::deck $header $netlist [join $control \n]]
+    set index 0
+    foreach unit $units {
+        lassign $unit lines files counts
+        if {[spice::written $dir $files $counts]} { continue }
+        foreach file $files { file delete [file join $dir $file] }
+        set retry $name.retry[incr index]
+        spice::ngspice $dir $retry [spice::deck $header $netlist $lines [spice::nodesets $dir]]
+        if {![spice::written $dir $files $counts]} {
+            error "spice: ngspice found no operating point for [join $files {, }]; see [file join $dir $retry.log]"
+        }
+    }
+}
+
+# Every file is there and not empty, and holds its count of lines, if given.
+proc spice::written {dir files {counts {}}} {
+    foreach file $files count $counts {
+        set path [file join $dir $file]
+        if {![file exists $path] || [file size $path] == 0} { return 0 }
+        if {$count ne "" && [llength [spice::lines $path]] != $count} { return 0 }
+    }
+    return 1
+}
+
+# The lines of a file that are not blank.
+proc spice::lines {path} {
+    return [lsearch -all -inline -not -regexp [split [spice::read_file $path] \n] {^\s*$}]
+}
+
+# A finite real number; Tcl's own test also takes nan and inf.
+proc spice::is_number {word} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]
+}
+
+# .nodeset lines from the snapshot, less the nodes that a code sets.
+proc spice::nodesets {dir} {
+    set path [file join $dir snapshot.txt]
+    if {![file exists $path]} { return {} }
+    set lines {}
+    foreach line [split [spice::read_file $path] \n] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> node value] && ![string match *#* $node] &&
+            ![regexp {^(code|trim\d)$} $node] && [spice::is_number $value]} {
+            lappend lines ".nodeset v($node)=$value"
+        }
+    }
+    return $lines
+}
+
+# The output column of a file from wrdata. A value that is not a number,
+# or a count other than expected, makes the run void.
+proc spice::values {path count} {
+    set found {}
+    foreach line [spice::lines $path] {
+        set words [regexp -all -inline {\S+} $line]
+        set value [lindex $words end]
+        if {[llength $words] != 2 || ![spice::is_number $value]} { error "spice: garbled line '$line' in $path" }
+        lappend found $value
+    }
+    if {[llength $found] != $count} {
+        error "spice: expected $count values in $path, ngspice gave [llength $found]"
+    }
+    return $found
+}
+
+# wrdata of the output, one value a line after the sweep value
+proc spice::write {dir name} {
+    return "wrdata [file join $dir $name.txt] v(out)"
+}
+
+proc spice::condition {vdd temp} {
+    return "option temp=$temp\nalter vdd dc = $vdd"
+}
+
+# ----------------------------------------------------------------------
+# corners outside the sign-off command
+# ----------------------------------------------------------------------
+# The [[corner]] tables of the locked limits file, as a dict of dicts.
+proc spice::corners {path} {
+    set table [dict create]
+    set name ""
+    foreach line [split [spice::read_file $path] \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            set name ""
+            set inside [expr {$line eq {[[corner]]}}]
+            continue
+        }
+        if {![info exists inside] || !$inside} { continue }
+        if {[regexp {^(\w+)\s*=\s*"([^"]*)"} $line -> key value]} {
+            if {$key eq "name"} { set name $value; dict set table $name [dict create res typ cap typ hbt typ] }
+            if {$name ne ""} { dict set table $name $key $value }
+        } elseif {[regexp {^(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> key value] && $name ne ""} {
+            dict set table $name $key $value
+        } elseif {[regexp {^params\s*=\s*\{(.*)\}} $line -> inner] && $name ne ""} {
+            foreach {- key value} [regexp -all -inline {(\w+)\s*=\s*([-+0-9.eE]+)} $inner] {
+                dict set table $name param_$key $value
+            }
+        }
+    }
+    return $table
+}
+
+# Model header and start-up file for one corner and mismatch seed, as
+# the sign-off command writes them.
+proc spice::corner_header {dir corner seed} {
+    variable root
+    if {![info exists ::env(PDK_ROOT)]} { error "spice: PDK_ROOT is not set" }
+    set corners [spice::corners [file join $root signoff smoothread.limits.toml]]
+    if {![dict exists $corners $corner]} { error "spice: no corner $corner in the limits file" }
+    set entry [dict get $corners $corner]
+    set process [dict get $entry process]
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set end [expr {$seed > 0 ? "_mismatch" : ""}]
+    set diode [expr {$process in {ss ff} ? $process : "tt"}]
+    set lines [list \
+        ".lib $models/cornerMOSlv.lib mos_$process$end" \
+        ".lib $models/cornerMOShv.lib mos_$process$end" \
+        ".lib $models/cornerRES.lib res_[dict get $entry res]$end" \
+        ".lib $models/cornerCAP.lib cap_[dict get $entry cap]$end" \
+        ".lib $models/cornerHBT.lib hbt_[dict get $entry hbt]$end" \
+        ".lib $models/cornerDIO.lib dio_$diode" \
+        ".include $models/sg13g2_bondpad.lib" \
+        ".option seed=[expr {max($seed, 1)}] method=gear reltol=1e-4 itl1=500" \
+        ".temp [dict get $entry temp]" \
+        ".param vdd=[dict get $entry vdd]"]
+    dict for {key value} $entry {
+        if {[string match param_* $key]} { lappend lines ".param [string range $key 6 end]=$value" }
+    }
+    set header [file join $dir header.spice]
+    set channel [open $header w]
+    puts $channel [join $lines \n]
+    close $channel
+
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set init [list "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"]
+    foreach file [lsort [glob -directory $osdi *.osdi]] { lappend init "osdi $file" }
+    foreach file {pixel.osdi smoothread.osdi} { lappend init "osdi [file join $root build $file]" }
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel [join $init \n]
+    close $channel
+    set ::env(SPICE_USERINIT_DIR) $dir
+    return [list $header [dict get $entry vdd] [dict get $entry temp]]
+}
+
