@@ -4,8 +4,10 @@
 package require Tcl 8.6
 
 namespace eval spice {
-    variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable top  ""
+    variable root       [file dirname [file dirname [file normalize [info script]]]]
+    variable top        ""
+    variable iterations 0
+    variable uncounted  0
 }
 
 # ----------------------------------------------------------------------
@@ -65,30 +67,48 @@ proc spice::ngspice {dir name text} {
     return [spice::read_file $log]
 }
 
-# Runs units, each {control files ?counts?}, in one deck. ngspice finds some
-# operating points of this channel only from a good start, so a unit whose
-# files are missing, or short of their counts of values (a sweep that ngspice
-# aborted part way), runs again alone, from the node voltages of the
-# snapshot operating point. A unit that fails twice is an error.
-proc spice::session {dir name header netlist units} {
+# Runs units, each {control files ?counts?}, in one deck. The kit's
+# transistor and rppd models carry no Newton limiting, so ngspice reaches
+# an operating point from zero only by gmin stepping, some 3000 Newton
+# iterations a time. Once the snapshot named is in the folder, the deck
+# starts every analysis from its node voltages instead. A unit whose files
+# are missing, or short of their counts of values (a sweep that ngspice
+# aborted part way), runs again alone. A unit that fails twice is an error.
+proc spice::session {dir name header netlist units {snapshot snapshot.raw}} {
     set control {}
     foreach unit $units {
         lassign $unit lines files
         foreach file $files { file delete [file join $dir $file] }
         lappend control "destroy all" $lines
     }
-    spice::ngspice $dir $name [spice::deck $header $netlist [join $control \n]]
+    lappend control "rusage totiter"
+    spice::count [spice::ngspice $dir $name [spice::deck $header $netlist [join $control \n] [spice::nodesets $dir $snapshot]]]
     set index 0
     foreach unit $units {
         lassign $unit lines files counts
         if {[spice::written $dir $files $counts]} { continue }
         foreach file $files { file delete [file join $dir $file] }
         set retry $name.retry[incr index]
-        spice::ngspice $dir $retry [spice::deck $header $netlist $lines [spice::nodesets $dir]]
+        spice::count [spice::ngspice $dir $retry [spice::deck $header $netlist "$lines\nrusage totiter" [spice::nodesets $dir $snapshot]]]
         if {![spice::written $dir $files $counts]} {
             error "spice: ngspice found no operating point for [join $files {, }]; see [file join $dir $retry.log]"
         }
     }
+}
+
+# Newton iterations of one ngspice run, from its last rusage line, added
+# to the running total. A run that stopped before that line is counted
+# apart, so that the total is never reported short.
+proc spice::count {log} {
+    variable iterations
+    variable uncounted
+    set found [regexp -all -inline -line {^Total iterations = (\d+)\s*$} $log]
+    if {![llength $found]} {
+        incr uncounted
+        return ""
+    }
+    incr iterations [lindex $found end]
+    return [lindex $found end]
 }
 
 # Every file is there and not empty, and holds its count of lines, if given.
@@ -111,14 +131,51 @@ proc spice::is_number {word} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]
 }
 
-# .nodeset lines from the snapshot, less the nodes that a code sets.
-proc spice::nodesets {dir} {
-    set path [file join $dir snapshot.txt]
+# Node voltages at the last point of an ASCII rawfile, as a dict. A file
+# that is cut short or holds a value that is not a number is refused.
+proc spice::state {path} {
+    set lines [split [spice::read_file $path] \n]
+    set start [lsearch -exact $lines "Variables:"]
+    set values [lsearch -exact $lines "Values:"]
+    set count ""
+    foreach line $lines {
+        if {[regexp {^No\. Variables:\s*(\d+)$} $line -> count]} { break }
+    }
+    if {$start < 0 || $values < $start || $count eq "" || $values - $start - 1 != $count} {
+        error "spice: $path is not an ASCII rawfile"
+    }
+    set names {}
+    foreach line [lrange $lines $start+1 $values-1] {
+        lassign [regexp -all -inline {\S+} $line] - name kind
+        lappend names $name $kind
+    }
+    set numbers [regexp -all -inline {\S+} [join [lrange $lines $values+1 end] " "]]
+    set width [expr {$count + 1}]
+    if {[llength $numbers] == 0 || [llength $numbers] % $width != 0} {
+        error "spice: $path holds no whole point"
+    }
+    set state [dict create]
+    foreach {name kind} $names value [lrange $numbers end-[expr {$count - 1}] end] {
+        if {![spice::is_number $value]} { error "spice: garbled value '$value' in $path" }
+        if {$kind eq "voltage" && [regexp {^v\((.*)\)$} $name -> node]} { dict set state $node $value }
+    }
+    return $state
+}
+
+# Control lines that save the current plot as the snapshot file name
+proc spice::save {dir name} {
+    return "set filetype=ascii\nwrite [file join $dir $name]"
+}
+
+# .nodeset lines from a snapshot, less the sweep variable and the nodes
+# that a code sets. The DAC's trim complements are left out too, because
+# held at their old rail they stall Newton at every other code.
+proc spice::nodesets {dir {snapshot snapshot.raw}} {
+    set path [file join $dir $snapshot]
     if {![file exists $path]} { return {} }
     set lines {}
-    foreach line [split [spice::read_file $path] \n] {
-        if {[regexp {^(\S+) = (\S+)$} $line -> node value] && ![string match *#* $node] &&
-            ![regexp {^(code|trim\d)$} $node] && [spice::is_number $value]} {
+    dict for {node value} [spice::state $path] {
+        if {![string match *#* $node] && ![regexp {^(v-sweep|code|trim\d)$|\.t\dn$} $node]} {
             lappend lines ".nodeset v($node)=$value"
         }
     }

@@ -18,6 +18,7 @@ namespace eval trim {
     variable hold_vdd  {3.0 3.3 3.6}
     variable hold_temp {-20.0 27.0 85.0}
     variable flat      {50 100 150 200 250 300 350}
+    variable limit     2.0
 }
 
 # ----------------------------------------------------------------------
@@ -141,24 +142,82 @@ proc trim::predict {table} {
 # ----------------------------------------------------------------------
 # procedure
 # ----------------------------------------------------------------------
-# Codes measured at the three points at 27 C and 3.3 V, added to table.
-# ngspice needs a fresh operating point for every code, so each costs one.
-# The first session also keeps a snapshot of the code-16 operating point.
+# Snapshot file of the operating point at one supply
+proc trim::snapshot_name {vdd} {
+    variable trim_vdd
+    if {$vdd == $trim_vdd} { return snapshot.raw }
+    return [format "snapshot%g.raw" $vdd]
+}
+
+# The operating point at code 16, 27 C and 3.3 V, solved from zero, then
+# at each other supply by a DC sweep of VDD from it. Every later deck
+# starts from the snapshot at its own supply, because ngspice finds no
+# operating point at 3.0 V from node voltages taken at 3.3 V.
+# Snapshots already taken in this process are kept for the same deck.
+proc trim::snapshot {dir header netlist supplies} {
+    variable trim_vdd
+    variable trim_temp
+    variable snapshots
+    set key [list $dir $header $netlist]
+    if {![info exists snapshots] || [lindex $snapshots 0] ne $key} {
+        set unit [list [join [list [spice::condition $trim_vdd $trim_temp] "alter vcode dc = 16" \
+            "op" [spice::save $dir snapshot.raw]] \n] snapshot.raw]
+        spice::session $dir snapshot $header $netlist [list $unit]
+        set snapshots [list $key $trim_vdd]
+    }
+
+    set units {}
+    foreach vdd [lsort -unique -real $supplies] {
+        if {$vdd in [lindex $snapshots 1]} { continue }
+        lset snapshots 1 end+1 $vdd
+        set step [expr {$vdd > $trim_vdd ? 0.1 : -0.1}]
+        lappend units [list [join [list [spice::condition $trim_vdd $trim_temp] "alter vcode dc = 16" \
+            [format "dc vdd %g %g %g" $trim_vdd $vdd $step] [spice::save $dir [trim::snapshot_name $vdd]]] \n] \
+            [trim::snapshot_name $vdd]]
+    }
+    if {[llength $units]} { spice::session $dir supplies $header $netlist $units }
+
+    # a sweep that stopped short of its supply must not stand for it
+    foreach vdd [lsort -unique -real $supplies] {
+        set state [spice::state [file join $dir [trim::snapshot_name $vdd]]]
+        if {![dict exists $state vdd] || abs([dict get $state vdd] - $vdd) > 1e-6} {
+            error "trim: the snapshot [trim::snapshot_name $vdd] is not at $vdd V"
+        }
+    }
+}
+
+# Control lines for the three points of one code or condition. Each half
+# sweeps d out from 0, where the snapshot lies, in 75 nA steps; ngspice
+# loses a point 225 nA away when it starts there or steps straight to it.
+proc trim::three_lines {dir name} {
+    return [join [list "dc vhalf 0 -0.225 -0.075" [spice::write $dir ${name}low] \
+        "dc vhalf 0 0.225 0.075" [spice::write $dir ${name}high]] \n]
+}
+
+proc trim::three_files {name} {
+    return [list [list ${name}low.txt ${name}high.txt] {4 4}]
+}
+
+# The outputs at d = -225, 0 and +225 nA from the two half sweeps
+proc trim::three_values {dir name} {
+    set low  [spice::values [file join $dir ${name}low.txt] 4]
+    set high [spice::values [file join $dir ${name}high.txt] 4]
+    return [list [lindex $low end] [lindex $high 0] [lindex $high end]]
+}
+
+# Codes measured at the three points at 27 C and 3.3 V, added to table
 proc trim::measure {dir header netlist name codes table} {
     variable trim_vdd
     variable trim_temp
     set units {}
-    if {$name eq "search"} {
-        lappend units [list [join [list [spice::condition $trim_vdd $trim_temp] "alter vcode dc = 16" \
-            "op" "print all > [file join $dir snapshot.txt]"] \n] snapshot.txt]
-    }
     foreach code $codes {
+        lassign [trim::three_files $name$code] files counts
         lappend units [list [join [list [spice::condition $trim_vdd $trim_temp] "alter vcode dc = $code" \
-            "dc [trim::three_points]" [spice::write $dir $name$code]] \n] $name$code.txt 3]
+            [trim::three_lines $dir $name$code]] \n] $files $counts]
     }
     spice::session $dir $name $header $netlist $units
     foreach code $codes {
-        dict set table $code [spice::values [file join $dir $name$code.txt] 3]
+        dict set table $code [trim::three_values $dir $name$code]
     }
     return $table
 }
@@ -167,6 +226,8 @@ proc trim::measure {dir header netlist name codes table} {
 proc trim::search {dir header netlist} {
     variable carries
     variable codes
+    variable trim_vdd
+    trim::snapshot $dir $header $netlist $trim_vdd
     set table [trim::measure $dir $header $netlist search $carries [dict create]]
     set centre [trim::predict $table]
     set more {}
@@ -183,45 +244,68 @@ proc trim::search {dir header netlist} {
     set untrimmed [expr {([lindex [trim::offsets [dict get $table 15]] 1] +
                           [lindex [trim::offsets [dict get $table 16]] 1]) / 2.0}]
     return [dict create code $code residual $residual lsb $lsb step_largest $largest \
-                step_carry $carry untrimmed $untrimmed]
+                step_carry $carry untrimmed $untrimmed outputs [dict get $table $code]]
 }
 
 # The code held at every supply and temperature, and the flat field at
-# one condition. Offsets use the gain fitted at the same condition.
+# one condition. Offsets use the gain fitted at the same condition. Each
+# supply has its own deck, started from the snapshot at that supply.
 proc trim::hold {dir header netlist code flat_vdd flat_temp} {
     variable hold_vdd
     variable hold_temp
     variable flat
     variable vref
-    set supply [format "%g %g %g" [lindex $hold_vdd 0] [lindex $hold_vdd end] \
-        [expr {([lindex $hold_vdd end] - [lindex $hold_vdd 0]) / ([llength $hold_vdd] - 1)}]]
-    set units {}
-    foreach temp $hold_temp {
-        lappend units [list [join [list "alter vcode dc = $code" "option temp=$temp" \
-            "dc [trim::three_points] vdd $supply" [spice::write $dir hold$temp]] \n] hold$temp.txt \
-            [expr {3 * [llength $hold_vdd]}]]
-    }
-    set first [lindex $flat 0]
-    set step [expr {[lindex $flat 1] - $first}]
-    lappend units [list [join [list "alter vcode dc = $code" [spice::condition $flat_vdd $flat_temp] \
-        "dc [trim::three_points]" [spice::write $dir flatgain] \
-        "alter vhalf dc = 0" [format "dc vmean %g %g %g" [expr {$first * 1e-3}] [expr {[lindex $flat end] * 1e-3}] [expr {$step * 1e-3}]] \
-        [spice::write $dir flat]] \n] {flatgain.txt flat.txt} [list 3 [llength $flat]]]
-    spice::session $dir hold $header $netlist $units
+    trim::snapshot $dir $header $netlist [concat $hold_vdd $flat_vdd]
 
+    # the flat sweep runs out from the snapshot's mean of 200 nA
+    set below [lsort -integer -decreasing [lmap current $flat {expr {$current <= 200 ? $current : [continue]}}]]
+    set above [lsort -integer -increasing [lmap current $flat {expr {$current >= 200 ? $current : [continue]}}]]
+    if {[lindex $below 0] != 200 || [lindex $above 0] != 200} { error "trim: the flat field must include 200 nA" }
+    set step [expr {([lindex $flat 1] - [lindex $flat 0]) * 1e-3}]
+
+    foreach vdd [lsort -unique -real [concat $hold_vdd $flat_vdd]] {
+        set units {}
+        if {$vdd in $hold_vdd} {
+            foreach temp $hold_temp {
+                set name hold$vdd-$temp
+                lassign [trim::three_files $name] files counts
+                lappend units [list [join [list "alter vcode dc = $code" [spice::condition $vdd $temp] \
+                    [trim::three_lines $dir $name]] \n] $files $counts]
+            }
+        }
+        if {$vdd == $flat_vdd} {
+            lassign [trim::three_files flatgain] files counts
+            lappend units [list [join [list "alter vcode dc = $code" [spice::condition $vdd $flat_temp] \
+                [trim::three_lines $dir flatgain] "alter vhalf dc = 0" \
+                [format "dc vmean 0.2 %g %g" [expr {[lindex $below end] * 1e-3}] [expr {-$step}]] [spice::write $dir flatlow] \
+                [format "dc vmean 0.2 %g %g" [expr {[lindex $above end] * 1e-3}] $step] [spice::write $dir flathigh]] \n] \
+                [concat $files flatlow.txt flathigh.txt] [concat $counts [llength $below] [llength $above]]]
+        }
+        spice::session $dir hold$vdd $header $netlist $units [trim::snapshot_name $vdd]
+    }
+
+    # each entry: supply, temperature, offset at d = 0, the three offsets, gain
     set held {}
     foreach temp $hold_temp {
-        set groups [trim::triples [spice::values [file join $dir hold$temp.txt] [expr {3 * [llength $hold_vdd]}]]]
-        foreach vdd $hold_vdd group $groups {
-            lappend held [list $vdd $temp [lindex [trim::offsets $group] 1]]
+        foreach vdd $hold_vdd {
+            set outputs [trim::three_values $dir hold$vdd-$temp]
+            set offsets [trim::offsets $outputs]
+            lappend held [list $vdd $temp [lindex $offsets 1] $offsets [trim::gain $outputs]]
         }
     }
-    set gain [trim::gain [spice::values [file join $dir flatgain.txt] 3]]
-    set flat_errors {}
-    foreach current $flat output [spice::values [file join $dir flat.txt] [llength $flat]] {
-        lappend flat_errors [list $current [expr {($output - $vref) / $gain}]]
+    set gain [trim::gain [trim::three_values $dir flatgain]]
+    set outputs [dict create]
+    foreach current $below output [spice::values [file join $dir flatlow.txt] [llength $below]] {
+        dict set outputs $current $output
     }
-    return [dict create held $held flat $flat_errors]
+    foreach current $above output [spice::values [file join $dir flathigh.txt] [llength $above]] {
+        dict set outputs $current $output
+    }
+    set flat_errors {}
+    foreach current $flat {
+        lappend flat_errors [list $current [expr {([dict get $outputs $current] - $vref) / $gain}]]
+    }
+    return [dict create held $held flat $flat_errors flat_vdd $flat_vdd flat_temp $flat_temp]
 }
 
 # ----------------------------------------------------------------------
@@ -236,6 +320,16 @@ proc trim::bench {} {
     set code [dict get $found code]
     set kept [trim::hold $dir $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $code $::env(SIGNOFF_VDD) $::env(SIGNOFF_TEMP)]
     trim::report $found $kept
+    trim::report_iterations
+}
+
+# Newton iterations of every ngspice run of the sample, retries included
+proc trim::report_iterations {} {
+    if {$spice::uncounted > 0} {
+        puts stderr "trim: $spice::uncounted ngspice runs stopped before their iteration count"
+        return
+    }
+    puts [format "trim_newton_iterations = %d" $spice::iterations]
 }
 
 proc trim::report {found kept} {
@@ -269,45 +363,152 @@ proc trim::report {found kept} {
 # ----------------------------------------------------------------------
 # operator runs: make trim and make verify-trim
 # ----------------------------------------------------------------------
-proc trim::operator {command corner seed} {
+# A whole channel netlist, or a netlist of the cells (one that the
+# sign-off command wrote) under the top level, or else the cells' own
+# schematics under it
+proc trim::channel {dir netlist cells} {
     variable root
-    set dir [file join $root build trim $corner-seed$seed]
-    file mkdir $dir
+    if {$netlist ne "" && $cells ne ""} { error "trim: give --netlist or --cells, not both" }
+    foreach path [list $netlist $cells] {
+        if {$path ne "" && ![file readable $path]} { error "trim: cannot read the netlist $path" }
+    }
+    if {$netlist ne ""} {
+        set spice::top ""
+        return [file normalize $netlist]
+    }
     set spice::top [file join $root cells smoothread.spice]
-    lassign [spice::corner_header $dir $corner $seed] header vdd temp
-    set netlist [file join $dir cells.spice]
-    set channel [open $netlist w]
+    if {$cells ne ""} { return [file normalize $cells] }
+    set text ""
     foreach cell {sr_bias sr_input sr_mirror sr_dac sr_tia sr_buffer} {
-        puts $channel [spice::read_file [file join $root cells $cell.spice]]
+        set path [file join $root cells $cell.spice]
+        if {![file readable $path]} { error "trim: cannot read the netlist $path" }
+        append text [spice::read_file $path] \n
     }
+    set path [file join $dir cells.spice]
+    set channel [open $path w]
+    puts -nonewline $channel $text
     close $channel
-    set record [file join $root build trim $corner-seed$seed.code]
+    return $path
+}
 
-    if {$command eq "trim"} {
-        set found [trim::search $dir $header $netlist]
-        set channel [open $record w]
-        puts $channel "code [dict get $found code]"
-        puts $channel [format "residual_na %.4f" [dict get $found residual]]
-        close $channel
-        puts [format "corner %s seed %d: code %d, residual %.4f nA, untrimmed %.4f nA, LSB %.4f nA" \
-            $corner $seed [dict get $found code] [dict get $found residual] \
-            [dict get $found untrimmed] [dict get $found lsb]]
-        puts "written to $record"
-        return 0
-    }
-
+# The code of a trim record, a whole number from 0 to 31
+proc trim::read_code {record} {
+    variable codes
     if {![file readable $record]} { error "trim: no trim record $record; run make trim first" }
-    set saved [spice::read_file $record]
-    if {![regexp {code\s+(\d+)} $saved -> code]} { error "trim: $record holds no code" }
-    set kept [trim::hold $dir $header $netlist $code $vdd $temp]
-    set worst 0.0
-    foreach entry [dict get $kept held] {
-        lassign $entry held_vdd held_temp offset
-        puts [format "code %d at %.1f V %5.1f C: offset %8.4f nA" $code $held_vdd $held_temp $offset]
-        if {abs($offset) > abs($worst)} { set worst $offset }
+    set found [regexp -all -inline -line {^code\s+(\S+)\s*$} [spice::read_file $record]]
+    if {[llength $found] != 2} { error "trim: $record holds no single code line" }
+    set code [lindex $found 1]
+    if {![string is integer -strict $code]} { error "trim: code '$code' in $record is not a whole number" }
+    if {$code < 0 || $code >= $codes} { error "trim: code $code in $record is outside 0 to [expr {$codes - 1}]" }
+    return [expr {$code}]
+}
+
+# The lines of the three offsets and the gain fitted through them
+proc trim::three_report {offsets gain} {
+    variable points
+    set lines {}
+    foreach d $points offset $offsets {
+        set point 0
+        if {$d != 0} { set point [format %+.0f $d] }
+        lappend lines [format "residual at d = %4s nA  %8.4f nA" $point $offset]
     }
-    puts [format "worst held offset %.4f nA against 2.0 nA" [expr {abs($worst)}]]
-    return [expr {abs($worst) <= 2.0 ? 0 : 1}]
+    lappend lines [format "fitted gain  %.4f mV/nA" [expr {$gain * 1e3}]]
+    return $lines
+}
+
+proc trim::verdict {label worst} {
+    variable limit
+    set word [expr {abs($worst) <= $limit ? "PASS" : "FAIL"}]
+    return [format "verdict %s: %s %.4f nA, at most %g nA" $word $label [expr {abs($worst)}] $limit]
+}
+
+# Lines for make trim, from the search
+proc trim::trim_lines {found} {
+    set offsets [trim::offsets [dict get $found outputs]]
+    set lines [list [format "code %d" [dict get $found code]]]
+    lappend lines {*}[trim::three_report $offsets [trim::gain [dict get $found outputs]]]
+    lappend lines [trim::verdict "worst residual" [trim::worst $offsets]]
+    return $lines
+}
+
+# Lines for make verify-trim, from the hold. The three offsets are those
+# at the trim condition.
+proc trim::verify_lines {code kept} {
+    variable trim_vdd
+    variable trim_temp
+    set lines [list [format "code %d" $code]]
+    set held {}
+    foreach entry [dict get $kept held] {
+        lassign $entry vdd temp offset offsets gain
+        lappend lines [format "held %.1f V %5.1f C  offset %8.4f nA" $vdd $temp $offset]
+        lappend held $offset
+        if {$vdd == $trim_vdd && $temp == $trim_temp} { set trimmed [list $offsets $gain] }
+    }
+    if {![info exists trimmed]} { error "trim: the hold misses the trim condition" }
+    lappend lines {*}[trim::three_report {*}$trimmed]
+    set errors {}
+    foreach entry [dict get $kept flat] {
+        lassign $entry current error
+        lappend lines [format "flat %3d nA  error %8.4f nA" $current $error]
+        lappend errors $error
+    }
+    lappend lines [format "flat field %.4f nA at %g V, %g C" [expr {abs([trim::worst $errors])}] \
+        [dict get $kept flat_vdd] [dict get $kept flat_temp]]
+    lappend lines [trim::verdict "worst held offset" [trim::worst $held]]
+    return $lines
+}
+
+# Written under a temporary name and renamed once whole, so that a failed
+# run leaves no result behind.
+proc trim::write_result {path lines} {
+    set partial $path.partial
+    try {
+        set channel [open $partial w]
+        puts $channel [join $lines \n]
+        close $channel
+        file rename -force $partial $path
+    } on error {message options} {
+        catch {close $channel}
+        file delete $partial
+        return -options $options $message
+    }
+}
+
+# make trim writes CORNER-seedSEED.code, make verify-trim reads it and
+# writes CORNER-seedSEED.verify. Returns 1 on a failed verdict.
+proc trim::operator {command corner seed {netlist ""} {out ""} {cells ""}} {
+    variable root
+    set corners [spice::corners [file join $root signoff smoothread.limits.toml]]
+    if {![dict exists $corners $corner]} {
+        error "trim: unknown corner '$corner'; the limits file names [join [dict keys $corners] {, }]"
+    }
+    if {$out eq ""} { set out [file join $root build trim] }
+    set name $corner-seed$seed
+    set record [file join $out $name.code]
+    set result [expr {$command eq "trim" ? $record : [file join $out $name.verify]}]
+    file delete $result $result.partial
+    set dir [file join $out $name]
+    file mkdir $dir
+    foreach file [glob -nocomplain -directory $dir snapshot*.raw] { file delete $file }
+    unset -nocomplain trim::snapshots
+
+    lassign [spice::corner_header $dir $corner $seed] header vdd temp
+    set path [trim::channel $dir $netlist $cells]
+    set view "schematic channel"
+    if {$netlist ne ""} { set view "netlist $netlist" }
+    if {$cells ne ""} { set view "cells $cells" }
+    set lines [list "$command, corner $corner, seed $seed, $view"]
+    if {$command eq "trim"} {
+        set found [trim::search $dir $header $path]
+        lappend lines {*}[trim::trim_lines $found]
+    } else {
+        set code [trim::read_code $record]
+        lappend lines {*}[trim::verify_lines $code [trim::hold $dir $header $path $code $vdd $temp]]
+    }
+    foreach line $lines { puts $line }
+    trim::write_result $result $lines
+    puts "written to $result"
+    return [expr {[string match "verdict PASS*" [lindex $lines end]] ? 0 : 1}]
 }
 
 # ----------------------------------------------------------------------
@@ -315,7 +516,7 @@ proc trim::operator {command corner seed} {
 # ----------------------------------------------------------------------
 proc trim::main {argv} {
     set command [lindex $argv 0]
-    set options [dict create --corner tt --seed 0]
+    set options [dict create --corner tt --seed 0 --netlist "" --cells "" --out ""]
     foreach {key value} [lrange $argv 1 end] {
         if {![dict exists $options $key]} { error "trim: unknown option $key" }
         dict set options $key $value
@@ -329,16 +530,19 @@ proc trim::main {argv} {
         trim - verify {
             set seed [dict get $options --seed]
             if {![string is integer -strict $seed] || $seed < 0} { error "trim: --seed takes a whole number" }
-            return [trim::operator $command [dict get $options --corner] $seed]
+            return [trim::operator $command [dict get $options --corner] $seed \
+                [dict get $options --netlist] [dict get $options --out] [dict get $options --cells]]
         }
-        default { error "usage: trim.tcl bench | trim --corner NAME --seed N | verify --corner NAME --seed N" }
+        default {
+            error "usage: trim.tcl bench | trim|verify --corner NAME --seed N ?--netlist PATH | --cells PATH? ?--out DIR?"
+        }
     }
 }
 
 if {[info script] eq $::argv0} {
     if {[catch {trim::main $::argv} result]} {
         puts stderr $result
-        exit 1
+        exit 2
     }
     exit $result
 }

@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------
+# spice.test  -  snapshots, nodesets and iteration counts
+# ----------------------------------------------------------------------
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] lib spice.tcl]
+set cases [file join $here cases]
+
+# ----------------------------------------------------------------------
+# rawfile state
+# ----------------------------------------------------------------------
+test state-op {the voltages of an operating point, currents left out} -body {
+    set state [spice::state [file join $cases op_snapshot.txt]]
+    list [dict size $state] [dict get $state vdd] [dict get $state xdut.xcore.sum] [dict exists $state vdd#branch]
+} -result {7 3.300000000000000e+00 1.500000000000000e+00 0}
+
+test state-last-point {a sweep gives its last point, not its first} -body {
+    set state [spice::state [file join $cases op_sweep.txt]]
+    list [dict get $state vdd] [dict get $state xdut.xcore.sum]
+} -result {3.000000000000000e+00 1.400000000000000e+00}
+
+test state-short {a rawfile cut short is refused} -body {
+    spice::state [file join $cases op_short.txt]
+} -returnCodes error -match glob -result {*no whole point*}
+
+test state-nan {a value that is not a number is refused} -body {
+    spice::state [file join $cases op_nan.txt]
+} -returnCodes error -match glob -result {*garbled value 'nan'*}
+
+test state-not-raw {a file that is not a rawfile is refused} -body {
+    spice::state [file join $cases garbled_output.txt]
+} -returnCodes error -match glob -result {*not an ASCII rawfile*}
+
+test state-missing {a missing rawfile is refused} -body {
+    spice::state [file join $cases no_such.raw]
+} -returnCodes error -match glob -result {*cannot read*}
+
+# ----------------------------------------------------------------------
+# nodesets
+# ----------------------------------------------------------------------
+# The code source, the trim pins and their complements move with the
+# code, and internal model nodes have no name that .nodeset takes.
+test nodesets-kept {only the nodes that no code sets} -body {
+    spice::nodesets $cases op_snapshot.txt
+} -result {{.nodeset v(vdd)=3.300000000000000e+00} {.nodeset v(xdut.xcore.sum)=1.500000000000000e+00} {.nodeset v(xdut.xcore.xdac.t10n)=2.000000000000000e-01}}
+
+test nodesets-sweep {a sweep's own variable is no node} -body {
+    lsearch -all -inline [spice::nodesets $cases op_sweep.txt] *sweep*
+} -result {}
+
+test nodesets-none {no snapshot, no nodesets} -body {
+    spice::nodesets $cases no_such.raw
+} -result {}
+
+# ----------------------------------------------------------------------
+# Newton iteration counts
+# ----------------------------------------------------------------------
+test count-last {the last count of a run is its total} -setup {
+    set spice::iterations 100
+    set spice::uncounted 0
+} -body {
+    list [spice::count [spice::read_file [file join $cases op_iterations.txt]]] $spice::iterations $spice::uncounted
+} -result {3137 3237 0}
+
+test count-missing {a run without a count is counted apart, never as zero} -setup {
+    set spice::iterations 100
+    set spice::uncounted 0
+} -body {
+    list [spice::count [spice::read_file [file join $cases op_no_iterations.txt]]] $spice::iterations $spice::uncounted
+} -result {{} 100 1}
+
+cleanupTests
