@@ -25,10 +25,15 @@ gds:
 png: gds
 	$(KLAYOUT) layout/render.py
 
-# every bench once at tt, nominal devices, then the table of figures
+# every bench once at tt, nominal devices, then the table of figures. The
+# table drops the rows with samples, so the trimmed offset and the flat
+# field follow from one fixed mismatch sample at tt, on the cells of the
+# trim bench with the extracted array.
 typical: all
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/typical
 	cat build/typical/spec/table.md
+	tclsh trim/trim.tcl trim   --corner tt --seed 1 --cells build/typical/spec/trim/tt/cells.spice --out build/typical/trim
+	tclsh trim/trim.tcl verify --corner tt --seed 1 --cells build/typical/spec/trim/tt/cells.spice --out build/typical/trim
 
 # each block's shortest bench once at every crossing, outside CI
 crossings: all gds
@@ -59,3 +64,37 @@ test: all gds
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------
+# datasheet curves and plots, outside CI
+# ----------------------------------------------------------------------
+.PHONY: curves plots
+
+CURVES := build/curves
+
+# step and loop records on the extracted array, nominal devices
+curves: all gds
+	rm -rf $(CURVES)
+	mkdir -p $(CURVES) doc/records
+	python3 benches/records.py commands $(CURVES) > $(CURVES)/commands.sh
+	sh -e $(CURVES)/commands.sh
+	python3 benches/records.py write $(CURVES) doc/records
+
+# outside CI, which installs matplotlib only for the script's own test
+plots:
+	@python3 -c "import matplotlib, numpy" 2>/dev/null || \
+	    { echo "plots: python3 has no matplotlib (python3 -m pip install matplotlib)" >&2; exit 1; }
+	python3 doc/plots.py doc/records doc/img
+
+# ----------------------------------------------------------------------
+# records that the model makes, outside CI
+# ----------------------------------------------------------------------
+.PHONY: linearity spectrum calibration
+
+RECORDS := build/records
+
+linearity spectrum calibration: all gds
+	mkdir -p $(RECORDS) doc/records
+	tclsh models/records.tcl commands $@ $(RECORDS) > $(RECORDS)/$@.sh
+	sh -e $(RECORDS)/$@.sh
+	tclsh models/records.tcl collect $@ $(RECORDS) doc/records

@@ -12,8 +12,9 @@ The plan was reviewed by hand calculation before any circuit was drawn, and
 again by reading after the first review. Each finding below is a case that
 failed on the plan as first written. Rows 8 to 12 come from a later review
 of the built channel on its schematic, by reading and by operating-point,
-noise and loop runs at the corners and crossings, and rows 13 to 15 from the
-review of the plan for the drawn array. The table gives each finding's
+noise and loop runs at the corners and crossings, rows 13 to 15 from the
+review of the plan for the drawn array, and rows 16 to 19 from the reviews
+of the landed model and of the plan for its rework. The table gives each finding's
 severity, the fix that was made, and the test or run that now covers it.
 
 .. list-table::
@@ -182,3 +183,59 @@ severity, the fix that was made, and the test or run that now covers it.
      - array_flat_field_budget row of signoff/sr_mirror.toml, on the
        extracted array at tt, ss and ff with ten samples (worst 0.741 nA in
        the sign-off run).
+   * - 16
+     - The records that only a model can make (full linearity, long spectra,
+       calibration over many samples) and any question of settling or
+       noise. The first model held DC gain terms only, so it agreed with
+       the transistors on gain and said nothing about the rest.
+     - serious
+     - The model carries the mirror pole with a transconductance that
+       follows the centre current, the transimpedance and buffer dynamics,
+       the swing, the DAC's current at every code, the offset of each buffer
+       pair region, block noise and the supply current, all from runs of the
+       same corner and sample.
+     - model_agreement (locked), model_offset, model_settling and
+       model_noise rows of signoff/smoothread.toml in every CI run;
+       tcltest model.test; the calibration record's comparison with the
+       transistor trim of samples 1 to 10.
+   * - 17
+     - Every operating point of the channel started with a singular matrix
+       at an rppd segment node of Rf and was found only by gmin stepping,
+       a trim sample took about 150 s of one core, and the buffer loop bench
+       converged only through the transient fallback.
+     - moderate
+     - The cause is in the kit. Its transistor and rppd models carry no
+       Newton limiting, so steps from zero reach fields at which a
+       segment's conductance vanishes (design failures, note 15), and the
+       cells were left as they are. The trim procedure and the model's probe
+       solve one operating point from zero and start every later analysis
+       from its node voltages, stepping supply and d out from it. The kit's
+       part stands in the pending list as a tool item.
+     - trim_newton_iterations row of signoff/smoothread.toml (at most a
+       third of the 67826 iterations that a sample took before) in every CI
+       run; tcltest spice.test and trim.test on the snapshot, the count and
+       their garbled inputs; the buffer loop's log at tt, ss and ff (design
+       failures, note 19).
+   * - 18
+     - The calibration record at tt, seed 3. Rf came from one
+       transimpedance instance and the closed loop from another, which
+       draw their rppd apart, so the loop gain came out negative and the
+       sample was refused. ngspice draws mismatch in instance order, so no
+       separate fixture holds the channel's own sample.
+     - serious
+     - Every per-sample parameter is probed in one copy of the whole
+       channel, in its own instance order (models/channel_probe.tcl).
+     - model_offset row (at most 0.1 nA between the model's untrimmed
+       offset and the transistors' of the same sample) on ten samples at
+       tt, ss and ff in every CI run.
+   * - 19
+     - A channel whose mirror flicker noise doubles. With noise terms fitted
+       to the channel's own .noise, model and transistors would move
+       together and still agree.
+     - moderate
+     - The noise terms are fitted from block noise runs of the mirror, an
+       input stage, the OTA, Rf and the DAC (models/block_noise.tcl), and
+       the assembled model is compared with the channel's .noise.
+     - model_noise row at tt, ss and ff in every CI run; tcltest
+       noise.test on spectra of known terms and a resistor of known
+       thermal noise.

@@ -154,3 +154,117 @@ Each note gives what failed, why, and what was changed.
     solved that sample (the trim bench run by hand on the same netlist and
     header). tcltest written-short, written-missing and written-pairs hold
     the count check.
+
+14. **A trim sample cost 67826 Newton iterations.** The trim procedure now
+    ends every ngspice deck with ``rusage totiter``, whose total covers the
+    op, dc and tran analyses of that run, and the trim bench prints the sum
+    over every run of the sample, retries included, as
+    trim_newton_iterations. Before the changes of notes 16 to 18 one sample
+    took 67826 iterations and 100 s of one core (``signoff sim`` of the trim
+    bench at tt, nominal devices, extracted array), and 65830 iterations
+    with mismatch seed 3 (the same search and hold run by hand at tt on the
+    same netlist, header from the procedure's own corner header). Every
+    analysis that changed the code, the supply or the temperature began
+    from zero, and 22 of them went through gmin stepping in the tt run.
+
+15. **Singular matrix at the rppd segment nodes.** An op of the whole
+    channel from zero takes 3082 iterations at tt, all but 500 of them in
+    gmin stepping (deck of the trim procedure, extracted array, nominal
+    devices). The same op with every rppd segment replaced by an ideal
+    resistor of equal value took 3093 iterations and showed no singular
+    matrix, so the segments do not stop Newton but only report its failure.
+    The kit's PSP 103 and r3_cmc Verilog-A sources carry no ``$limit``, so
+    ngspice takes unlimited Newton steps on them, and in the logs r3_cmc
+    warns that V(i1,c) exceeds vmax, which is 9.9e9 V in the kit's card. A
+    poly segment has no conductance to its bn terminal and its wire load is
+    open at DC, so its nodes hang on the body conductance alone, and that
+    collapses once the field passes the model's ecrit of 1000 V/um. A deck
+    with three segments in series fed by a current source shows it: 1 mA
+    solves in 4 iterations, while 10 A and 1 kA give singular matrices at
+    the segments' internal nodes and fail every homotopy. The connection of
+    rppd in the cells (bn to VSS, terminals in the kit's order n1, bn, n2)
+    is correct, and no cell was changed. The kit's part is in the pending
+    list as a tool item, and the trim procedure works round it by starting
+    each analysis near its answer (notes 16 to 18).
+
+16. **Nodesets from one snapshot, first attempt.** The procedure solves the
+    op at code 16, 27 C and 3.3 V once from zero, saves it, and gives every
+    later deck its node voltages as nodesets. With every node set, an op at
+    code 16 took 15 iterations but one at code 17 took 2709 (gmin
+    stepping), because the nodesets held the DAC's trim complements at
+    their old rail. Without those five nodes codes 0, 15, 17 and 31 solved
+    in 18 to 33 iterations, and ops at -20 C and 85 C in 19 and 18 (ops of
+    the channel deck by hand, tt, extracted array).
+
+17. **Nodesets across a supply change, second attempt.** From the 3.3 V
+    snapshot, ops at 3.6 V solved in 20 iterations but ops at 3.0 V fell
+    back to gmin stepping (2692 to 3282 iterations), since the DAC's bit
+    stacks and the mirror's stacks sit up to 3.29 V, above that supply.
+    Nested DC runs that stepped VDD from 3.3 V to 3.0 V and d outwards at
+    -20 C, code 0, failed in gmin and source stepping and took 9097
+    iterations for one run. The procedure now sweeps VDD from the snapshot
+    to each other supply of the hold in 0.1 V steps, saves the last point as
+    that supply's snapshot (54 iterations for both), and runs the hold of
+    each supply in its own deck from its own snapshot.
+
+18. **The three points from the middle, third attempt.** A DC run that
+    starts at d = -225 nA lost its first point at codes away from 16
+    (3229 iterations at code 0, 3221 at code 8, tt), while one that steps
+    out from d = 0 in 75 nA steps solved in 47. Each three-point
+    measurement is now two half sweeps from d = 0, and the flat-field
+    sweep runs out both ways from the snapshot's mean of 200 nA. One
+    sample now takes 5465 iterations and 20.6 s (``signoff sim`` of the
+    trim bench at tt, nominal devices, extracted array), 5418 at ss and
+    5015 at ff (the same at those corners), and 5030 with mismatch seed 3
+    (by hand at tt as in note 14), against the 22608 that the
+    trim_newton_iterations row allows. The trim figures at tt are those of
+    note 14's run to the fourth decimal, and those of seed 3 move by at
+    most 0.0002 nA. Mismatch seeds 1 to 4 took 5189 to 5527 iterations at
+    ss and 4656 to 10662 at ff (search and hold by hand on the netlists of
+    those two bench runs). At ff, seeds 2 and 3 still fell back to gmin
+    stepping twice in the hold at 3.0 V and 85 C, where the code moves from
+    16 to 15 and flips every bit. Leaving every DAC node out of the
+    nodesets, or taking the snapshot at 85 C by a DC sweep of the
+    temperature, did not help there (3318 to 6877 iterations for that op
+    or unit, seed 2). Elsewhere only the snapshot needs gmin stepping.
+
+19. **Buffer loop on the transient fallback.** In the last whole sign-off
+    run the buffer_loop bench found its operating point only through
+    ngspice's transient fallback. Run alone at tt, ss and ff (``signoff
+    sim`` of buffer_loop, nominal devices, extracted array, configuration
+    unchanged), its log shows 11 gmin steppings at each corner and no
+    transient fallback, with at least 65.3 degrees of margin. The deck
+    benches still start every op from zero (note 15).
+
+20. **Mirror pole off by two at 200 nA.** The model's first mirror took an
+    exponential gate law whose slope was fitted to the diode's gate voltage
+    from 50 to 350 nA (0.197 V per e-fold at tt), with the gate capacitance
+    set from the pole at 50 nA. The transistors' pole rose only from 63 kHz
+    at 50 nA to 127 kHz at 200 nA, as the square root of the current, while
+    the exponential law made it four times. The units run in moderate to
+    strong inversion, so the model now takes gm = gm200 (i/200 nA)^alpha,
+    with alpha and gm200 fitted to the gate voltage against the current,
+    and its pole at 200 nA comes out at 133 kHz (model bench by hand at tt,
+    nominal devices, schematic).
+
+21. **Overdriven sweep too short for the swing.** The first swing sweep ran
+    d to +/-500 nA about a 300 nA mean. At ff, OUT reached only 3.32 V, so
+    it never left its line and the probe failed. OUT turned out linear to
+    within about 40 mV of VDD and 1 mV of VSS (tt), far past the 0.15 V of
+    the plan, so the sweep now runs to +/-600 nA about a 350 nA mean and the
+    model's clip edges are measured. Interpolating the 2 mV crossing in the
+    logarithm of the deviation gave a clip edge below VSS at tt, because the
+    transistors' clip is sharper than the sweep's 20 mV steps, and the model
+    refused the card. The crossings are interpolated linearly, and a corner
+    sharper than the steps is taken as 0.1 mV wide (model bench by hand at
+    tt and ff, nominal devices, schematic).
+
+22. **Probe of every code in one DC sweep.** Sweeping the trim code from 0
+    to 31 in one DC run, with VDD as the second source, took 16 minutes for
+    one temperature (calibration probe by hand, tt, seed 3, schematic),
+    because every code step fell back to gmin stepping. A code staircase
+    smoothed over a quarter code, swept in steps of 0.05, failed after 432
+    points and 219639 iterations (the same deck at tt, nominal devices).
+    Each code is now one point at d = 0 started from the snapshot of note
+    16, and the whole calibration probe of one sample takes 21191
+    iterations and 33 s (tt, seed 3, schematic).
