@@ -1,0 +1,31 @@
+smoothread dac_loop_record: trim DAC reference loop gain and phase, whole channel
+* ----------------------------------------------------------------------
+* dac_loop_record.sp  -  DAC reference loop curve
+* ----------------------------------------------------------------------
+.include ../cells/smoothread.spice
+.include channel.inc
+.include trim_pins.inc
+.include sweep.inc
+
+vdd  vdd  0  {vdd}
+xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8
++    trim4 trim3 trim2 trim1 trim0 out
++    pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8 sum sum out dacrd dacfb
++    smoothread_core
+
+* probe between R_D and the reference OTA's inverting input
+vinj  dacfb  dacrd  dc 0 ac 0
+iinj  0      dacrd  dc 0 ac 0
+
+.control
+set probe_x = dacfb
+set probe_y = dacrd
+.include loop_probe.inc
+
+* curve into the run's folder
+let loop_curve_db = db(loop_mag)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt loop_curve_db loop_phase
+.endc
+.end

@@ -1,0 +1,36 @@
+smoothread tia_loop_record: transimpedance loop gain and phase at OUT = 2.83 V, whole channel
+* ----------------------------------------------------------------------
+* tia_loop_record.sp  -  transimpedance loop curve at its least margin
+* ----------------------------------------------------------------------
+.include ../cells/smoothread.spice
+.include channel.inc
+.include trim_pins.inc
+.include sweep.inc
+
+vdd  vdd  0  {vdd}
+xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8
++    trim4 trim3 trim2 trim1 trim0 out
++    pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8 sum tiainn out dacrd dacrd
++    smoothread_core
+
+* probe between SUM and the OTA's inverting input
+vinj  tiainn  sum  dc 0 ac 0
+iinj  0       sum  dc 0 ac 0
+
+.control
+set probe_x = tiainn
+set probe_y = sum
+
+* least margin of the sign-off sweep, ff at 2.83 V
+.include level.inc
+let dh_level = (2.83 - $out_mid)/$out_slope
+alter vhalf dc = $&dh_level
+.include loop_probe.inc
+
+* curve into the run's folder
+let loop_curve_db = db(loop_mag)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt loop_curve_db loop_phase
+.endc
+.end
