@@ -191,9 +191,10 @@ def figure():
 
 
 def finish(fig, path, records):
-    fig.text(0.01, 0.01, "Records: " + ", ".join(record.source() for record in records),
-             fontsize=7, color="#555555", ha="left", va="bottom")
-    fig.tight_layout(rect=(0, 0.035, 1, 1))
+    # one line a record, so that a long view stays inside the picture
+    lines = ["Records: " + records[0].source()] + ["         " + record.source() for record in records[1:]]
+    fig.text(0.01, 0.01, "\n".join(lines), fontsize=7, color="#555555", ha="left", va="bottom")
+    fig.tight_layout(rect=(0, 0.025 + 0.02 * len(lines), 1, 1))
     fig.savefig(path + ".new.png", dpi=DPI)
     plt.close(fig)
     size = os.path.getsize(path + ".new.png")

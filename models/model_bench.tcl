@@ -24,8 +24,8 @@ namespace eval model {
 # ----------------------------------------------------------------------
 # model card
 # ----------------------------------------------------------------------
-# Parameters that the probe leaves to the model's defaults are named in
-# the card all the same, so a card always says what the model ran with.
+# A parameter that the probe did not take is left out of the card, and
+# the model runs with its default there; every DAC code must be present.
 proc model::card {path found {noise {}}} {
     variable card_names
     variable noise_names

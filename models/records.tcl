@@ -324,7 +324,7 @@ proc records::collect {record root target} {
             set folder [lindex [records::folders $root linearity_check_record ss_hot 0] 0]
             set check [records::figures [file join $folder record.txt]]
             lappend notes "ss_hot (ss, 3.0 V, 85 C): [records::summary $check]"
-            set notes [linsert $notes 0 "view: model, from a probe of the channel with the [lindex $views 0]; the check is the transistors of that channel" \
+            set notes [linsert $notes 0 "view: model probed from the [lindex $views 0]; check against its transistors" \
                 "deviation_mv from the least-squares line over the whole sweep"]
             records::write_record $target linearity.csv $notes {corner d_na out_v deviation_mv} $rows
             records::write_record $target linearity_check.csv $notes {d_na out_transistors_v out_model_v difference_mv} \
@@ -335,7 +335,7 @@ proc records::collect {record root target} {
         spectrum {
             lassign [records::gather $root spectrum_record spectrum.csv] rows views more
             lappend notes {*}$more
-            set notes [linsert $notes 0 "view: transistors of the channel with the [lindex $views 0], and the model from its probe and block noise runs; nominal devices" \
+            set notes [linsert $notes 0 "view: transistors with the [lindex $views 0], and their model; nominal devices" \
                 "noise_na_per_rthz referred to d, pixel shot noise excluded"]
             records::write_record $target spectrum.csv $notes {corner view frequency_hz noise_na_per_rthz} $rows
         }
@@ -415,7 +415,7 @@ proc records::collect_calibration {root target notes} {
     set summary [format "largest difference from the transistor trim of samples 1 to 10: code %d, untrimmed %.4f nA, trimmed %.4f nA, flat field %.4f nA" \
         [dict get $largest code] [dict get $largest untrimmed] [dict get $largest trimmed] [dict get $largest flat]]
     lappend notes $summary
-    set notes [linsert $notes 0 "view: model, one card at each hold supply and temperature from a probe of each sample's channel with the extracted array" \
+    set notes [linsert $notes 0 "view: model, a card at each hold point probed from each sample with the extracted array" \
         "trimmed_na: worst signed offset held over 3.0 to 3.6 V and -20 to 85 C; flat_field_na at the corner's own supply and temperature"]
     records::write_record $target calibration.csv $notes {corner seed untrimmed_na code trimmed_na flat_field_na} $rows
     set flat_rows {}
