@@ -93,8 +93,10 @@ plots:
 
 RECORDS := build/records
 
+# A run may end with failed samples, which the record lists; the
+# collection then fails only where a run left nothing behind.
 linearity spectrum calibration: all gds
 	mkdir -p $(RECORDS) doc/records
 	tclsh models/records.tcl commands $@ $(RECORDS) > $(RECORDS)/$@.sh
-	sh -e $(RECORDS)/$@.sh
+	sh $(RECORDS)/$@.sh || echo "records: some runs of $@ failed; the record lists them"
 	tclsh models/records.tcl collect $@ $(RECORDS) doc/records

@@ -214,8 +214,10 @@ severity, the fix that was made, and the test or run that now covers it.
      - trim_newton_iterations row of signoff/smoothread.toml (at most a
        third of the 67826 iterations that a sample took before) in every CI
        run; tcltest spice.test and trim.test on the snapshot, the count and
-       their garbled inputs; the buffer loop's log at tt, ss and ff (design
-       failures, note 19).
+       their garbled inputs. The deck benches still start from zero, and in
+       the whole sign-off run the input-stage loop at ss found one operating
+       point only through the transient fallback, which the tool item in the
+       pending list names.
    * - 18
      - The calibration record at tt, seed 3. Rf came from one
        transimpedance instance and the closed loop from another, which

@@ -249,9 +249,9 @@ Each note gives what failed, why, and what was changed.
 
 21. **Overdriven sweep too short for the swing.** The first swing sweep ran
     d to +/-500 nA about a 300 nA mean. At ff, OUT reached only 3.32 V, so
-    it never left its line and the probe failed. OUT turned out linear to
-    within about 40 mV of VDD and 1 mV of VSS (tt), far past the 0.15 V of
-    the plan, so the sweep now runs to +/-600 nA about a 350 nA mean and the
+    it never left its line and the probe failed. OUT turned out to clip
+    within about 12 mV of VDD and 1 mV of VSS at DC (tt), far past the
+    0.15 V of the plan, so the sweep now runs to +/-600 nA about a 350 nA mean and the
     model's clip edges are measured. Interpolating the 2 mV crossing in the
     logarithm of the deviation gave a clip edge below VSS at tt, because the
     transistors' clip is sharper than the sweep's 20 mV steps, and the model
@@ -268,3 +268,14 @@ Each note gives what failed, why, and what was changed.
     Each code is now one point at d = 0 started from the snapshot of note
     16, and the whole calibration probe of one sample takes 21191
     iterations and 33 s (tt, seed 3, schematic).
+
+23. **Operating points that no homotopy found for a few samples.** In the
+    calibration record, 3 of the 200 mismatch samples at tt (seeds 30, 56
+    and 58) found no cold operating point for the probe's snapshot: gmin
+    stepping, source stepping and the transient fallback all failed
+    (``make calibration``, extracted array). Ramping the supply up from
+    0.1 V in 50 mV steps of a DC sweep, each point from the last, was tried
+    on the same netlists and headers and stopped short of 3.3 V in every
+    case, because the sweep's own points fell into the same failures. The
+    record lists such samples with the reason, and counts them as failing
+    in its yields.

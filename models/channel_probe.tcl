@@ -7,7 +7,6 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] l
 namespace eval probe {
     variable root  $spice::root
     variable iref  200e-9
-    variable vref  1.5
     variable twopi [expr {8 * atan(1)}]
     # internal nets as named in the schematic; SUM is a net of the macro
     # itself, where the core's loop closes
@@ -144,11 +143,33 @@ proc probe::unit_rows {dir unit} {
 # The operating point at code 16, d = 0 and a 200 nA mean at the header's
 # condition, solved from zero and kept as the snapshot that every later
 # deck starts from. The kit's models carry no Newton limiting, so a cold
-# operating point costs some 3000 Newton iterations of gmin stepping.
+# operating point costs some 3000 Newton iterations of gmin stepping, and
+# for a few mismatch samples every homotopy of ngspice fails; the supply
+# is then ramped up from 0.1 V in a DC sweep, each point solved from the
+# last, and the sweep's end is kept.
 proc probe::snapshot {dir header netlist} {
     file delete [file join $dir probe.raw]
-    spice::session $dir probe_snapshot $header $netlist \
-        [list [list [join [list [probe::state 16 0.2] "op" [spice::save $dir probe.raw]] \n] probe.raw]] none.raw
+    set state [probe::state 16 0.2]
+    catch {
+        spice::session $dir probe_snapshot $header $netlist \
+            [list [list [join [list $state "op" [spice::save $dir probe.raw]] \n] probe.raw]] none.raw
+    }
+    if {[file exists [file join $dir probe.raw]]} { return }
+    set vdd [probe::header_vdd $header]
+    spice::session $dir probe_ramp $header $netlist \
+        [list [list [join [list $state [format "dc vdd 0.1 %g 0.05" $vdd] [spice::save $dir probe.raw]] \n] probe.raw]] none.raw
+    set found [spice::state [file join $dir probe.raw]]
+    if {![dict exists $found vdd] || abs([dict get $found vdd] - $vdd) > 1e-6} {
+        error "probe: the supply ramp stopped short of $vdd V; see [file join $dir probe_ramp.log]"
+    }
+}
+
+# The supply that the header sets.
+proc probe::header_vdd {header} {
+    if {![regexp -line {^\.param\s+vdd\s*=\s*(\S+)\s*$} [spice::read_file $header] -> vdd] || ![spice::is_number $vdd]} {
+        error "probe: $header sets no supply"
+    }
+    return $vdd
 }
 
 # Snapshots at other supplies, by DC sweeps of VDD from the first.
@@ -379,7 +400,6 @@ proc probe::at_frequency {rows frequency} {
 # Model parameters from the probe data, as a dict of model card names.
 proc probe::parameters {data vdd} {
     variable iref
-    variable twopi
     set transfer [dict get $data transfer]
     set levels   [dict get $data levels]
     set codes    [dict get $data codes]

@@ -360,6 +360,15 @@ proc records::gather {root bench file} {
     return [list $rows $views $notes]
 }
 
+# Why a run failed: the last line of its log.
+proc records::failure {folder} {
+    set log [file join $folder command.log]
+    if {![file exists $log]} { error "records: $folder holds neither a record nor a log" }
+    set lines [spice::lines $log]
+    if {![llength $lines]} { return "no output" }
+    return [string trim [lindex $lines end]]
+}
+
 proc records::summary {figures} {
     return [join [lmap {name value} $figures {string cat "$name = $value"}] ", "]
 }
@@ -375,12 +384,18 @@ proc records::collect_calibration {root target notes} {
         set pass6 0
         set count 0
         set seed 0
+        set failed {}
         foreach folder [records::folders $root calibration_record $corner 200] {
             incr seed
+            incr count
+            # a sample whose run failed is listed, and counts against the yield
+            if {![file exists [file join $folder record.txt]]} {
+                lappend failed "$seed ([records::failure $folder])"
+                continue
+            }
             set figures [records::figures [file join $folder record.txt]]
             lappend rows [join [list $corner $seed [dict get $figures untrimmed_na] [dict get $figures code] \
                 [dict get $figures trimmed_na] [dict get $figures flat_field_na]] ,]
-            incr count
             if {abs([dict get $figures trimmed_na]) <= 2.0} { incr pass2 }
             if {[dict get $figures flat_field_na] <= 6.0} { incr pass6 }
             foreach level $flat {
@@ -411,6 +426,7 @@ proc records::collect_calibration {root target notes} {
         }
         lappend notes [format "%s: %d samples, yield %.1f %% against 2 nA trimmed offset, %.1f %% against 6 nA flat field" \
             $corner $count [expr {100.0 * $pass2 / $count}] [expr {100.0 * $pass6 / $count}]]
+        if {[llength $failed]} { lappend notes "$corner: runs failed, samples [join $failed {; }]" }
     }
     set summary [format "largest difference from the transistor trim of samples 1 to 10: code %d, untrimmed %.4f nA, trimmed %.4f nA, flat field %.4f nA" \
         [dict get $largest code] [dict get $largest untrimmed] [dict get $largest trimmed] [dict get $largest flat]]

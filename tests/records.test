@@ -122,11 +122,26 @@ test calibration-collect {yields, spreads and the largest difference} -body {
     list $trimmed $flat $tt50 $largest
 } -result {99.0 99.5 tt,50,0.5000,0.5000,-0.0500,0.0500 0.3000}
 
-test calibration-missing {a sample without its record fails the collection} -body {
+# A sample whose run failed leaves its log, and is listed and counted
+# against the yield; one that left nothing at all fails the collection.
+test calibration-failed {a failed sample is listed and lowers the yield} -body {
     set root [file join $work runs]
-    file delete [file join $root calibration_record_ff spec calibration_record ff_sample_77 record.txt]
+    set folder [file join $root calibration_record_ff spec calibration_record ff_sample_77]
+    file delete [file join $folder record.txt]
+    set channel [open [file join $folder command.log] w]
+    puts $channel "spice: ngspice found no operating point for probe.raw"
+    close $channel
     records::collect calibration $root [file join $work target]
-} -returnCodes error -match glob -result {*cannot read*ff_sample_77*}
+    set text [spice::read_file [file join $work target calibration.csv]]
+    regexp {ff: 200 samples, yield ([0-9.]+) %} $text -> trimmed
+    list $trimmed [regexp {ff: runs failed, samples 77 \(spice: ngspice found no operating point} $text]
+} -result {98.5 1}
+
+test calibration-missing {a sample that left neither record nor log fails the collection} -body {
+    set root [file join $work runs]
+    file delete [file join $root calibration_record_ff spec calibration_record ff_sample_77 command.log]
+    records::collect calibration $root [file join $work target]
+} -returnCodes error -match glob -result {*ff_sample_77 holds neither a record nor a log*}
 
 test collect-unknown {an unknown record is refused} -body {
     records::collect nosuch [file join $work runs] $work

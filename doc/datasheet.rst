@@ -1,0 +1,618 @@
+.. ----------------------------------------------------------------------
+.. datasheet.rst  -  smoothread readout channel datasheet
+.. ----------------------------------------------------------------------
+
+smoothread readout channel
+==========================
+
+1 Description
+-------------
+
+smoothread is a hard macro for an image-sensor chip in IHP SG13G2
+thick-oxide (sg13_hv) devices. It is one current-mode readout channel for
+3.0 to 3.6 V and -20 to 85 C. Nine pixel columns sink 50 to 350 nA each, and
+the channel forms the smooth spatial filter in current,
+d = (n1 + ... + n8)/8 - c, which it drives to the chip's ADC as
+OUT = VREF + 8 Rf d (4.0 mV/nA, 1.5 V +/- 1.2 V into 2 pF). A 5-bit DAC set
+by static pins trims the input-referred offset in production.
+
+The eight neighbour input stages pull their currents out of the summing node
+SUM. The centre current is copied eight times by nine matched 1:1 PMOS units
+in a 3x3 common-centroid array, so each unit carries one full pixel current.
+The transimpedance stage holds SUM at VREF through Rf (500 kOhm of rppd) and
+Cf, and a rail-to-rail class-AB buffer drives OUT. A beta-multiplier bias
+with start-up feeds every block.
+
+::
+
+   PIXN1..8 --[sr_input x8]-----------------------------+
+                                                         |  SUM (held at VREF)
+   PIXC -----[sr_input]--> sr_mirror 1:8 (3x3 CC, drawn)+---[sr_tia: OTA, Rf, Cf]--[sr_buffer]-- OUT
+                                                         |
+   TRIM4..0 -[sr_dac: VREF/R_D reference, 5 bits]--------+
+   sr_bias: beta multiplier with start-up --> bias currents to every block
+
+The blocks are hand-written SPICE subcircuits in cells/, one a file. The
+centre array is drawn with the kit's PCells (layout/sr_mirror.py) and every
+figure of this datasheet marked "extracted array" simulates its extracted
+layout, with every other block from its schematic and its estimated wire
+loads.
+
+2 Pins
+------
+
+The following table lists the pins of the macro (cells/smoothread.spice).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Pin
+     - Kind
+     - Range and load
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V
+   * - VREF
+     - analog input
+     - 1.5 V mid-scale reference shared with the ADC, gates only
+   * - PIXC
+     - current input
+     - centre column, 50 to 350 nA sunk by the pixel, held at 0.6 to 0.8 V
+   * - PIXN1 to PIXN8
+     - current inputs
+     - neighbour columns, as PIXC
+   * - TRIM4 to TRIM0
+     - static logic inputs
+     - 0 or VDD, offset binary, code 16 is +0.5 nA
+   * - OUT
+     - analog output
+     - VREF + 8 Rf d into 2 pF; at DC it clips within 15 mV of either
+       rail (the model bench's overdriven sweep, nominal devices)
+
+3 Operating conditions
+----------------------
+
+Every figure below is taken at the three corners of the following table
+unless its row names others. The mismatch rows use the fixed seeds 1 to 10
+of the kit's mismatch models at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 14 14 44
+
+   * - Corner
+     - Devices
+     - VDD
+     - Temperature
+     - Passives (rppd, cmim)
+   * - tt
+     - typical
+     - 3.3 V
+     - 27 C
+     - typical
+   * - ss
+     - slow
+     - 3.0 V
+     - -20 C
+     - wcs
+   * - ff
+     - fast
+     - 3.6 V
+     - 85 C
+     - bcs
+
+The trim is taken at 27 C and 3.3 V of each corner's devices and held at
+3.0, 3.3 and 3.6 V and at -20, 27 and 85 C.
+
+4 Electrical characteristics
+----------------------------
+
+All figures of the following table come from the whole sign-off run of
+``.ci/run`` in a fresh clone (``signoff run`` on each configuration in
+signoff/). Min and max are taken over the corners of Section 3 and, where a
+row has samples, over the ten mismatch samples at each corner. Typ is tt
+with nominal devices, or the median of the tt samples or levels where a row
+has several. "Extracted array" is the channel with the drawn centre array
+extracted and every other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 9 9 25
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - View, run
+   * - Offset after trim, held over 3.0 to 3.6 V and -20 to 85 C
+     - 0.062
+     - 0.368
+     - 0.645
+     - 2
+     - nA
+     - extracted array, trim bench
+   * - Flat-field error after trim, 50 to 350 nA
+     - 0.207
+     - 0.515
+     - 1.409
+     - 6
+     - nA
+     - extracted array, trim bench
+   * - Untrimmed offset, one sigma of ten signed samples
+     - 0.999
+     - 1.030
+     - 1.063
+     - none
+     - nA
+     - extracted array, trim bench
+   * - Transfer gain, untrimmed
+     - 3.639
+     - 3.998
+     - 4.366
+     - 3.2 to 4.8
+     - mV/nA
+     - extracted array, transfer bench
+   * - Nonlinearity over +/-300 nA, ss at -20 and 85 C
+     - 0.00018
+     -
+     - 0.00026
+     - 0.3
+     - % of 2.4 V
+     - extracted array, transfer bench
+   * - Settling to 0.2 % after the window step
+     - 11.04
+     - 11.85
+     - 13.02
+     - 20
+     - us
+     - extracted array, window bench
+   * - Scan error against the ideal filter, tt only
+     -
+     - 0.484
+     -
+     - 6
+     - nA
+     - extracted array, window bench
+   * - Scan error after a two-point calibration
+     - 0.011
+     - 0.026
+     - 0.070
+     - 6
+     - nA
+     - extracted array, window bench
+   * - Phase margin, buffer into 2 pF, OUT 0.17 to 2.83 V
+     - 65.3
+     - 75.3
+     - 82.4
+     - at least 55
+     - deg
+     - extracted array, buffer_loop bench
+   * - Phase margin, transimpedance loop
+     - 74.6
+     - 79.6
+     - 84.1
+     - at least 55
+     - deg
+     - extracted array, tia_loop bench
+   * - Phase margin, input stage at 50 and 350 nA
+     - 63.5
+     - 70.8
+     - 79.0
+     - at least 55
+     - deg
+     - extracted array, input_loop bench
+   * - Phase margin, DAC reference
+     - 72.1
+     - 74.3
+     - 76.1
+     - at least 55
+     - deg
+     - extracted array, dac_loop bench
+   * - Start-up after VDD crosses 90 %, 1 us and 100 us ramps
+     - 4.44
+     - 8.15
+     - 10.77
+     - 100
+     - us
+     - extracted array, startup bench
+   * - Supply current at equal 200 nA inputs, tt only
+     -
+     - 89.0
+     -
+     - 200
+     - uA
+     - extracted array, supply bench
+   * - Input-referred noise, 100 Hz to 100 kHz (stretch)
+     - 0.042
+     - 0.044
+     - 0.046
+     - 0.2
+     - nA
+     - extracted array, noise bench
+   * - Model against transistors, transfer gain
+     - 0.0001
+     - 0.0001
+     - 0.0006
+     - 3
+     - %
+     - model and extracted array, model bench
+   * - Model against transistors, untrimmed offset
+     - 0.0000
+     - 0.0034
+     - 0.0080
+     - 0.1
+     - nA
+     - model and extracted array, model bench
+   * - Model against transistors, settling time
+     - 1.86
+     - 1.86
+     - 2.22
+     - 10
+     - %
+     - model and extracted array, model bench
+   * - Model against transistors, noise
+     - 0.13
+     - 0.13
+     - 1.27
+     - 10
+     - %
+     - model and extracted array, model bench
+   * - Newton iterations of one trim sample, nominal devices
+     - 5015
+     - 5465
+     - 5465
+     - 22608
+     -
+     - extracted array, trim bench
+   * - Flat-field error of the array alone, less its error at 200 nA
+     - 0.031
+     - 0.245
+     - 0.741
+     - 6, and 1.5 of budget
+     - nA
+     - extracted array, array bench
+   * - Cascode margin of the array, 50 to 350 nA, 3.0 and 3.6 V, -20 and 85 C
+     - 78.5
+     - 99.8
+     - 116.6
+     - at least 50
+     - mV
+     - schematic, array_bias bench, with the passive crossings
+   * - Unit segment margin, the same (stretch)
+     - -11.3
+     - 156.9
+     - 324.4
+     - at least 0, missed
+     - mV
+     - schematic, array_bias bench, with the passive crossings
+   * - Start-up pull-up current once the core runs
+     - 629.6
+     - 994.5
+     - 1542.5
+     - 100, missed
+     - nA
+     - schematic, array_bias bench, with the passive crossings
+
+In the same run the trim chose codes 14 to 17, and the signed untrimmed
+offsets of the thirty samples ran from -2.07 to +1.25 nA. A trim sample took
+4656 to 11932 Newton iterations. The offset
+after trim is the worst of nine hold points with the gain fitted at each
+point, and the flat field is the worst of seven levels from 50 to 350 nA at
+the corner's own supply and temperature, each after trim.
+
+5 Typical performance curves
+----------------------------
+
+Each curve is drawn by doc/plots.py (``make plots``) from a record under
+doc/records/, whose first lines give the command, the corners and the view
+that made it. ``make plots`` needs matplotlib and runs outside CI.
+
+.. figure:: img/transfer.png
+
+   Transfer and its deviation from the best straight line over d = -300 to
+   +300 nA in 1 nA steps, from the model at tt, ss and ff with cards from
+   the extracted array (``make linearity``), and the 601-point transistor
+   sweep at ss, 85 C against the model there.
+
+.. figure:: img/flat_field.png
+
+   Flat-field error against level, with the DAC at mid-scale and after
+   trim, spread over 200 samples a corner, from the model with each
+   sample's cards (``make calibration``).
+
+.. figure:: img/offset_histogram.png
+
+   Untrimmed and trimmed offsets of 200 samples a corner from the same
+   record, with the 2 nA limit.
+
+.. figure:: img/step.png
+
+   The full-scale window step (d from -300 to +300 nA, the centre falling
+   to 50 nA) at tt, ss and ff, transistors with the extracted array,
+   nominal devices (``make curves``).
+
+.. figure:: img/loops.png
+
+   Loop gain and phase of the four loops, each at its corner and level of
+   least margin, transistors with the extracted array, nominal devices
+   (``make curves``).
+
+.. figure:: img/noise.png
+
+   Input-referred noise density from 1 Hz to 10 MHz at tt, ss and ff, from
+   the transistors' .noise and from the model with its block noise terms
+   (``make spectrum``).
+
+6 Trim procedure
+----------------
+
+The trim runs ngspice on the channel at 27 C and 3.3 V. About a 200 nA mean
+it applies d = -225, 0 and +225 nA, which put OUT at about 0.6, 1.5 and
+2.4 V, one point in each region of the buffer's input pairs (PMOS only, both,
+NMOS only). At each code it fits the gain through the three points by least
+squares and takes the offset at each point as (OUT - VREF)/G - d. The code
+with the least worst-case offset over the three points is chosen, so the
+handover step between the buffer's pairs is trimmed with the rest. The
+operators' commands are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Command
+     - What it does
+   * - ``make trim CORNER=ss SEED=3``
+     - trims one mismatch sample of one corner and writes
+       build/trim/ss-seed3.code
+   * - ``make verify-trim CORNER=ss SEED=3``
+     - holds the code of that record at every supply and temperature and
+       writes build/trim/ss-seed3.verify
+   * - ``make typical``
+     - every bench once at tt with nominal devices, then the trim and its
+       hold for mismatch seed 1 at tt on the trim bench's netlist, which
+       carries the extracted array, written to build/typical/trim/
+
+The trim and verify commands run outside the sign-off command, on the
+schematic of every block unless a netlist is given with ``--cells`` (the
+drawn array needs the extraction that only ``signoff`` makes),
+with the kit's models of the named corner and mismatch seed. A record is
+written under a temporary name and renamed only when whole, and a stale
+record is deleted first, so a file in build/trim/ is always a finished run.
+A missing netlist, garbled ngspice output, an unknown corner, or a code
+read back that is not a whole number from 0 to 31 ends the command with a
+message and exit code 2, and a verdict of FAIL with exit code 1.
+
+``make trim CORNER=ss SEED=3`` printed the following record (schematic, ss
+devices at 27 C and 3.3 V). The residuals are the offsets at the three
+points after trim, and the verdict holds the worst of them to 2 nA.
+
+::
+
+   trim, corner ss, seed 3, schematic channel
+   code 15
+   residual at d = -225 nA   -0.2713 nA
+   residual at d =    0 nA   -0.1910 nA
+   residual at d = +225 nA   -0.2713 nA
+   fitted gain  4.4056 mV/nA
+   verdict PASS: worst residual 0.2713 nA, at most 2 nA
+
+``make verify-trim CORNER=ss SEED=3`` then holds code 15 at the nine
+points of supply and temperature and prints each offset at d = 0, with the
+gain fitted at that point, the same residuals and gain, and the flat field
+at the corner's own supply and temperature (3.0 V, -20 C for ss). The
+worst held offset was -0.2456 nA (3.6 V, 85 C) and the flat field 0.1932 nA
+(350 nA), so its verdict was PASS.
+
+7 Behavioural model
+-------------------
+
+models/smoothread.va is a Verilog-A model of the whole channel for OpenVAF,
+in its continuous-time subset. It takes the same pins as the macro and is
+instantiated by models/smoothread_model.spice with a model card written for
+each corner and sample.
+
+7.1 Equations
+~~~~~~~~~~~~~
+
+Each input stage holds its column near vpix and conveys the pixel current i,
+with the column at vpix - vslope ln(i/200 nA). The neighbour currents leave
+SUM. The centre current charges the gate capacitance cm of the mirror's
+diode, whose transconductance is gm200 (i/200 nA)^alpha, so the mirror pole
+follows the centre current. Eight units push 8 (ratio + ratio1 ln(i/200 nA))
+i into SUM. The DAC adds the current measured at each of its 32 codes
+(dac0 to dac31), carries included. SUM carries csum, Rf and Cf lead to the
+transimpedance output, and the OTA is one pole of gain-bandwidth gbw with DC
+gain again and input offset vostia. The buffer follows its input less the
+offset of the active pair region (vosp below vthn, vospn between, vosn above
+vthp, blended over vband), with a pole at bw, a slew limit srate and a soft
+clip at vlow and VDD - vhigh with corner widths clow and chigh. The supply
+draws idd.
+
+The noise terms are white and 1/f current noise of the mirror's output and
+of each input stage at 200 nA (white scaled with the current and 1/f with
+its square), voltage noise at the OTA's input, and current noise of Rf and
+of the DAC at code 16. The bias and the buffer carry no noise term.
+
+7.2 Parameters
+~~~~~~~~~~~~~~
+
+Every parameter comes from transistor runs at the same corner and mismatch
+sample, never from a typed-in value. models/channel_probe.tcl runs one copy
+of the whole channel, in its own instance order, so each block keeps the
+mismatch that it has in the channel. The following table gives the run
+behind each group.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameters
+     - Probe of the channel
+   * - rf, ratio, ratio1, dac16
+     - least squares of the voltage across Rf against the neighbour and
+       centre currents over a sweep of d (25 points) and of the common level
+       (7 points)
+   * - dac0 to dac31
+     - a sweep of the code at d = 0, less the neighbour and mirror currents
+   * - again, vostia
+     - SUM against the transimpedance output over the d sweep
+   * - vosp, vospn, vosn, vthn, vthp, vband
+     - the transimpedance output less OUT over the d sweep, with the region
+       edges at the buffer's switch reference nodes
+   * - gm200, alpha, vpix, vslope
+     - the mirror's gate and the centre column against the centre current
+   * - vlow, vhigh, clow, chigh
+     - an overdriven sweep of d from -600 to +600 nA at a 350 nA mean
+   * - cf, csum, gbw, bw
+     - AC runs with one neighbour driven, from the voltages of SUM, the
+       transimpedance output and OUT
+   * - cm
+     - the centre's AC transfer over a neighbour's at 50 nA, whose pole is
+       gm/cm
+   * - srate
+     - the steepest OUT in the window step where the buffer falls behind its
+       input, else the steepest input
+   * - noise terms
+     - block noise runs of the mirror, one input stage, the OTA, Rf and the
+       DAC (models/block_noise.tcl), fitted as white plus 1/f in a band
+       below each block's first pole
+
+7.3 Agreement with the transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench (models/model_bench.tcl) compares the model with the
+transistors of the same netlist in four rows. Gain is the locked 3 % row.
+The other three are the project's own, with the tolerances below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Row
+     - Tolerance
+     - Reason
+   * - model_offset
+     - 0.1 nA
+     - The untrimmed offset with the DAC at mid-scale is built from the
+       probed Rf, ratio, DAC currents and OTA and buffer offsets. 0.1 nA is
+       a tenth of the untrimmed sigma, so a missing or misplaced term shows.
+   * - model_settling
+     - 10 %
+     - The model has one mirror pole whose gm follows a power law fitted
+       from 50 to 350 nA, with cm set where the step ends at 50 nA. The
+       transistors add the centre input stage's pole, about twenty times
+       faster at 50 nA, and the mirror's second-order terms, which together
+       move the 0.2 % crossing by a few percent.
+   * - model_noise
+     - 10 %
+     - The model leaves out the bias and the buffer, about 6 % of the noise
+       power of the block runs at tt, and each block fit deviates from its
+       own spectrum by up to 10 % in power, 5 % in rms.
+
+The following table gives the model bench's figures in the run of Section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, nominal devices
+     - tt
+     - ss
+     - ff
+   * - Gain, transistors and model (mV/nA)
+     - 3.99834, 3.99834
+     - 4.36642, 4.36642
+     - 3.63924, 3.63926
+   * - Untrimmed offset, transistors and model (nA)
+     - -0.0719, -0.0716
+     - -0.0378, -0.0376
+     - -0.1506, -0.1503
+   * - Mirror pole at 50 nA, transistors (kHz)
+     - 59.9
+     - 66.5
+     - 52.9
+   * - Mirror pole at 200 nA, transistors and model (kHz)
+     - 121.6, 126.2
+     - 134.3, 139.1
+     - 107.6, 112.0
+   * - Settling, transistors and model (us)
+     - 11.65, 11.43
+     - 10.84, 10.60
+     - 12.82, 12.58
+   * - Noise from 100 Hz to 100 kHz, transistors and model (nA)
+     - 0.0441, 0.0442
+     - 0.0420, 0.0417
+     - 0.0463, 0.0469
+
+The settling times here are taken from the end of the 200 ns edges over a
+41 us transient, so they differ from the window bench's, which counts from
+the edges' start at the end of a 60 us window. The model's transfer over
+the whole range, its noise spectrum and its trim are recorded by ``make
+linearity``, ``make spectrum`` and ``make calibration``. The largest
+difference of the model from a 601-point transistor sweep at ss, 85 C was
+0.0026 mV, and the model's nonlinearity at tt, ss and ff was 0.00022,
+0.00017 and 0.00089 % (doc/records/linearity.csv). From 100 Hz to 100 kHz
+the spectrum record integrates to 0.0439 and 0.0440 nA at tt, 0.0419 and
+0.0415 nA at ss and 0.0461 and 0.0466 nA at ff (transistors and model, a
+trapezoidal sum over ten points a decade, a little below ngspice's own
+total in the noise bench).
+The calibration record (``make calibration``, 200 samples a corner) trims
+the model of each sample over all 32 codes. Every sample that ran held its
+trimmed offset within 2 nA and its flat field within 6 nA. Its yields count
+the runs that failed as misses: 98.5 % at tt (3 samples found no cold
+operating point), 100 % at ss and 90.0 % at ff (20 samples lost an
+operating point in the hold at -20 C), each the same against both limits.
+Against the transistor trim of samples 1 to 10 at each corner, the largest
+differences were 1 code, 0.065 nA of untrimmed offset, 0.191 nA of trimmed
+offset and 0.496 nA of flat field (doc/records/calibration_check.csv).
+
+8 Layout of the centre array
+----------------------------
+
+The centre array is drawn by layout/sr_mirror.py with the kit's PCells. The
+diode unit sits in the centre of a 3x3 grid with the eight output units
+around it and a ring of dummies, every unit in the same orientation, so the
+gate-area centroid of the outputs falls on the diode's for any linear
+gradient. The cascodes stand in one row beside the array in the order of
+their units. In the sign-off run the drawn array had no DRC error in the
+kit's KLayout deck, matched its schematic in LVS (66 devices, 5 ports),
+covered 3720.5 um2 and carried 128.3 fF of extracted wiring, and the
+gate-area centroid of its outputs lay 0 um from the diode's in x and y.
+
+.. figure:: img/sr_mirror_layout.png
+
+   The drawn array, rendered from build/gds/sr_mirror.gds by
+   layout/render.py (``make png``).
+
+9 Verification
+--------------
+
+CI (``.ci/run``) runs the tcltest files under tests/ and then ``signoff
+run`` on the three configurations: signoff/smoothread.toml (the channel,
+with the drawn array extracted), signoff/sr_mirror.toml (the drawn array,
+with DRC, LVS, extraction and its own rows) and signoff/array_bias.toml (the
+array's cascode bias on the schematic). Only a last line of SIGNOFF PASS is
+signed off. signoff/pending lists every figure not yet met.
+
+The following runs are outside CI and are recorded. ``make crossings`` runs
+each block's shortest bench at the crossings that the corners leave out
+(results in the smoothread overview, section 2, Results). ``make linearity``, ``make spectrum``
+and ``make calibration`` make the model records, and ``make curves`` the
+transistor curves of Section 5.
+
+The following is not covered. Extraction is capacitance only, and only the
+centre array is drawn, so every other block and all wiring between blocks
+is an estimate. ngspice's devices are silent in a transient, so noise is
+known from .noise alone. The kit's mismatch does not depend on position,
+so gradients are held only by the centroid row. The model holds the noise
+of the band that its row compares. Below about 10 Hz it reads up to 40 %
+low, because the kit's PMOS flicker falls as 1/f^1.15 while the block fits
+are 1/f, and above 100 kHz it reads low, because the input stages' noise
+rising through the 1 pF columns has no term of its own (``make spectrum``).
+In the calibration record the DAC's currents at every hold point other
+than 27 C and 3.3 V are scaled from codes 0 and 16, and a sample's cards
+carry no swing or dynamics, which its DC points never reach. The
+operators' trim runs on the schematic array.

@@ -8,6 +8,9 @@ drives the chip's ADC with OUT = VREF + 8 Rf d (4.0 mV/nA, 1.5 V +/- 1.2 V
 into 2 pF). A 5-bit DAC set by static pins trims the input-referred offset in
 production.
 
+The smoothread readout channel datasheet, in doc/, gives the pins, conditions,
+characteristics, curves, trim procedure and model.
+
 ## 1 Block diagram
 
 The eight neighbour stages pull their currents straight out of the summing
@@ -39,19 +42,19 @@ The following table lists the ports of `smoothread` (cells/smoothread.spice).
 
 ## 2 Results
 
-All figures below come from one run of `.ci/run` (tcltest, then `signoff
-run` on signoff/array_bias.toml, signoff/smoothread.toml and
-signoff/sr_mirror.toml) in a fresh clone, which took 12.6 minutes on 8 cores.
-The View column says what was simulated. "Extracted array" means the
-channel, or the array alone, with sr_mirror extracted from its drawn layout
-(capacitance only, 128.3 fF of wiring, by the sign-off command's pex check)
-and every other block from its schematic with estimated wire loads;
-"schematic" means every block from its schematic. Rows run at the corners
-tt (3.3 V, 27 C), ss (3.0 V, -20 C, rppd and cmim wcs) and ff (3.6 V, 85 C,
-bcs) unless the row names fewer, and rows with samples use ten fixed-seed
-mismatch samples at each corner. The sign-off command's own lines call the
-channel's figures "schematic"; its note in the same run lists the blocks
-that it simulated from schematics, and sr_mirror is not among them.
+All figures below come from one run of `.ci/run` (tcltest, then `signoff run`
+on signoff/array_bias.toml, signoff/smoothread.toml and
+signoff/sr_mirror.toml) in a fresh clone on 8 cores. The View column says what
+was simulated. "Extracted array" means the channel, or the array alone, with
+sr_mirror extracted from its drawn layout (capacitance only, 128.3 fF of
+wiring, by the sign-off command's pex check) and every other block from its
+schematic with estimated wire loads; "schematic" means every block from its
+schematic. Rows run at the corners tt (3.3 V, 27 C), ss (3.0 V, -20 C, rppd
+and cmim wcs) and ff (3.6 V, 85 C, bcs) unless the row names fewer, and rows
+with samples use ten fixed-seed mismatch samples at each corner. The sign-off
+command's own lines call the channel's figures "schematic"; its note in the
+same run lists the blocks that it simulated from schematics, and sr_mirror is
+not among them.
 
 | Row | Limit | Worst | View | Where |
 |---|---|---|---|---|
@@ -68,7 +71,11 @@ that it simulated from schematics, and sr_mirror is not among them.
 | supply_current | at most 200 uA | 89.0 uA | extracted array | tt |
 | function_typical, scan error against the ideal filter | at most 6 nA | 0.484 nA | extracted array | tt |
 | function_corners, scan error after a two-point calibration | at most 6 nA | 0.070 nA | extracted array | ff |
-| model_agreement, Verilog-A model against the transistors on gain | at most 3 % | 0.0019 % | extracted array | ff |
+| model_agreement, Verilog-A model against the transistors on gain | at most 3 % | 0.0006 % | model and extracted array | ff |
+| model_offset, the model's untrimmed offset against the transistors' of the same sample (project's own) | at most 0.1 nA | 0.0080 nA | model and extracted array | ff, sample 7 |
+| model_settling, the model's settling time on the window step (project's own) | at most 10 % | 2.22 % | model and extracted array | ss |
+| model_noise, the model's noise from 100 Hz to 100 kHz (project's own) | at most 10 % | 1.27 % | model and extracted array | ff |
+| trim_newton_iterations, one trim sample (project's own) | at most 22608 | 5465 | extracted array | tt |
 | noise, 100 Hz to 100 kHz (stretch, from .noise) | at most 0.2 nA | 0.046 nA | extracted array | ff |
 | offset_untrimmed_sigma, signed (reported) | none | 0.999 to 1.063 nA | extracted array | sigma of ten samples at each corner |
 | array_flat_field, the array alone at VREF, 50 to 350 nA, less its error at 200 nA | at most 6 nA | 0.741 nA | extracted array | ss, sample 6 |
@@ -90,7 +97,11 @@ and steps between adjacent codes of 0.94 to 1.11 LSB. The signed untrimmed
 offsets of the thirty samples ran from -2.07 to +1.25 nA, with means of
 -0.14 to -0.19 nA at the three corners. The channel's and the array's
 configurations ended SIGNOFF PASS, and the array bias configuration ended
-SIGNOFF OPEN, with its start-up current in signoff/pending. The planted
+SIGNOFF OPEN, with its start-up current in signoff/pending. A trim sample
+took 4656 to 11932 Newton iterations. The input-stage loop bench at ss found
+one operating point only through ngspice's transient fallback, which the
+tool item kit_newton_limiting in signoff/pending explains; its margin, 63.5
+degrees, is that of the earlier runs. The planted
 faults were caught in that run: the input stage without its diode-stack load
 fails input_stage_phase_margin, Rf drawn with 24 segments fails gain at ss
 and moves the model's gain with it, and the diode unit swapped with a corner
@@ -113,32 +124,38 @@ alone had at most 0.038 nA of flat field (ff devices with wcs passives). The
 array bias rows are those of the table above, whose corners include both
 passive crossings.
 
-## 3 Model
+## 3 Datasheet and model
 
-models/smoothread.va follows the equations of the channel. The pixel
-currents are taken from columns held at 0.7 V, the current pulled out of SUM
-is the neighbours' sum less 8 ratio c plus (code - 15.5) times the 8 nA
-step, and OUT = VREF + Rf T/(1 + T) times that current, where T is the
-transimpedance loop gain. The model bench (models/model_bench.tcl) takes Rf,
-the mirror ratio and T from block fixtures at the corner (models/blocks.inc),
-then compares the model's gain with the transistors' over d = -225 to +225 nA.
+The smoothread readout channel datasheet (in doc/) gives the pins, the
+operating conditions, the electrical characteristics over corners and
+samples, the typical curves (doc/img/, drawn from the records in
+doc/records/), the trim procedure, the behavioural model and what
+verification covers. The Verilog-A model,
+models/smoothread.va, takes every parameter from a probe of one copy of the
+transistor channel at the same corner and sample (models/channel_probe.tcl)
+and its noise terms from block noise runs (models/block_noise.tcl). The
+model bench holds it to the transistors on gain, untrimmed offset, settling
+and noise.
 
 ## 4 Use
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command), ngspice, OpenVAF, KLayout, Magic, Netgen, Tcl 8.6 with tcllib, and
 the SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Debian packages that
-are missing.
+are missing, and matplotlib from PyPI for the test of the plotting script.
 
 | Command | What it does |
 |---|---|
 | `make gds` | draws the centre array with the kit's PCells into build/gds/sr_mirror.gds (KLayout, layout/sr_mirror.py) |
 | `make png` | renders doc/img/sr_mirror_layout.png from that GDS (layout/render.py); the committed picture is made this way |
-| `make typical` | every bench once at tt through `signoff sim`, then the table of figures |
+| `make typical` | every bench once at tt through `signoff sim`, the table of figures, then the trim and its hold for mismatch seed 1 at tt |
 | `make test` | tcltest, then `signoff run` whole on each configuration in signoff/, then signoff/pending |
 | `make crossings` | each block's shortest bench and the array's benches once at the five crossings, outside CI |
-| `make trim CORNER=ss SEED=3` | the three-point trim of one mismatch sample at 27 C and 3.3 V; writes build/trim/ss-seed3.code |
-| `make verify-trim CORNER=ss SEED=3` | holds that code at 3.0, 3.3 and 3.6 V and -20, 27 and 85 C |
+| `make trim CORNER=ss SEED=3` | the three-point trim of one mismatch sample at 27 C and 3.3 V on the schematic channel; prints and writes build/trim/ss-seed3.code |
+| `make verify-trim CORNER=ss SEED=3` | holds that code at 3.0, 3.3 and 3.6 V and -20, 27 and 85 C, with the flat field; prints and writes build/trim/ss-seed3.verify |
+| `make linearity`, `make spectrum`, `make calibration` | the model's records, outside CI, into doc/records/ |
+| `make curves` | the transistor step and loop curves, outside CI, into doc/records/ |
+| `make plots` | the datasheet's curves from doc/records/ into doc/img/ (needs matplotlib), outside CI |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item stands in signoff/pending,
@@ -150,9 +167,10 @@ which lists each figure not yet met and each part not yet built.
 |---|---|
 | cells/ | one leaf subcircuit a file, and the top level; cells/sr_mirror.spice is also the LVS reference of the drawn array |
 | layout/ | the array's KLayout script, the centroid bench and the script that renders the layout picture |
-| models/ | the bench pixel model, the channel model (Verilog-A, compiled into build/ by `make`) and the model bench |
-| benches/ | ngspice decks, one a figure group, their shared includes, and the crossing configurations |
+| models/ | the bench pixel model, the channel model (Verilog-A, compiled into build/ by `make`), its probe, block noise runs, bench and records |
+| lib/ | channel deck assembly and the ngspice runner, shared by the trim and the model |
+| benches/ | ngspice decks, one a figure group, their shared includes, the crossing and record configurations and the curve converter |
 | trim/ | the trim procedure |
 | tests/ | tcltest files, synthetic cases and the planted faults |
 | signoff/ | the three sign-off configurations (channel, drawn array, array bias), the locked limits and the pending list |
-| doc/ | the design review table, the notes on design failures, and the layout picture |
+| doc/ | the datasheet, the design review table, the notes on design failures, the records, the curves and their plotting script |
