@@ -167,6 +167,15 @@ proc spice::save {dir name} {
     return "set filetype=ascii\nwrite [file join $dir $name]"
 }
 
+# A snapshot kept from a DC sweep of VDD must lie at the supply it stands
+# for; a sweep that stopped short is refused.
+proc spice::at_supply {path vdd} {
+    set state [spice::state $path]
+    if {![dict exists $state vdd] || abs([dict get $state vdd] - $vdd) > 1e-6} {
+        error "spice: the snapshot $path is not at $vdd V"
+    }
+}
+
 # .nodeset lines from a snapshot, less the sweep variable and the nodes
 # that a code sets. The DAC's trim complements are left out too, because
 # held at their old rail they stall Newton at every other code.

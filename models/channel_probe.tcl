@@ -158,10 +158,7 @@ proc probe::snapshot {dir header netlist} {
     set vdd [probe::header_vdd $header]
     spice::session $dir probe_ramp $header $netlist \
         [list [list [join [list $state [format "dc vdd 0.1 %g 0.05" $vdd] [spice::save $dir probe.raw]] \n] probe.raw]] none.raw
-    set found [spice::state [file join $dir probe.raw]]
-    if {![dict exists $found vdd] || abs([dict get $found vdd] - $vdd) > 1e-6} {
-        error "probe: the supply ramp stopped short of $vdd V; see [file join $dir probe_ramp.log]"
-    }
+    spice::at_supply [file join $dir probe.raw] $vdd
 }
 
 # The supply that the header sets.
@@ -182,6 +179,9 @@ proc probe::supply_snapshots {dir header netlist vdd supplies} {
             [spice::save $dir [probe::snapshot_name $supply]]] \n] [probe::snapshot_name $supply]]
     }
     if {[llength $units]} { spice::session $dir probe_supplies $header $netlist $units probe.raw }
+    foreach supply $supplies {
+        if {abs($supply - $vdd) >= 1e-9} { spice::at_supply [file join $dir [probe::snapshot_name $supply]] $supply }
+    }
 }
 
 proc probe::snapshot_name {vdd} {

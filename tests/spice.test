@@ -21,6 +21,12 @@ test state-last-point {a sweep gives its last point, not its first} -body {
     list [dict get $state vdd] [dict get $state xdut.xcore.sum]
 } -result {3.000000000000000e+00 1.400000000000000e+00}
 
+# The sweep's last point is at 3.0 V, so it stands for 3.0 V and not 3.6 V.
+test at-supply {a swept snapshot stands only for the supply it reached} -body {
+    list [catch {spice::at_supply [file join $cases op_sweep.txt] 3.0}] \
+        [catch {spice::at_supply [file join $cases op_sweep.txt] 3.6} message] $message
+} -match glob -result {0 1 {*op_sweep.txt is not at 3.6 V}}
+
 test state-short {a rawfile cut short is refused} -body {
     spice::state [file join $cases op_short.txt]
 } -returnCodes error -match glob -result {*no whole point*}

@@ -179,10 +179,7 @@ proc trim::snapshot {dir header netlist supplies} {
 
     # a sweep that stopped short of its supply must not stand for it
     foreach vdd [lsort -unique -real $supplies] {
-        set state [spice::state [file join $dir [trim::snapshot_name $vdd]]]
-        if {![dict exists $state vdd] || abs([dict get $state vdd] - $vdd) > 1e-6} {
-            error "trim: the snapshot [trim::snapshot_name $vdd] is not at $vdd V"
-        }
+        spice::at_supply [file join $dir [trim::snapshot_name $vdd]] $vdd
     }
 }
 
