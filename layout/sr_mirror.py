@@ -8,12 +8,14 @@ import pya
 # devices (um)
 # ----------------------------------------------------------------------
 SEGMENT  = {"w": 1.6, "l": 7.5}
-CASCODE  = {"w": 4.0, "l": 1.0}
+CASCODE  = {"w": 12.0, "l": 1.0}
 
 # cascode bias stack, ordered from vdd to ib; each gate on ib or on its drain
+# The replica takes two fingers because four widen the stack until the
+# middle of the array lies over 20 um from a well tap (LU.a).
 BIAS = [
-    {"name": "xbd1", "w": 20.0, "l": 2.0, "gate": "drain"},
-    {"name": "xbd2", "w": 24.0, "l": 1.0, "gate": "ib"},
+    {"name": "xbd1", "w": 20.0, "l": 2.0, "ng": 1, "gate": "drain"},
+    {"name": "xbd2", "w": 48.0, "l": 1.0, "ng": 2, "gate": "ib"},
 ]
 
 # ----------------------------------------------------------------------
@@ -40,6 +42,7 @@ PITCH    = 2.7      # segment pitch, three to a grid cell
 ROW_GAP  = 1.0      # between segment rows
 CONTACT  = 0.16
 END      = 0.34     # active edge to gate, across the contact row
+FINGER   = 0.38     # gate to gate, across a shared contact row
 VIA      = 0.19
 WIRE     = 0.3
 STRAP    = (-0.05, 0.30)   # end strap about the contact row, from the active edge
@@ -103,12 +106,12 @@ def pcell(name, **params):
     return variants[key]
 
 
-def pmos(w, l):
-    return pcell("pmosHV", w="%gu" % w, l="%gu" % l, ng="1")
+def pmos(w, l, ng=1):
+    return pcell("pmosHV", w="%gu" % w, l="%gu" % l, ng="%d" % ng)
 
 
-def active_length(l):
-    return l + 2 * END
+def active_length(l, ng=1):
+    return ng * l + (ng - 1) * FINGER + 2 * END
 
 
 def segment(x, y, w, l, flipped=False):
@@ -327,7 +330,9 @@ rect(METAL3, in_x - WIRE / 2, in_lane, in_x + WIRE / 2, row_y(3) + height / 2)
 # The stack runs from ib beside the last cascode out to vdd at the ring.
 # Every device is wider than it is long, so each stands unrotated and
 # mirrored: drain column on the left, source column on the right, each a
-# terminal (x, low, high).
+# terminal (x, low, high). A device of several fingers can only start the
+# stack. Its odd columns are the drain and rise straight to ib, and its even
+# ones, both ends among them, are the source and meet below the active.
 bias_top = ib_bottom - 0.45
 join_y   = bias_top - 0.5      # Metal1 joins from one device to the next
 x        = cascode_right + gap
@@ -342,17 +347,24 @@ def level(terminal, y):
 
 
 for device in reversed(BIAS):
-    width, length = device["w"], active_length(device["l"])
+    fingers = device["ng"]
+    width   = device["w"] / fingers
+    length  = active_length(device["l"], fingers)
+    pitch   = device["l"] + FINGER
     assert length <= width, "a bias device must be wider than it is long"
     assert device["gate"] in ("ib", "drain")
+    assert fingers == 1 or (source is None and fingers % 2 == 0), "only the first bias device may have fingers, an even number"
     bottom = bias_top - width
     trans  = pya.DCplxTrans(1, 180, True, x + length, bottom)
-    top.insert(pya.DCellInstArray(pmos(width, device["l"]).cell_index(), trans))
-    rect(GATPOLY, x + END, bias_top, x + END + device["l"], ib_y + 0.15)
-    gate_contact(x + END + device["l"] / 2, ib_y)
-    drain  = (x + 0.15, bottom, bias_top)
-    end    = x + length
-    lowest = min(lowest, bottom)
+    top.insert(pya.DCellInstArray(pmos(device["w"], device["l"], fingers).cell_index(), trans))
+    for finger in range(fingers):
+        gate_x = x + END + finger * pitch
+        rect(GATPOLY, gate_x, bias_top, gate_x + device["l"], ib_y + 0.15)
+        gate_contact(gate_x + device["l"] / 2, ib_y)
+    columns = [x + 0.15 + k * pitch for k in range(fingers + 1)]
+    drain   = (columns[0], bottom, bias_top)
+    end     = x + length
+    lowest  = min(lowest, bottom)
 
     # A diode on its own drain takes its gate back to the bend before it,
     # clear of the ib line, which stops at the last gate on ib.
@@ -365,14 +377,22 @@ for device in reversed(BIAS):
         ib_right = end
 
     # drain to ib, or to the source before it
-    if source is None:
+    if fingers > 1:
+        below = bottom - 0.4
+        for column in columns[1::2]:
+            rect(METAL1, column - WIRE / 2, bias_top - WIRE, column + WIRE / 2, ib_y)
+        for column in columns[::2]:
+            rect(METAL1, column - WIRE / 2, below - WIRE / 2, column + WIRE / 2, bottom + WIRE)
+        rect(METAL1, columns[0] - WIRE / 2, below - WIRE / 2, columns[-1] + WIRE / 2, below + WIRE / 2)
+        lowest = min(lowest, below - WIRE / 2)
+    elif source is None:
         rect(METAL1, drain[0] - WIRE / 2, bias_top - WIRE, drain[0] + WIRE / 2, ib_y)
     else:
         start, finish, bend = level(source, join_y), level(drain, join_y), x - gap / 2
         rect(METAL1, source[0], start - WIRE / 2, bend + WIRE / 2, start + WIRE / 2)
         rect(METAL1, bend - WIRE / 2, min(start, finish) - WIRE / 2, bend + WIRE / 2, max(start, finish) + WIRE / 2)
         rect(METAL1, bend - WIRE / 2, finish - WIRE / 2, drain[0], finish + WIRE / 2)
-    source = (end - 0.15, bottom, bias_top)
+    source = (columns[-1], bottom, bias_top)
     x = end + gap
 
 stack_right = end
