@@ -6,11 +6,12 @@ CONFIG  := signoff/smoothread.toml
 BENCHES := transfer window supply noise tia_loop buffer_loop input_loop dac_loop startup trim
 CROSSINGS := ss_hot ff_cold_low ff_hot_low ss_bcs ff_wcs
 SHORTEST  := transfer input_loop tia_loop buffer_loop dac_loop startup
+SLOW_HOT  := ss_hot
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CORNER  ?= tt
 SEED    ?= 1
 
-.PHONY: all gds png typical crossings trim verify-trim test clean
+.PHONY: all gds png guess typical crossings trim verify-trim test clean
 
 all: build/pixel.osdi build/smoothread.osdi
 
@@ -25,6 +26,14 @@ gds:
 png: gds
 	$(KLAYOUT) layout/render.py
 
+# full-node guess of the running channel at every process, passives,
+# supply and temperature that a bench meets, on the cells as the channel
+# configuration simulates them (the drawn array extracted). The include
+# files are committed; remake them after a change of any cell.
+guess: all gds
+	signoff sim $(CONFIG) noise --corner tt --samples 0 --out build/guess/cells
+	tclsh benches/guess.tcl all build/guess/cells/spec/noise/tt/cells.spice build/guess/work benches
+
 # every bench once at tt, nominal devices, then the table of figures. The
 # table drops the rows with samples, so the trimmed offset and the flat
 # field follow from one fixed mismatch sample at tt, on the cells of the
@@ -35,11 +44,14 @@ typical: all
 	tclsh trim/trim.tcl trim   --corner tt --seed 1 --cells build/typical/spec/trim/tt/cells.spice --out build/typical/trim
 	tclsh trim/trim.tcl verify --corner tt --seed 1 --cells build/typical/spec/trim/tt/cells.spice --out build/typical/trim
 
-# each block's shortest bench once at every crossing, outside CI
+# each block's shortest bench once at every crossing, outside CI, and the
+# window bench where the mirror pole is slowest
 crossings: all gds
 	status=0; \
 	for corner in $(CROSSINGS); do \
-	    signoff sim benches/crossings.toml $(SHORTEST) --corner $$corner --samples 0 --out build/crossings/$$corner || status=1; \
+	    benches="$(SHORTEST)"; \
+	    if [ $$corner = $(SLOW_HOT) ]; then benches="$$benches window"; fi; \
+	    signoff sim benches/crossings.toml $$benches --corner $$corner --samples 0 --out build/crossings/$$corner || status=1; \
 	    signoff sim benches/crossings_array.toml array --corner $$corner --samples 0 --out build/crossings/array_$$corner || status=1; \
 	done; \
 	signoff sim signoff/array_bias.toml array_bias --out build/crossings/array_bias || status=1; \

@@ -1,10 +1,11 @@
-smoothread window: scan of textured windows and a full-scale step, whole channel
+smoothread window: scan of textured windows, a full-scale and a dark step, whole channel
 * ----------------------------------------------------------------------
 * window.sp  -  scan error, calibrated scan error and settling
 * ----------------------------------------------------------------------
 .include ../cells/smoothread.spice
 .include channel.inc
 .include trim_pins.inc
+.include guess.inc
 
 vdd  vdd  0  {vdd}
 xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8
@@ -16,6 +17,10 @@ xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8
 * Windows of 20 us: a start at d = 0, calibration at d = -225 and +225 nA,
 * six textured windows (d = 25, -87.5, 55, 215, -130 and 0 nA), then d =
 * -300 nA and the step to +300 nA with the centre at 50 nA, held 60 us.
+* Then a flat field at 350 nA for 20 us and the dark step of all nine to
+* 50 nA, held 60 us. Its d stays at 0, but the neighbours fall at once and
+* the centre's copy lags, so OUT falls below 1.5 V and returns through the
+* mirror pole at 50 nA, as the full step's 1.2 V tail does.
 vctlcref  ctlcref  0  0
 vctlnref  ctlnref  0  0
 
@@ -30,7 +35,9 @@ vctlc   ctlc  0 pwl(
 +  140.2u  0.3300   160.0u  0.3300
 +  160.2u  0.2000   180.0u  0.2000
 +  180.2u  0.3500   200.0u  0.3500
-+  200.2u  0.0500   260.0u  0.0500)
++  200.2u  0.0500   260.0u  0.0500
++  260.2u  0.3500   280.0u  0.3500
++  280.2u  0.0500   340.0u  0.0500)
 
 vctln1  ctln1 0 pwl(
 +    0.0u  0.2000    20.0u  0.2000
@@ -43,7 +50,8 @@ vctln1  ctln1 0 pwl(
 +  140.2u  0.0500   160.0u  0.0500
 +  160.2u  0.2000   180.0u  0.2000
 +  180.2u  0.0500   200.0u  0.0500
-+  200.2u  0.3500   260.0u  0.3500)
++  200.2u  0.3500   280.0u  0.3500
++  280.2u  0.0500   340.0u  0.0500)
 
 vctln2  ctln2 0 pwl(
 +    0.0u  0.2000    20.0u  0.2000
@@ -56,7 +64,8 @@ vctln2  ctln2 0 pwl(
 +  140.2u  0.3500   160.0u  0.3500
 +  160.2u  0.2000   180.0u  0.2000
 +  180.2u  0.0500   200.0u  0.0500
-+  200.2u  0.3500   260.0u  0.3500)
++  200.2u  0.3500   280.0u  0.3500
++  280.2u  0.0500   340.0u  0.0500)
 
 vctln3  ctln3 0 pwl(
 +    0.0u  0.2000    20.0u  0.2000
@@ -69,7 +78,8 @@ vctln3  ctln3 0 pwl(
 +  140.2u  0.0500   160.0u  0.0500
 +  160.2u  0.2000   180.0u  0.2000
 +  180.2u  0.0500   200.0u  0.0500
-+  200.2u  0.3500   260.0u  0.3500)
++  200.2u  0.3500   280.0u  0.3500
++  280.2u  0.0500   340.0u  0.0500)
 
 vctln4  ctln4 0 pwl(
 +    0.0u  0.2000    20.0u  0.2000
@@ -82,7 +92,8 @@ vctln4  ctln4 0 pwl(
 +  140.2u  0.3500   160.0u  0.3500
 +  160.2u  0.2000   180.0u  0.2000
 +  180.2u  0.0500   200.0u  0.0500
-+  200.2u  0.3500   260.0u  0.3500)
++  200.2u  0.3500   280.0u  0.3500
++  280.2u  0.0500   340.0u  0.0500)
 
 vctln5  ctln5 0 pwl(
 +    0.0u  0.2000    20.0u  0.2000
@@ -95,7 +106,8 @@ vctln5  ctln5 0 pwl(
 +  140.2u  0.0500   160.0u  0.0500
 +  160.2u  0.2000   180.0u  0.2000
 +  180.2u  0.0500   200.0u  0.0500
-+  200.2u  0.3500   260.0u  0.3500)
++  200.2u  0.3500   280.0u  0.3500
++  280.2u  0.0500   340.0u  0.0500)
 
 vctln6  ctln6 0 pwl(
 +    0.0u  0.2000    20.0u  0.2000
@@ -108,7 +120,8 @@ vctln6  ctln6 0 pwl(
 +  140.2u  0.3500   160.0u  0.3500
 +  160.2u  0.2000   180.0u  0.2000
 +  180.2u  0.0500   200.0u  0.0500
-+  200.2u  0.3500   260.0u  0.3500)
++  200.2u  0.3500   280.0u  0.3500
++  280.2u  0.0500   340.0u  0.0500)
 
 vctln7  ctln7 0 pwl(
 +    0.0u  0.2000    20.0u  0.2000
@@ -121,7 +134,8 @@ vctln7  ctln7 0 pwl(
 +  140.2u  0.0500   160.0u  0.0500
 +  160.2u  0.2000   180.0u  0.2000
 +  180.2u  0.0500   200.0u  0.0500
-+  200.2u  0.3500   260.0u  0.3500)
++  200.2u  0.3500   280.0u  0.3500
++  280.2u  0.0500   340.0u  0.0500)
 
 vctln8  ctln8 0 pwl(
 +    0.0u  0.2000    20.0u  0.2000
@@ -134,10 +148,15 @@ vctln8  ctln8 0 pwl(
 +  140.2u  0.3500   160.0u  0.3500
 +  160.2u  0.2000   180.0u  0.2000
 +  180.2u  0.0500   200.0u  0.0500
-+  200.2u  0.3500   260.0u  0.3500)
++  200.2u  0.3500   280.0u  0.3500
++  280.2u  0.0500   340.0u  0.0500)
 
 .control
-tran 20n 260u 0 50n
+* full-node guess at this temperature
+alterparam guess_temp = $temp
+reset
+
+tran 20n 340u 0 50n
 
 * ----------------------------------------------------------------------
 * scan windows, sampled at their ends
@@ -181,13 +200,28 @@ else
 end
 
 * ----------------------------------------------------------------------
-* full-scale step at 200 us, judged at the end of its 60 us window
+* settling, full-scale step at 200 us and dark step at 280 us
 * ----------------------------------------------------------------------
+* Each step counts only if the window before it and its own window end
+* settled, by the same 1 mV over 2 us as the scan windows, within the run.
 meas tran out_end find v(out) at=260u
+meas tran out_dark_end find v(out) at=340u
 set settle_node = out
-let settle_start = 200u
-let settle_target = out_end
-.include settle.inc
-print settle_us
+let settle_first_start   = 200u
+let settle_first_end     = 260u
+let settle_first_target  = out_end
+let settle_second_start  = 280u
+let settle_second_end    = 340u
+let settle_second_target = out_dark_end
+.include settle_cases.inc
+let settle_step_us = settle_first_us
+let settle_dark_us = settle_second_us
+print settle_move_mv
+
+if settle_settled
+  print settle_step_us settle_dark_us settle_us
+else
+  echo "settle_unsettled: a step window moved 1 mV or more over its last 2 us, or ends after the transient"
+end
 .endc
 .end

@@ -52,4 +52,33 @@ test settle-falling {the falling step takes the same time} -body {
     expr {abs([dict get [run_case settle_fall.sp] settle_us] - 12.429) < 0.02}
 } -result 1
 
+# Two held steps through 2 us: 2 us x ln(2.4 V / 4.8 mV) = 12.43 us and
+# 2 us x ln(0.6 V / 4.8 mV) = 9.66 us. A step after each window must not count.
+proc settle_cases {name answers} {
+    set values [run_case $name]
+    set found {}
+    foreach key {settle_first_us settle_second_us settle_us} answer $answers {
+        lappend found [expr {abs([dict get $values $key] - $answer) < 0.02}]
+    }
+    lappend found [expr {[dict get $values settle_settled] == 1}]
+}
+
+test settle-cases-large-first {the larger first step is the worse case} -body {
+    settle_cases settle_cases_large_first.sp {12.429 9.657 12.429}
+} -result {1 1 1 1}
+
+test settle-cases-small-first {the larger second step is the worse case} -body {
+    settle_cases settle_cases_small_first.sp {9.657 12.429 12.429}
+} -result {1 1 1 1}
+
+test settle-cases-unsettled {windows still moving give no settling time} -body {
+    set values [run_case settle_cases_unsettled.sp]
+    list [dict exists $values settle_us] [expr {[dict get $values settle_settled] == 0}] [expr {[dict get $values settle_move_mv] > 1}]
+} -result {0 1 1}
+
+test settle-cases-short-run {a run that ends inside a window gives no settling time} -body {
+    set values [run_case settle_cases_short_run.sp]
+    list [dict exists $values settle_us] [expr {[dict get $values settle_settled] == 0}]
+} -result {0 1}
+
 cleanupTests
