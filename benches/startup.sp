@@ -6,6 +6,7 @@ smoothread startup: supply ramps of 1 us and 100 us at a known d
 .include channel.inc
 .include trim_pins.inc
 .include sweep.inc
+.include guess.inc
 
 * vstart = vdd holds the supply flat for the reference operating point
 .param vstart={vdd} tramp=1u
@@ -14,10 +15,11 @@ xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8
 +    trim4 trim3 trim2 trim1 trim0 out smoothread
 
 .control
-* d = +150 nA, so a dead channel cannot sit at the reference level
+* reference: the running channel at this corner, from the full-node guess,
+* at d = +150 nA, so a dead channel cannot sit at the reference level
+alterparam guess_temp = $temp
+reset
 alter vhalf dc = 0.15
-
-* reference: the running channel at this corner
 op
 let out_ref = v(out)
 let idd_ref = -i(vdd)
@@ -32,8 +34,11 @@ else
   echo "startup_reference: the operating point is not a running channel"
 end
 
-* the two ramps, each judged from VDD crossing 90 %
+* the two ramps, each judged from VDD crossing 90 %. A guess_temp that
+* no block of the guess carries leaves the ramps without nodesets, so
+* they start from a dead channel.
 alterparam vstart = 0
+alterparam guess_temp = 1000
 foreach ramp 1u 100u
   alterparam tramp = $ramp
   reset

@@ -5,6 +5,7 @@ smoothread step_record: full-scale window step recorded at OUT, whole channel
 .include ../cells/smoothread.spice
 .include channel.inc
 .include trim_pins.inc
+.include guess.inc
 
 vdd  vdd  0  {vdd}
 xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8
@@ -29,6 +30,10 @@ vctln7  ctln7  0  pwl(0 0.0500  10.0u 0.0500  10.2u 0.3500  60u 0.3500)
 vctln8  ctln8  0  pwl(0 0.0500  10.0u 0.0500  10.2u 0.3500  60u 0.3500)
 
 .control
+* full-node guess at this temperature
+alterparam guess_temp = $temp
+reset
+
 tran 20n 50u 0 50n
 
 * ----------------------------------------------------------------------

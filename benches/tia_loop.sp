@@ -6,6 +6,7 @@ smoothread tia_loop: transimpedance loop opened at the OTA input, whole channel
 .include channel.inc
 .include trim_pins.inc
 .include sweep.inc
+.include guess_core.inc
 
 vdd  vdd  0  {vdd}
 xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8
@@ -18,6 +19,10 @@ vinj  tiainn  sum  dc 0 ac 0
 iinj  0       sum  dc 0 ac 0
 
 .control
+* full-node guess at this temperature
+alterparam guess_temp = $temp
+reset
+
 set probe_x = tiainn
 set probe_y = sum
 .include output_levels.inc

@@ -70,11 +70,13 @@ proc spice::ngspice {dir name text} {
 # Runs units, each {control files ?counts?}, in one deck. The kit's
 # transistor and rppd models carry no Newton limiting, so ngspice reaches
 # an operating point from zero only by gmin stepping, some 3000 Newton
-# iterations a time. Once the snapshot named is in the folder, the deck
-# starts every analysis from its node voltages instead. A unit whose files
-# are missing, or short of their counts of values (a sweep that ngspice
-# aborted part way), runs again alone. A unit that fails twice is an error.
-proc spice::session {dir name header netlist units {snapshot snapshot.raw}} {
+# iterations a time. The deck therefore starts every analysis from a
+# snapshot of this run (a file name) or from the committed full-node
+# guess of the running channel ({guess VDD TEMP}, at the header's
+# process). A unit whose files are missing, or short of their counts of
+# values (a sweep that ngspice aborted part way), runs again alone. A
+# unit that fails twice is an error.
+proc spice::session {dir name header netlist units {start snapshot.raw}} {
     set control {}
     foreach unit $units {
         lassign $unit lines files
@@ -82,14 +84,19 @@ proc spice::session {dir name header netlist units {snapshot snapshot.raw}} {
         lappend control "destroy all" $lines
     }
     lappend control "rusage totiter"
-    spice::count [spice::ngspice $dir $name [spice::deck $header $netlist [join $control \n] [spice::nodesets $dir $snapshot]]]
+    if {[lindex $start 0] eq "guess"} {
+        set nodesets [spice::guess $header {*}[lrange $start 1 end]]
+    } else {
+        set nodesets [spice::nodesets $dir $start]
+    }
+    spice::count [spice::ngspice $dir $name [spice::deck $header $netlist [join $control \n] $nodesets]]
     set index 0
     foreach unit $units {
         lassign $unit lines files counts
         if {[spice::written $dir $files $counts]} { continue }
         foreach file $files { file delete [file join $dir $file] }
         set retry $name.retry[incr index]
-        spice::count [spice::ngspice $dir $retry [spice::deck $header $netlist "$lines\nrusage totiter" [spice::nodesets $dir $snapshot]]]
+        spice::count [spice::ngspice $dir $retry [spice::deck $header $netlist "$lines\nrusage totiter" $nodesets]]
         if {![spice::written $dir $files $counts]} {
             error "spice: ngspice found no operating point for [join $files {, }]; see [file join $dir $retry.log]"
         }
@@ -162,6 +169,18 @@ proc spice::state {path} {
     return $state
 }
 
+# The supply and temperature that a header sets.
+proc spice::header_condition {header} {
+    set text [spice::read_file $header]
+    if {![regexp -line {^\.param\s+vdd\s*=\s*(\S+)\s*$} $text -> vdd] || ![spice::is_number $vdd]} {
+        error "spice: $header sets no supply"
+    }
+    if {![regexp -line {^\.temp\s+(\S+)\s*$} $text -> temp] || ![spice::is_number $temp]} {
+        error "spice: $header sets no temperature"
+    }
+    return [list $vdd $temp]
+}
+
 # Control lines that save the current plot as the snapshot file name
 proc spice::save {dir name} {
     return "set filetype=ascii\nwrite [file join $dir $name]"
@@ -184,10 +203,44 @@ proc spice::nodesets {dir {snapshot snapshot.raw}} {
     if {![file exists $path]} { return {} }
     set lines {}
     dict for {node value} [spice::state $path] {
-        if {![string match *#* $node] && ![regexp {^(v-sweep|code|trim\d)$|\.t\dn$} $node]} {
-            lappend lines ".nodeset v($node)=$value"
+        if {[spice::code_free $node]} { lappend lines ".nodeset v($node)=$value" }
+    }
+    return $lines
+}
+
+proc spice::code_free {node} {
+    return [expr {![string match *#* $node] && ![regexp {^(v-sweep|code|trim\d)$|\.t\dn$} $node]}]
+}
+
+# ----------------------------------------------------------------------
+# full-node guess of the running channel
+# ----------------------------------------------------------------------
+# benches/guess.inc holds one block of .nodeset lines for each process,
+# passives, supply and temperature, each under a line
+# "* guess PROCESS RES VDD TEMP". The blocks read here are those of the
+# header's process and passives, less the nodes that a code sets.
+proc spice::guess {header vdd temp {path ""}} {
+    variable root
+    if {$path eq ""} { set path [file join $root benches guess.inc] }
+    set text [spice::read_file $header]
+    if {![regexp -line {cornerMOShv\.lib\s+mos_(\w\w)(_mismatch)?\s*$} $text -> process] ||
+        ![regexp -line {cornerRES\.lib\s+res_(\w+?)(_mismatch)?\s*$} $text -> res]} {
+        error "spice: $header names no MOS or resistor corner"
+    }
+    set lines {}
+    set inside 0
+    foreach line [split [spice::read_file $path] \n] {
+        if {[regexp {^\* guess (\S+) (\S+) (\S+) (\S+)$} $line -> p r v t]} {
+            set inside [expr {$p eq $process && $r eq $res && abs($v - $vdd) < 1e-6 && abs($t - $temp) < 1e-6}]
+            if {$inside && [llength $lines]} { error "spice: $path has two guesses for $process $res $vdd V $temp C" }
+        } elseif {$inside && [regexp {^\.nodeset v\(([^)]+)\)=(\S+)$} $line -> node value]} {
+            if {![spice::is_number $value]} { error "spice: garbled line '$line' in $path" }
+            if {[spice::code_free $node]} { lappend lines $line }
+        } elseif {$inside && ![regexp {^(\.if|\.elseif|\.endif|\*|\s*$)} $line]} {
+            error "spice: garbled line '$line' in $path"
         }
     }
+    if {![llength $lines]} { error "spice: $path has no guess for $process, res $res, $vdd V, $temp C" }
     return $lines
 }
 
@@ -249,10 +302,16 @@ proc spice::corners {path} {
 # the sign-off command writes them.
 proc spice::corner_header {dir corner seed} {
     variable root
-    if {![info exists ::env(PDK_ROOT)]} { error "spice: PDK_ROOT is not set" }
     set corners [spice::corners [file join $root signoff smoothread.limits.toml]]
     if {![dict exists $corners $corner]} { error "spice: no corner $corner in the limits file" }
-    set entry [dict get $corners $corner]
+    return [spice::header $dir [dict get $corners $corner] $seed]
+}
+
+# The same for a condition given as a dict of process, res, cap, hbt,
+# vdd, temp and param_NAME entries.
+proc spice::header {dir entry seed} {
+    variable root
+    if {![info exists ::env(PDK_ROOT)]} { error "spice: PDK_ROOT is not set" }
     set process [dict get $entry process]
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set end [expr {$seed > 0 ? "_mismatch" : ""}]
@@ -286,4 +345,3 @@ proc spice::corner_header {dir corner seed} {
     set ::env(SPICE_USERINIT_DIR) $dir
     return [list $header [dict get $entry vdd] [dict get $entry temp]]
 }
-

@@ -142,49 +142,8 @@ proc trim::predict {table} {
 # ----------------------------------------------------------------------
 # procedure
 # ----------------------------------------------------------------------
-# Snapshot file of the operating point at one supply
-proc trim::snapshot_name {vdd} {
-    variable trim_vdd
-    if {$vdd == $trim_vdd} { return snapshot.raw }
-    return [format "snapshot%g.raw" $vdd]
-}
-
-# The operating point at code 16, 27 C and 3.3 V, solved from zero, then
-# at each other supply by a DC sweep of VDD from it. Every later deck
-# starts from the snapshot at its own supply, because ngspice finds no
-# operating point at 3.0 V from node voltages taken at 3.3 V.
-# Snapshots already taken in this process are kept for the same deck.
-proc trim::snapshot {dir header netlist supplies} {
-    variable trim_vdd
-    variable trim_temp
-    variable snapshots
-    set key [list $dir $header $netlist]
-    if {![info exists snapshots] || [lindex $snapshots 0] ne $key} {
-        set unit [list [join [list [spice::condition $trim_vdd $trim_temp] "alter vcode dc = 16" \
-            "op" [spice::save $dir snapshot.raw]] \n] snapshot.raw]
-        spice::session $dir snapshot $header $netlist [list $unit]
-        set snapshots [list $key $trim_vdd]
-    }
-
-    set units {}
-    foreach vdd [lsort -unique -real $supplies] {
-        if {$vdd in [lindex $snapshots 1]} { continue }
-        lset snapshots 1 end+1 $vdd
-        set step [expr {$vdd > $trim_vdd ? 0.1 : -0.1}]
-        lappend units [list [join [list [spice::condition $trim_vdd $trim_temp] "alter vcode dc = 16" \
-            [format "dc vdd %g %g %g" $trim_vdd $vdd $step] [spice::save $dir [trim::snapshot_name $vdd]]] \n] \
-            [trim::snapshot_name $vdd]]
-    }
-    if {[llength $units]} { spice::session $dir supplies $header $netlist $units }
-
-    # a sweep that stopped short of its supply must not stand for it
-    foreach vdd [lsort -unique -real $supplies] {
-        spice::at_supply [file join $dir [trim::snapshot_name $vdd]] $vdd
-    }
-}
-
 # Control lines for the three points of one code or condition. Each half
-# sweeps d out from 0, where the snapshot lies, in 75 nA steps; ngspice
+# sweeps d out from 0, where the guess lies, in 75 nA steps; ngspice
 # loses a point 225 nA away when it starts there or steps straight to it.
 proc trim::three_lines {dir name} {
     return [join [list "dc vhalf 0 -0.225 -0.075" [spice::write $dir ${name}low] \
@@ -202,7 +161,8 @@ proc trim::three_values {dir name} {
     return [list [lindex $low end] [lindex $high 0] [lindex $high end]]
 }
 
-# Codes measured at the three points at 27 C and 3.3 V, added to table
+# Codes measured at the three points at 27 C and 3.3 V, added to table.
+# Every analysis starts from the full-node guess at that condition.
 proc trim::measure {dir header netlist name codes table} {
     variable trim_vdd
     variable trim_temp
@@ -212,7 +172,7 @@ proc trim::measure {dir header netlist name codes table} {
         lappend units [list [join [list [spice::condition $trim_vdd $trim_temp] "alter vcode dc = $code" \
             [trim::three_lines $dir $name$code]] \n] $files $counts]
     }
-    spice::session $dir $name $header $netlist $units
+    spice::session $dir $name $header $netlist $units [list guess $trim_vdd $trim_temp]
     foreach code $codes {
         dict set table $code [trim::three_values $dir $name$code]
     }
@@ -223,8 +183,6 @@ proc trim::measure {dir header netlist name codes table} {
 proc trim::search {dir header netlist} {
     variable carries
     variable codes
-    variable trim_vdd
-    trim::snapshot $dir $header $netlist $trim_vdd
     set table [trim::measure $dir $header $netlist search $carries [dict create]]
     set centre [trim::predict $table]
     set more {}
@@ -246,40 +204,35 @@ proc trim::search {dir header netlist} {
 
 # The code held at every supply and temperature, and the flat field at
 # one condition. Offsets use the gain fitted at the same condition. Each
-# supply has its own deck, started from the snapshot at that supply.
+# condition has its own deck, started from the full-node guess there.
 proc trim::hold {dir header netlist code flat_vdd flat_temp} {
     variable hold_vdd
     variable hold_temp
     variable flat
     variable vref
-    trim::snapshot $dir $header $netlist [concat $hold_vdd $flat_vdd]
 
-    # the flat sweep runs out from the snapshot's mean of 200 nA
+    # the flat sweep runs out from the guess's mean of 200 nA
     set below [lsort -integer -decreasing [lmap current $flat {expr {$current <= 200 ? $current : [continue]}}]]
     set above [lsort -integer -increasing [lmap current $flat {expr {$current >= 200 ? $current : [continue]}}]]
     if {[lindex $below 0] != 200 || [lindex $above 0] != 200} { error "trim: the flat field must include 200 nA" }
     set step [expr {([lindex $flat 1] - [lindex $flat 0]) * 1e-3}]
 
-    foreach vdd [lsort -unique -real [concat $hold_vdd $flat_vdd]] {
-        set units {}
-        if {$vdd in $hold_vdd} {
-            foreach temp $hold_temp {
-                set name hold$vdd-$temp
-                lassign [trim::three_files $name] files counts
-                lappend units [list [join [list "alter vcode dc = $code" [spice::condition $vdd $temp] \
-                    [trim::three_lines $dir $name]] \n] $files $counts]
-            }
+    foreach vdd $hold_vdd {
+        foreach temp $hold_temp {
+            set name hold$vdd-$temp
+            lassign [trim::three_files $name] files counts
+            set unit [list [join [list "alter vcode dc = $code" [spice::condition $vdd $temp] \
+                [trim::three_lines $dir $name]] \n] $files $counts]
+            spice::session $dir $name $header $netlist [list $unit] [list guess $vdd $temp]
         }
-        if {$vdd == $flat_vdd} {
-            lassign [trim::three_files flatgain] files counts
-            lappend units [list [join [list "alter vcode dc = $code" [spice::condition $vdd $flat_temp] \
-                [trim::three_lines $dir flatgain] "alter vhalf dc = 0" \
-                [format "dc vmean 0.2 %g %g" [expr {[lindex $below end] * 1e-3}] [expr {-$step}]] [spice::write $dir flatlow] \
-                [format "dc vmean 0.2 %g %g" [expr {[lindex $above end] * 1e-3}] $step] [spice::write $dir flathigh]] \n] \
-                [concat $files flatlow.txt flathigh.txt] [concat $counts [llength $below] [llength $above]]]
-        }
-        spice::session $dir hold$vdd $header $netlist $units [trim::snapshot_name $vdd]
     }
+    lassign [trim::three_files flatgain] files counts
+    set unit [list [join [list "alter vcode dc = $code" [spice::condition $flat_vdd $flat_temp] \
+        [trim::three_lines $dir flatgain] "alter vhalf dc = 0" \
+        [format "dc vmean 0.2 %g %g" [expr {[lindex $below end] * 1e-3}] [expr {-$step}]] [spice::write $dir flatlow] \
+        [format "dc vmean 0.2 %g %g" [expr {[lindex $above end] * 1e-3}] $step] [spice::write $dir flathigh]] \n] \
+        [concat $files flatlow.txt flathigh.txt] [concat $counts [llength $below] [llength $above]]]
+    spice::session $dir flat $header $netlist [list $unit] [list guess $flat_vdd $flat_temp]
 
     # each entry: supply, temperature, offset at d = 0, the three offsets, gain
     set held {}
@@ -486,8 +439,6 @@ proc trim::operator {command corner seed {netlist ""} {out ""} {cells ""}} {
     file delete $result $result.partial
     set dir [file join $out $name]
     file mkdir $dir
-    foreach file [glob -nocomplain -directory $dir snapshot*.raw] { file delete $file }
-    unset -nocomplain trim::snapshots
 
     lassign [spice::corner_header $dir $corner $seed] header vdd temp
     set path [trim::channel $dir $netlist $cells]

@@ -1,0 +1,124 @@
+# ----------------------------------------------------------------------
+# guess.test  -  full-node guess, written and read back
+# ----------------------------------------------------------------------
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] benches guess.tcl]
+set cases [file join $here cases]
+
+# ----------------------------------------------------------------------
+# reading a block for a header
+# ----------------------------------------------------------------------
+# The trim pins and the DAC's complements move with the code, so they are
+# left out of what a trim deck takes.
+test guess-tt {the block of the header's process, passives and condition} -body {
+    spice::guess [file join $cases guess_header_tt.spice] 3.3 27 [file join $cases guess_case.inc]
+} -result {{.nodeset v(out)=1.501000} {.nodeset v(xdut.sum)=1.500000}}
+
+test guess-ss {a mismatch header at the slow corner takes the second block} -body {
+    spice::guess [file join $cases guess_header_ss.spice] 3.0 -20 [file join $cases guess_case.inc]
+} -result {{.nodeset v(out)=1.499000} {.nodeset v(xdut.sum)=1.498000}}
+
+test guess-other-condition {a condition that the file lacks fails} -body {
+    spice::guess [file join $cases guess_header_tt.spice] 3.0 -20 [file join $cases guess_case.inc]
+} -returnCodes error -match glob -result {*no guess for tt, res typ, 3.0 V, -20 C*}
+
+test guess-garbled {a value that is not a number fails} -body {
+    spice::guess [file join $cases guess_header_ss.spice] 3.0 -20 [file join $cases guess_garbled.inc]
+} -returnCodes error -match glob -result {*garbled line '.nodeset v(xdut.sum)=nan'*}
+
+test guess-twice {two blocks for one condition fail} -body {
+    spice::guess [file join $cases guess_header_tt.spice] 3.3 27 [file join $cases guess_twice.inc]
+} -returnCodes error -match glob -result {*two guesses for tt typ 3.3 V 27 C*}
+
+test guess-no-corner {a header without the kit's corners fails} -body {
+    spice::guess [file join $cases guess_header_none.spice] 3.3 27 [file join $cases guess_case.inc]
+} -returnCodes error -match glob -result {*names no MOS or resistor corner*}
+
+test guess-missing {a missing guess file fails} -body {
+    spice::guess [file join $cases guess_header_tt.spice] 3.3 27 [file join $cases no_such.inc]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test header-condition {supply and temperature of a header} -body {
+    list [spice::header_condition [file join $cases guess_header_tt.spice]] \
+        [spice::header_condition [file join $cases guess_header_ss.spice]]
+} -result {{3.3 27} {3.0 -20}}
+
+test header-condition-none {a file that sets no supply fails} -body {
+    spice::header_condition [file join $cases guess_case.inc]
+} -returnCodes error -match glob -result {*sets no supply*}
+
+# ----------------------------------------------------------------------
+# names in decks that instantiate the core
+# ----------------------------------------------------------------------
+test core-names {the core's nodes lose one level, the macro's nets become top nets} -body {
+    lmap node {xdut.xcore.xtia.feedback1 xdut.sum xdut.dacrd pixc out} {guess::core_name $node}
+} -result {xdut.xtia.feedback1 sum dacrd pixc out}
+
+test core-name-unknown {a macro net that the core has no port for fails} -body {
+    guess::core_name xdut.stray
+} -returnCodes error -match glob -result {*no core name for xdut.stray*}
+
+# ----------------------------------------------------------------------
+# writing the include files
+# ----------------------------------------------------------------------
+set keys {tt 1.0780 ss 1.1670 ff 0.9662 typ 260.0 wcs 286.0 bcs 234.0}
+set conditions {{tt typ 3.3 27} {ss wcs 3.0 -20}}
+
+# Bench nodes and internal model nodes stay out; every block reads back
+# as written, each at its own condition.
+test write-read-back {a written file reads back block by block} -setup {
+    set out [makeDirectory guess_out]
+} -body {
+    guess::write [file join $cases guess_work] [file join $out guess.inc] channel $conditions $keys
+    list [spice::guess [file join $cases guess_header_tt.spice] 3.3 27 [file join $out guess.inc]] \
+        [spice::guess [file join $cases guess_header_ss.spice] 3.0 -20 [file join $out guess.inc]]
+} -cleanup {
+    removeDirectory guess_out
+} -result {{{.nodeset v(out)=1.501000} {.nodeset v(pixc)=0.700000} {.nodeset v(xdut.sum)=1.500000} {.nodeset v(xdut.xcore.xtia.feedback1)=1.510000}} {{.nodeset v(out)=1.402000} {.nodeset v(pixc)=0.650000} {.nodeset v(xdut.sum)=1.500000} {.nodeset v(xdut.xcore.xtia.feedback1)=1.510000}}}
+
+test write-selection {each block is selected by its temperature, supply and kit corner} -setup {
+    set out [makeDirectory guess_out]
+} -body {
+    guess::write [file join $cases guess_work] [file join $out guess.inc] channel $conditions $keys
+    lsearch -all -inline -regexp [split [spice::read_file [file join $out guess.inc]] \n] {^\.(if|elseif|endif)}
+} -cleanup {
+    removeDirectory guess_out
+} -result {{.if (guess_temp == 27 && abs(vdd - 3.3) < 1e-3 && abs(sg13g2_hv_nmos_mueo - 1.0780) < 1e-6 && abs(rsh_rppd - 260.0) < 1e-6)} {.elseif (guess_temp == -20 && abs(vdd - 3) < 1e-3 && abs(sg13g2_hv_nmos_mueo - 1.1670) < 1e-6 && abs(rsh_rppd - 286.0) < 1e-6)} .endif}
+
+test write-core {the core's file names its nodes one level up} -setup {
+    set out [makeDirectory guess_out]
+} -body {
+    guess::write [file join $cases guess_work] [file join $out guess_core.inc] core $conditions $keys
+    spice::guess [file join $cases guess_header_tt.spice] 3.3 27 [file join $out guess_core.inc]
+} -cleanup {
+    removeDirectory guess_out
+} -result {{.nodeset v(out)=1.501000} {.nodeset v(pixc)=0.700000} {.nodeset v(sum)=1.500000} {.nodeset v(xdut.xtia.feedback1)=1.510000}}
+
+test write-missing-point {a condition without its operating point fails} -setup {
+    set out [makeDirectory guess_out]
+} -body {
+    guess::write [file join $cases guess_work] [file join $out guess.inc] channel {{ff bcs 3.6 85}} $keys
+} -cleanup {
+    removeDirectory guess_out
+} -returnCodes error -match glob -result {*cannot read*ff_bcs_3.6_85*}
+
+test write-unknown-corner {a corner that the kit lacks fails} -setup {
+    set out [makeDirectory guess_out]
+} -body {
+    guess::write [file join $cases guess_work] [file join $out guess.inc] channel {{nokit typ 3.3 27}} $keys
+} -cleanup {
+    removeDirectory guess_out
+} -returnCodes error -match glob -result {*no corner nokit*}
+
+# ----------------------------------------------------------------------
+# the kit's corner keys
+# ----------------------------------------------------------------------
+test kit-keys {the NMOS mobility and rppd sheet of each corner, from the kit} -body {
+    set found [guess::kit_keys]
+    lmap key {tt ss ff typ wcs bcs} {dict get $found $key}
+} -result {1.0780 1.1670 0.9662 260.0 286.0 234.0}
+
+cleanupTests
