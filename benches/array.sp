@@ -5,12 +5,16 @@ smoothread array: 1:8 copy of the centre mirror from 50 to 350 nA
 .include ../cells/smoothread.spice
 
 .include array.inc
+.include guess_array.inc
 
 .control
-* 375 down to 50 nA in 25 nA steps. Only the first point starts cold, and a
-* cold start may end in ngspice's transient fallback, which can leave it
-* unsettled, so that point lies outside the range and is not judged.
-* 200 nA is at index 6 of the judged points.
+* full-node guess at this temperature
+alterparam guess_temp = $temp
+reset
+
+* 375 down to 50 nA in 25 nA steps, each point from the last. The first
+* point starts from the guess, which was taken there; it lies outside the
+* range and is not judged. 200 nA is at index 6 of the judged points.
 dc vctl 0.375 0.05 -0.025
 let swept_na = 1e9*(-i(vout)/8 - i(vin))
 let last = length(swept_na) - 1

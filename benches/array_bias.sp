@@ -5,13 +5,18 @@ smoothread array_bias: cascode saturation margins of the centre array
 .include ../cells/smoothread.spice
 
 .include array.inc
+.include guess_array_schematic.inc
 
 .control
+* full-node guess at this temperature
+alterparam guess_temp = $temp
+reset
+
 * Device margins need the schematic: Vsd less Vdsat of every cascode, and of
 * the drain-end segment of every unit, over the input currents. A DC sweep
-* starts each point from the last, so only the first needs a cold start. That
-* point, at 375 nA, lies outside the range and is not judged: a cold start may
-* end in ngspice's transient fallback, which can leave it unsettled.
+* starts each point from the last, and the first from the guess, which was
+* taken there. That point, at 375 nA, lies outside the range and is not
+* judged.
 set units = ( u11 u12 u13 u21 u22 u23 u31 u32 u33 )
 foreach unit $units
   save @n.xdut.x{$unit}k.nsg13_hv_pmos[vds] @n.xdut.x{$unit}k.nsg13_hv_pmos[vdss]

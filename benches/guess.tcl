@@ -24,11 +24,13 @@ namespace eval guess {
 # ----------------------------------------------------------------------
 # one operating point
 # ----------------------------------------------------------------------
-# The running channel at code 16, d = 0 and a 200 nA mean, solved from
-# zero on nominal devices. Where every homotopy of ngspice fails the
-# supply is ramped up from 0.1 V in a DC sweep instead. The result is
-# kept only if the channel runs: SUM at VREF and OUT near mid-scale.
-proc guess::solve {dir cells process res vdd temp} {
+# The running channel at code 16, d = 0 and a 200 nA mean, or the centre
+# array alone at the 375 nA where its benches start (benches/array.inc),
+# solved from zero on nominal devices. Where every homotopy of ngspice
+# fails the supply is ramped up from 0.1 V in a DC sweep instead. The
+# result is kept only if the channel runs (SUM at VREF and OUT near
+# mid-scale) or the array copies its input.
+proc guess::solve {dir cells fixture process res vdd temp} {
     file mkdir $dir
     set spice::top [file join $guess::root cells smoothread.spice]
     set entry [dict create process $process res $res cap typ hbt typ vdd $vdd temp $temp param_vref 1.5]
@@ -36,13 +38,11 @@ proc guess::solve {dir cells process res vdd temp} {
     set raw [file join $dir op.raw]
     file delete $raw
 
-    set log [spice::ngspice $dir cold [spice::deck $header $cells \
-        [join [list "op" [spice::save $dir op.raw] "rusage totiter"] \n]]]
+    set log [spice::ngspice $dir cold [guess::deck $fixture $header $cells "op"]]
     set method cold
     if {![file exists $raw]} {
         set method ramp
-        set log [spice::ngspice $dir ramp [spice::deck $header $cells \
-            [join [list [format "dc vdd 0.1 %g 0.05" $vdd] [spice::save $dir op.raw] "rusage totiter"] \n]]]
+        set log [spice::ngspice $dir ramp [guess::deck $fixture $header $cells [format "dc vdd 0.1 %g 0.05" $vdd]]]
         if {![file exists $raw]} { error "guess: no operating point at $process $res $vdd V $temp C; see $dir" }
         spice::at_supply $raw $vdd
     }
@@ -53,25 +53,48 @@ proc guess::solve {dir cells process res vdd temp} {
                         [regexp {gmin stepping completed} $log] ? "gmin" : "none"}]
     set count [regexp -all -inline -line {^Total iterations = (\d+)\s*$} $log]
     file rename -force $raw [file join $dir start.raw]
-    set polish [spice::ngspice $dir polish [spice::deck $header $cells \
-        [join [list "op" [spice::save $dir op.raw] "rusage totiter"] \n] [spice::nodesets $dir start.raw]]]
+    set polish [spice::ngspice $dir polish [guess::deck $fixture $header $cells "op" [spice::nodesets $dir start.raw]]]
     if {![file exists $raw] || [regexp {gmin stepping|Transient op started} $polish]} {
         error "guess: the operating point at $process $res $vdd V $temp C does not solve from itself; see $dir"
     }
-
-    set state [spice::state $raw]
-    foreach node {xdut.sum out vref} {
-        if {![dict exists $state $node]} { error "guess: the operating point at $dir has no node $node" }
-    }
-    if {abs([dict get $state xdut.sum] - [dict get $state vref]) > 0.01 ||
-        abs([dict get $state out] - [dict get $state vref]) > 0.1} {
-        error "guess: the channel at $process $res $vdd V $temp C is not running (SUM [dict get $state xdut.sum] V, OUT [dict get $state out] V)"
-    }
+    guess::running $fixture [spice::state $raw] $polish "$fixture at $process $res $vdd V $temp C"
     set result [list $method $homotopy [expr {[llength $count] ? [lindex $count end] : "?"}]]
     set channel [open [file join $dir result] w]
     puts $channel $result
     close $channel
     return $result
+}
+
+# A deck of the fixture whose first analysis is given, writing op.raw.
+proc guess::deck {fixture header cells analysis {nodesets {}}} {
+    set dir [file dirname $header]
+    set control [list $analysis [spice::save $dir op.raw] "rusage totiter"]
+    if {$fixture eq "channel"} {
+        return [spice::deck $header $cells [join $control \n] $nodesets]
+    }
+    if {$fixture ne "array"} { error "guess: no fixture $fixture" }
+    set control [linsert $control 0 "alter vctl dc = 0.375"]
+    lappend control "print i(vin)"
+    return [join [list "* smoothread array guess" ".include \"$header\"" ".include \"$cells\"" \
+        ".include \"[file join $guess::root benches array.inc]\"" {*}$nodesets \
+        ".control" {*}$control ".endc" ".end"] \n]
+}
+
+proc guess::running {fixture state log what} {
+    if {$fixture eq "channel"} {
+        foreach node {xdut.sum out vref} {
+            if {![dict exists $state $node]} { error "guess: the operating point of the $what has no node $node" }
+        }
+        if {abs([dict get $state xdut.sum] - [dict get $state vref]) > 0.01 ||
+            abs([dict get $state out] - [dict get $state vref]) > 0.1} {
+            error "guess: the $what is not running (SUM [dict get $state xdut.sum] V, OUT [dict get $state out] V)"
+        }
+        return
+    }
+    if {![regexp -line {^i\(vin\) = (\S+)\s*$} $log -> current] || ![spice::is_number $current] ||
+        abs(abs($current) - 375e-9) > 40e-9} {
+        error "guess: the $what does not carry its 375 nA input"
+    }
 }
 
 # ----------------------------------------------------------------------
@@ -96,7 +119,7 @@ proc guess::folder {work condition} {
 
 # Each condition is solved by a child process of this script; at most
 # jobs run at once.
-proc guess::solve_all {work cells} {
+proc guess::solve_all {work cells fixture} {
     variable jobs
     variable script
     variable running 0
@@ -106,7 +129,7 @@ proc guess::solve_all {work cells} {
         while {[llength $waiting] && $running < $jobs} {
             set condition [lindex $waiting 0]
             set waiting [lrange $waiting 1 end]
-            set command [list [info nameofexecutable] $script solve $cells [guess::folder $work $condition] {*}$condition]
+            set command [list [info nameofexecutable] $script solve $cells [guess::folder $work $condition] $fixture {*}$condition]
             set pipe [open "|$command 2>@1" r]
             fconfigure $pipe -blocking 0
             fileevent $pipe readable [list guess::collect $pipe $condition]
@@ -160,16 +183,20 @@ proc guess::write {work path variant conditions {keys {}}} {
     variable pins
     if {![dict size $keys]} { set keys [guess::kit_keys] }
     set name [file tail $path]
-    set hierarchy [expr {$variant eq "core" ? "the core as xdut" : "the macro as xdut"}]
+    set what [dict get {
+        channel "decks that instantiate the macro as xdut, from the running channel at code 16, d = 0 and a 200 nA mean"
+        core    "decks that instantiate the core as xdut, from the running channel at code 16, d = 0 and a 200 nA mean"
+        array   "the centre array's benches (benches/array.inc), at the 375 nA where their sweeps start"
+    } $variant]
     set lines [list \
         "* ----------------------------------------------------------------------" \
         "* $name  -  full-node guess of the running channel" \
         "* ----------------------------------------------------------------------" \
         "* Generated by benches/guess.tcl (make guess); do not edit. Operating" \
-        "* points of the channel at code 16, d = 0 and a 200 nA mean, nominal" \
-        "* devices, for decks that instantiate $hierarchy. A deck's control" \
-        "* block sets guess_temp to its temperature and resets before its first" \
-        "* analysis, because a netlist parameter cannot see the temperature." \
+        "* points on nominal devices for $what." \
+        "* A deck's control block sets guess_temp to its temperature and resets" \
+        "* before its first analysis, because a netlist parameter cannot see the" \
+        "* temperature." \
         ".param guess_temp = 27" ""]
     set first 1
     foreach condition $conditions {
@@ -183,8 +210,15 @@ proc guess::write {work path variant conditions {keys {}}} {
             [expr {$first ? "if" : "elseif"}] $temp $vdd [dict get $keys $process] [dict get $keys $res]]
         set first 0
         foreach node [lsort [dict keys $state]] {
-            if {[string match *#* $node] || !([string match xdut.* $node] || $node in $pins)} { continue }
-            if {$variant eq "core"} { set shown [guess::core_name $node] } else { set shown $node }
+            set shown $node
+            if {[string match *#* $node]} { continue }
+            if {$variant eq "array"} {
+                if {$node eq "vdd"} { continue }
+            } elseif {!([string match xdut.* $node] || $node in $pins)} {
+                continue
+            } elseif {$variant eq "core"} {
+                set shown [guess::core_name $node]
+            }
             lappend lines [format ".nodeset v(%s)=%.6f" $shown [dict get $state $node]]
         }
     }
@@ -197,26 +231,50 @@ proc guess::write {work path variant conditions {keys {}}} {
 # ----------------------------------------------------------------------
 # command line
 # ----------------------------------------------------------------------
+# The schematic cells of the array's fixture, for the bench that reads
+# device quantities.
+proc guess::schematic_cells {work} {
+    set text ""
+    foreach cell {sr_bias sr_input sr_mirror} {
+        append text [spice::read_file [file join $guess::root cells $cell.spice]] \n
+    }
+    set path [file join $work schematic_cells.spice]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 proc guess::main {argv} {
     switch -- [lindex $argv 0] {
         solve {
-            lassign [lrange $argv 1 end] cells dir process res vdd temp
-            puts [guess::solve $dir [file normalize $cells] $process $res $vdd $temp]
+            lassign [lrange $argv 1 end] cells dir fixture process res vdd temp
+            puts [guess::solve $dir [file normalize $cells] $fixture $process $res $vdd $temp]
         }
         all {
             lassign [lrange $argv 1 end] cells work out
             if {![file readable $cells]} { error "guess: cannot read the cells netlist $cells" }
             set work [file normalize $work]
-            file mkdir $out
-            guess::solve_all $work [file normalize $cells]
-            guess::write $work [file join $out guess.inc] channel [guess::conditions]
-            guess::write $work [file join $out guess_core.inc] core [guess::conditions]
-            foreach condition [guess::conditions] {
-                puts "[join $condition { }]: [string trim [spice::read_file [file join [guess::folder $work $condition] result]]]"
+            set cells [file normalize $cells]
+            file mkdir $out $work
+            set conditions [guess::conditions]
+            set runs [list \
+                channel $cells [list guess.inc channel guess_core.inc core] \
+                array $cells [list guess_array.inc array] \
+                array_schematic [guess::schematic_cells $work] [list guess_array_schematic.inc array]]
+            foreach {fixture netlist files} $runs {
+                guess::solve_all [file join $work $fixture] $netlist [lindex [split $fixture _] 0]
+                foreach {file variant} $files {
+                    guess::write [file join $work $fixture] [file join $out $file] $variant $conditions
+                }
+                foreach condition $conditions {
+                    set result [spice::read_file [file join [guess::folder [file join $work $fixture] $condition] result]]
+                    puts "$fixture [join $condition { }]: [string trim $result]"
+                }
             }
         }
         default {
-            error "usage: guess.tcl all CELLS WORK OUT | solve CELLS DIR PROCESS RES VDD TEMP"
+            error "usage: guess.tcl all CELLS WORK OUT | solve CELLS DIR FIXTURE PROCESS RES VDD TEMP"
         }
     }
 }

@@ -97,6 +97,16 @@ test write-core {the core's file names its nodes one level up} -setup {
     removeDirectory guess_out
 } -result {{.nodeset v(out)=1.501000} {.nodeset v(pixc)=0.700000} {.nodeset v(sum)=1.500000} {.nodeset v(xdut.xtia.feedback1)=1.510000}}
 
+# The array's fixture keeps its bench nets, the supply apart.
+test write-array {the array's file keeps every named node but the supply} -setup {
+    set out [makeDirectory guess_out]
+} -body {
+    guess::write [file join $cases guess_work] [file join $out guess_array.inc] array $conditions $keys
+    spice::guess [file join $cases guess_header_ss.spice] 3.0 -20 [file join $out guess_array.inc]
+} -cleanup {
+    removeDirectory guess_out
+} -result {{.nodeset v(ctlup)=0.200000} {.nodeset v(out)=1.402000} {.nodeset v(pixc)=0.650000} {.nodeset v(xdut.sum)=1.500000} {.nodeset v(xdut.xcore.xtia.feedback1)=1.510000}}
+
 test write-missing-point {a condition without its operating point fails} -setup {
     set out [makeDirectory guess_out]
 } -body {
