@@ -417,19 +417,21 @@ each corner and sample.
 7.1 Equations
 ~~~~~~~~~~~~~
 
-Each input stage holds its column near vpix and conveys the pixel current i,
-with the column at vpix - vslope ln(i/200 nA). The neighbour currents leave
-SUM. The centre current charges the gate capacitance cm of the mirror's
-diode, whose transconductance is gm200 (i/200 nA)^alpha, so the mirror pole
-follows the centre current. Eight units push 8 (ratio + ratio1 ln(i/200 nA))
-i into SUM. The DAC adds the current measured at each of its 32 codes
-(dac0 to dac31), carries included. SUM carries csum, Rf and Cf lead to the
-transimpedance output, and the OTA is one pole of gain-bandwidth gbw with DC
-gain again and input offset vostia. The buffer follows its input less the
-offset of the active pair region (vosp below vthn, vospn between, vosn above
-vthp, blended over vband), with a pole at bw, a slew limit srate and a soft
-clip at vlow and VDD - vhigh with corner widths clow and chigh. The supply
-draws idd.
+Each input stage holds its column at vpix - vslope ln(i/200 nA) for a pixel
+current i. A neighbour stage conveys convn i + ioffn out of SUM, and the
+centre stage conveys convc i + ioffc into the mirror's diode, where ioffn
+and ioffc are the stages' leakage. The conveyed centre current charges the
+gate capacitance cm of the diode, whose transconductance is
+gm200 (i/200 nA)^alpha, so the mirror pole follows the centre current.
+Eight units push 8 (ratio + ratio1 ln(i/200 nA)) i into SUM. The DAC adds
+the current measured at each of its codes (dac0 to dac31), carries
+included. SUM carries csum, Rf and Cf lead to the transimpedance output,
+and the OTA is one pole of gain-bandwidth gbw with DC gain again and input
+offset vostia. The buffer follows gbuf times its input less the offset of
+the active pair region (vosp below vthn, vospn between, vosn above vthp,
+blended over vband), with a pole at bw, a rising slew limit srise and a
+falling one sfall, and a soft clip at vlow and VDD - vhigh with corner
+widths clow and chigh. The supply draws idd.
 
 The noise terms are white and 1/f current noise of the mirror's output and
 of each input stage at 200 nA (white scaled with the current and 1/f with
@@ -439,46 +441,89 @@ of the DAC at code 16. The bias and the buffer carry no noise term.
 7.2 Parameters
 ~~~~~~~~~~~~~~
 
-Every parameter comes from transistor runs at the same corner and mismatch
-sample, never from a typed-in value. models/channel_probe.tcl runs one copy
-of the whole channel, in its own instance order, so each block keeps the
-mismatch that it has in the channel. The following table gives the run
-behind each group.
+The parameters come in two kinds. What the gain, the dynamics and the noise
+depend on comes from benches of each block alone (models/blocks.tcl, with
+the fixtures of models/blocks.inc and models/buffer.inc), with nominal
+devices at the run's corner, supply and temperature. Each block there is
+biased by its own output of a real sr_bias and drives what it drives in the
+channel, the bench pixels carry their 1 pF columns, and the top level's
+wire loads on SUM, the transimpedance output and the mirror's gate sit on
+the same nets. No parameter is fitted to the channel's OUT or
+transimpedance output.
+
+What mismatch sets in one sample comes from models/channel_probe.tcl, which
+runs one copy of the whole channel in its own instance order, with 0 V
+sources at the mirror's two ports and at the DAC's output. A voltage source
+draws no mismatch, so the copy holds the channel's own sample. At tt with
+mismatch seed 1, OUT at d = 0 agreed with that of the unaltered top level
+to 0.1 nV (an operating point of each by hand, extracted array).
+
+The following table gives the run behind each group.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 24 56 20
 
    * - Parameters
-     - Probe of the channel
-   * - rf, ratio, ratio1, dac16
-     - least squares of the voltage across Rf against the neighbour and
-       centre currents over a sweep of d (25 points) and of the common level
-       (7 points)
-   * - dac0 to dac31
-     - a sweep of the code at d = 0, less the neighbour and mirror currents
-   * - again, vostia
-     - SUM against the transimpedance output over the d sweep
-   * - vosp, vospn, vosn, vthn, vthp, vband
-     - the transimpedance output less OUT over the d sweep, with the region
-       edges at the buffer's switch reference nodes
-   * - gm200, alpha, vpix, vslope
-     - the mirror's gate and the centre column against the centre current
+     - Run
+     - Source
+   * - rf, again, vostia
+     - The transimpedance stage closed as in the channel and driven by a
+       current at SUM from -2.4 to +2.4 uA, into the buffer and 2 pF. Rf is
+       the slope of the voltage across the feedback, and again and vostia
+       come from SUM - VREF against the output, over the points that lie
+       0.3 V or more inside the rails.
+     - block bench
+   * - cf, gbw, csum
+     - The same stage's AC response. Cf and SUM's capacitance come from the
+       real and imaginary parts of the feedback current at 100 kHz, and gbw
+       from the OTA's gain times frequency where that gain lies between 3
+       and 30. csum adds the capacitance at 1 MHz of eight neighbour stages'
+       outputs, the array's output and the DAC's output at code 16, each
+       held at VREF.
+     - block bench
+   * - convc, ioffc, ratio, ratio1, gm200, alpha, cm
+     - The centre stage with a bench pixel into the array, whose output is
+       held at VREF, the pixel swept from 50 to 350 nA. cm comes from the
+       pole of the array's output current against the pixel's at 50 nA.
+     - block bench
+   * - convn, ioffn, vpix, vslope
+     - One neighbour stage with a bench pixel into VREF, swept alike.
+     - block bench
+   * - gbuf, vosp, vospn, vosn, vthn, vthp, vband
+     - The buffer alone into 2 pF, fed through about 1 kOhm of rppd and
+       swept from VREF to 0.1 V inside each rail.
+     - block bench
    * - vlow, vhigh, clow, chigh
-     - an overdriven sweep of d from -600 to +600 nA at a 350 nA mean
-   * - cf, csum, gbw, bw
-     - AC runs with one neighbour driven, from the voltages of SUM, the
-       transimpedance output and OUT
-   * - cm
-     - the centre's AC transfer over a neighbour's at 50 nA, whose pole is
-       gm/cm
-   * - srate
-     - the steepest OUT in the window step where the buffer falls behind its
-       input, else the steepest input
+     - The same sweep carried to 0.1 V past each rail.
+     - block bench
+   * - bw, srise, sfall
+     - The buffer's AC response, and a step of 2.4 V with 10 ns edges.
+     - block bench
    * - noise terms
-     - block noise runs of the mirror, one input stage, the OTA, Rf and the
+     - Block noise runs of the mirror, one input stage, the OTA, Rf and the
        DAC (models/block_noise.tcl), fitted as white plus 1/f in a band
-       below each block's first pole
+       below each block's first pole.
+     - block bench
+   * - dac0 to dac31, idd
+     - The DAC's output current at each code at d = 0, and the supply
+       current at d = 0.
+     - channel probe
+   * - vostia, vosp, vospn, vosn and ratio, on a mismatch sample
+     - SUM - VREF plus the transimpedance output over again, and gbuf times
+       the transimpedance output less OUT in each pair region, both over
+       the transfer sweep. The mirror's output current over eight times its
+       input at 200 nA, less the array bench's law, is added to ratio.
+     - channel probe
+
+On nominal devices the model's gain, settling time and noise are therefore
+predictions of the block benches, which the model bench compares once with
+the transistors. The DAC's currents, read at its port in the channel, enter
+the offset alone. On a mismatch sample the untrimmed offset rests on the
+sample's probed offsets, ratio deviation and DAC currents, so it is a fit,
+and the bench prints it as offset_untrimmed_model_fit_na. A sample runs the
+block benches' DC sweeps alone and probes the DAC at codes 15 and 16 alone,
+the two that its offset reads.
 
 7.3 Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -496,23 +541,34 @@ The other three are the project's own, with the tolerances below.
      - Reason
    * - model_offset
      - 0.1 nA
-     - The untrimmed offset with the DAC at mid-scale is built from the
-       probed Rf, ratio, DAC currents and OTA and buffer offsets. 0.1 nA is
-       a tenth of the untrimmed sigma, so a missing or misplaced term shows.
+     - The untrimmed offset with the DAC at mid-scale is a fit of the
+       sample's probed OTA and buffer offsets, ratio deviation and DAC
+       currents on top of the block benches' gains. 0.1 nA is a tenth of
+       the untrimmed sigma, so a missing or misplaced term shows.
    * - model_settling
      - 10 %
-     - The model has one mirror pole whose gm follows a power law fitted
-       from 50 to 350 nA, with cm set where the step ends at 50 nA. The
-       transistors add the centre input stage's pole, about twenty times
-       faster at 50 nA, and the mirror's second-order terms, which together
-       move the 0.2 % crossing by a few percent.
+     - The model has one mirror pole whose gm follows a power law fitted to
+       the array bench from 50 to 350 nA, with cm set from that bench's
+       pole at 50 nA, where the step ends. The transistors add the centre
+       stage's own pole and the mirror's higher-order terms, which move the
+       0.2 % crossing by a few percent.
    * - model_noise
      - 10 %
      - The model leaves out the bias and the buffer, about 6 % of the noise
        power of the block runs at tt, and each block fit deviates from its
        own spectrum by up to 10 % in power, 5 % in rms.
 
-The following table gives the model bench's figures in the run of Section 4.
+The model bench prints each block's factor of the predicted gain, whose
+product with the nominal 4.0 mV/nA gives the gain between d = -225 and
++225 nA. The conveyance is the mean of a neighbour's and the centre's, the
+mirror factor is the centre path with the array's ratio against a 1:1
+copy, the OTA loop is again/(1 + again), and the buffer factor is its
+chord gain between the two transimpedance levels, offsets included. The
+columns factor is the bench pixels' own 1 nS against the column law, which
+no block of the channel sets. The following table gives these factors and
+the comparison, from ``signoff sim signoff/smoothread.toml model --corner
+C --samples 0`` at each corner (nominal devices, the channel and the array
+bench on the extracted array, every other block from its schematic).
 
 .. list-table::
    :header-rows: 1
@@ -522,36 +578,88 @@ The following table gives the model bench's figures in the run of Section 4.
      - tt
      - ss
      - ff
-   * - Gain, transistors and model (mV/nA)
-     - 3.99834, 3.99834
-     - 4.36642, 4.36642
-     - 3.63924, 3.63926
+   * - Rf from the transimpedance bench (kOhm)
+     - 499.821
+     - 545.830
+     - 454.929
+   * - Rf factor
+     - 0.999643
+     - 1.091660
+     - 0.909857
+   * - Conveyance factor
+     - 0.99999887
+     - 0.99999999
+     - 0.99998157
+   * - Mirror factor
+     - 1.00000069
+     - 1.00000016
+     - 1.00000499
+   * - OTA loop factor (again)
+     - 0.99995432 (21888)
+     - 0.99996324 (27203)
+     - 0.99992634 (13575)
+   * - Buffer factor
+     - 1.00000389
+     - 1.00000066
+     - 1.00004195
+   * - Columns factor
+     - 0.99998471
+     - 0.99998573
+     - 0.99998322
+   * - Gain from the factors, model and transistors (mV/nA)
+     - 3.998341, 3.998341, 3.998338
+     - 4.366419, 4.366420, 4.366415
+     - 3.639204, 3.639205, 3.639206
+   * - Gain error of the model (%)
+     - 0.00007
+     - 0.0001
+     - 0.00003
    * - Untrimmed offset, transistors and model (nA)
      - -0.0719, -0.0716
      - -0.0378, -0.0376
-     - -0.1506, -0.1503
-   * - Mirror pole at 50 nA, transistors (kHz)
-     - 59.9
-     - 66.5
-     - 52.9
-   * - Mirror pole at 200 nA, transistors and model (kHz)
-     - 121.6, 126.2
-     - 134.3, 139.1
-     - 107.6, 112.0
+     - -0.1512, -0.1515
+   * - Mirror pole at 50 nA, array bench (kHz)
+     - 59.7
+     - 66.3
+     - 52.8
+   * - Mirror pole at 200 nA, array bench and model (kHz)
+     - 121.4, 124.7
+     - 134.1, 137.4
+     - 107.4, 111.0
+   * - Buffer slew, rising and falling (V/us)
+     - 3.62, 5.84
+     - 2.83, 4.49
+     - 4.77, 7.76
    * - Settling, transistors and model (us)
-     - 11.65, 11.43
-     - 10.84, 10.60
-     - 12.82, 12.58
+     - 11.70, 11.52
+     - 10.84, 10.70
+     - 12.88, 12.65
    * - Noise from 100 Hz to 100 kHz, transistors and model (nA)
      - 0.0441, 0.0442
      - 0.0420, 0.0417
-     - 0.0463, 0.0469
+     - 0.0463, 0.0470
+
+Every factor but Rf's lies within 0.01 % of one, so at these corners the
+gain is Rf's, and the block benches predict the transistors' gain to
+0.0001 %. The settling errors were 1.57, 1.27 and 1.77 % and the noise
+errors 0.25, 0.71 and 1.37 % at tt, ss and ff. With ten mismatch samples
+at ss (``--samples 10``) the model's fitted offset differed from the
+transistors' by 0.0002 to 0.0073 nA (sample 4), and with two at tt by
+0.0002 and 0.0039 nA. On a copy of the project with Rf drawn with 24
+segments (tests/faults/rf_segments.patch), the transimpedance bench gave
+655.0 kOhm at ss and the model's gain rose with it to 5.239711 mV/nA
+against the transistors' 5.239704 mV/nA (the same command at ss on that
+copy). A nominal run of the model bench took 39 to 75 s of one core and a
+mismatch sample 8 to 9 s.
 
 The settling times here are taken from the end of the 200 ns edges over a
 41 us transient, so they differ from the window bench's, which counts from
 the edges' start at the end of a 60 us window. The model's transfer over
 the whole range, its noise spectrum and its trim are recorded by ``make
-linearity``, ``make spectrum`` and ``make calibration``. The largest
+linearity``, ``make spectrum`` and ``make calibration``. The records in
+doc/records and the figures below were made by the previous revision of
+the model, whose parameters were all probed in the channel, so they do not
+yet show the block benches' parameters. The largest
 difference of the model from a 601-point transistor sweep at ss, 85 C was
 0.0026 mV, and the model's nonlinearity at tt, ss and ff was 0.00022,
 0.00017 and 0.00089 % (doc/records/linearity.csv). From 100 Hz to 100 kHz

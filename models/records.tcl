@@ -81,8 +81,7 @@ proc records::nonlinearity_pct {deviations} {
 
 proc records::linearity {check} {
     lassign [records::environment] dir header netlist vdd temp corner
-    set data [probe::run $dir $header $netlist swing]
-    set card [model::card [file join $dir card.spice] [probe::parameters $data $vdd]]
+    set card [model::card [file join $dir card.spice] [lindex [model::parameters $dir $header $netlist 1] 0]]
     lassign [records::model_run $dir $header $netlist $card model $vdd $temp {"dc vhalf -0.3 0.3 0.001" 601}] model
     set deviations [records::deviations $model]
     set rows {}
@@ -115,11 +114,9 @@ proc records::linearity {check} {
 # ----------------------------------------------------------------------
 proc records::spectrum {} {
     lassign [records::environment] dir header netlist vdd temp corner
-    set found [probe::parameters [probe::run $dir $header $netlist {swing ac}] $vdd]
-    model::use_transistors
-    lassign [model::settling $dir $header $netlist settle_transistors 1] - out input
-    dict set found srate [model::slew $out $input]
-    set card [model::card [file join $dir card.spice] $found [noise::blocks $dir $header $netlist]]
+    set found [lindex [model::parameters $dir $header $netlist 1] 0]
+    set card [model::card [file join $dir card.spice] $found \
+        [noise::blocks $dir [lindex [blocks::header $dir $header] 0] $netlist]]
     set rows {}
     set pairs {}
     foreach view {transistors model} {
@@ -152,30 +149,35 @@ proc records::spectrum {} {
 # ----------------------------------------------------------------------
 # calibration: the trim procedure on the model of one sample
 # ----------------------------------------------------------------------
-# Model cards at every supply and temperature of the hold, from one probe
-# of the sample's transistors. The DAC is probed at every code at 27 C and
-# 3.3 V, where the trim runs, and at codes 0 and 16 elsewhere, where its
-# currents are those of the trim's condition scaled to the same span.
+# Model cards at every supply and temperature of the hold: the block
+# benches' DC sweeps at that condition with nominal devices, and one
+# probe of the sample's transistors for the terms that mismatch sets. The
+# DAC is probed at every code at 27 C and 3.3 V, where the trim runs, and
+# at codes 0 and 16 elsewhere, where its currents are those of the trim's
+# condition scaled to the same span.
 proc records::cards {dir header netlist vdd} {
     set full [list $trim::trim_vdd $trim::trim_temp]
-    set conditions [probe::run_holds $dir $header $netlist $vdd $trim::hold_vdd $trim::hold_temp $full]
-    set base ""
+    set conditions [probe::run_holds $dir $header $netlist $trim::hold_vdd $trim::hold_temp $full]
+    set sets [dict create]
     dict for {condition data} $conditions {
         lassign $condition supply hold
-        if {abs($supply - [lindex $full 0]) < 1e-9 && abs($hold - [lindex $full 1]) < 1e-9} {
-            set base [probe::parameters $data $supply]
-        }
+        set blocks [blocks::parameters $dir [lindex [blocks::header $dir $header $supply $hold] 0] $netlist 0]
+        dict set sets $condition [dict merge $blocks [probe::terms $data $blocks 1]]
+    }
+    set base ""
+    dict for {condition terms} $sets {
+        lassign $condition supply hold
+        if {abs($supply - [lindex $full 0]) < 1e-9 && abs($hold - [lindex $full 1]) < 1e-9} { set base $terms }
     }
     if {$base eq ""} { error "records: the hold has no point at 27 C and 3.3 V" }
     set span [expr {[dict get $base dac16] - [dict get $base dac0]}]
     set cards [dict create]
-    dict for {condition data} $conditions {
+    dict for {condition found} $sets {
         lassign $condition supply hold
-        set found [probe::parameters $data $supply]
         if {![dict exists $found dac31]} {
-            set scale [expr {([dict get $found dac_fit16] - [dict get $found dac0]) / $span}]
+            set scale [expr {([dict get $found dac_transfer16] - [dict get $found dac0]) / $span}]
             for {set code 0} {$code < 32} {incr code} {
-                dict set found dac$code [expr {[dict get $found dac_fit16] +
+                dict set found dac$code [expr {[dict get $found dac_transfer16] +
                     $scale * ([dict get $base dac$code] - [dict get $base dac16])}]
             }
         }
@@ -360,13 +362,15 @@ proc records::gather {root bench file} {
     return [list $rows $views $notes]
 }
 
-# Why a run failed: the last line of its log.
+# Why a run failed: the last line of its log, with its paths named from
+# the project's root.
 proc records::failure {folder} {
+    variable root
     set log [file join $folder command.log]
     if {![file exists $log]} { error "records: $folder holds neither a record nor a log" }
     set lines [spice::lines $log]
     if {![llength $lines]} { return "no output" }
-    return [string trim [lindex $lines end]]
+    return [string map [list "$root/" ""] [string trim [lindex $lines end]]]
 }
 
 proc records::summary {figures} {

@@ -13,11 +13,17 @@ module smoothread_va(vdd, vss, vref, pixc, pixn1, pixn2, pixn3, pixn4, pixn5, pi
     electrical gate, sum, ota, tia, ven, outer;
 
     // ------------------------------------------------------------------
-    // parameters, each taken from a transistor run of the same sample
+    // parameters, from benches of each block and probes of the channel
     // ------------------------------------------------------------------
-    // input stages: column level at 200 nA and its fall per e-fold of current
+    // input stages: column level at 200 nA and its fall per e-fold of
+    // current; output current over pixel current and the output's offset
+    // current, neighbours into VREF and the centre into the mirror's diode
     parameter real vpix    = 0.7     from (0:inf);
     parameter real vslope  = 3e-3    from (0:inf);
+    parameter real convn   = 1.0     from (0:inf);
+    parameter real convc   = 1.0     from (0:inf);
+    parameter real ioffn   = 0.0;
+    parameter real ioffc   = 0.0;
 
     // centre mirror: diode gm at 200 nA and its power of current, gate
     // capacitance, ratio at 200 nA and its slope per e-fold of current
@@ -35,7 +41,9 @@ module smoothread_va(vdd, vss, vref, pixc, pixn1, pixn2, pixn3, pixn4, pixn5, pi
     parameter real gbw     = 10e6    from (0:inf);
     parameter real vostia  = 0.0;
 
-    // buffer: offsets of its pair regions, their handover, bandwidth, slew rate and swing
+    // buffer: gain, offsets of its pair regions, their handover, bandwidth,
+    // rising and falling slew rates and swing
+    parameter real gbuf    = 1.0     from (0:inf);
     parameter real vosp    = 0.0;
     parameter real vospn   = 0.0;
     parameter real vosn    = 0.0;
@@ -43,9 +51,12 @@ module smoothread_va(vdd, vss, vref, pixc, pixn1, pixn2, pixn3, pixn4, pixn5, pi
     parameter real vthp    = 2.0     from (0:inf);
     parameter real vband   = 0.03    from (0:inf);
     parameter real bw      = 5e6     from (0:inf);
-    parameter real srate   = 5e6     from (0:inf);
-    parameter real vlow    = 0.15    from (0:inf);
-    parameter real vhigh   = 0.15    from (0:inf);
+    parameter real srise   = 5e6     from (0:inf);
+    parameter real sfall   = 5e6     from (0:inf);
+    // The buffer alone follows its input to the rails, so a clip edge
+    // measured on it may sit a fraction of a millivolt past its rail.
+    parameter real vlow    = 0.15;
+    parameter real vhigh   = 0.15;
     parameter real clow    = 0.01    from (0:inf);
     parameter real chigh   = 0.01    from (0:inf);
 
@@ -76,9 +87,9 @@ module smoothread_va(vdd, vss, vref, pixc, pixn1, pixn2, pixn3, pixn4, pixn5, pi
     parameter real iref    = 200e-9  from (0:inf);
     parameter real rout    = 1.0     from (0:inf);
 
-    real centre, n1, n2, n3, n4, n5, n6, n7, n8, neighbours;
+    real centre, n1, n2, n3, n4, n5, n6, n7, n8, neighbours, conveyed;
     integer code;
-    real unit, mirror, half, dac, level, lower, upper, offset, target, low, high, drive;
+    real unit, mirror, half, dac, level, lower, upper, offset, target, low, high, lag, drive;
 
     // exponential, continued as a straight line above e^40
     analog function real safe_exp;
@@ -115,7 +126,8 @@ module smoothread_va(vdd, vss, vref, pixc, pixn1, pixn2, pixn3, pixn4, pixn5, pi
 
     analog begin
         // ------------------------------------------------------------------
-        // input stages: each column is held near vpix and its current is conveyed
+        // input stages: each column is held near vpix and its current is
+        // conveyed, less what the stage loses
         // ------------------------------------------------------------------
         centre = column(V(pixc, vss), vpix, vslope, iref);
         n1 = column(V(pixn1, vss), vpix, vslope, iref);
@@ -136,16 +148,17 @@ module smoothread_va(vdd, vss, vref, pixc, pixn1, pixn2, pixn3, pixn4, pixn5, pi
         I(pixn6, vss) <+ -n6;
         I(pixn7, vss) <+ -n7;
         I(pixn8, vss) <+ -n8;
-        I(sum, vss)   <+ neighbours;
+        I(sum, vss)   <+ convn * neighbours + 8 * ioffn;
+        conveyed = convc * centre + ioffc;
 
         // ------------------------------------------------------------------
         // centre mirror: the diode's gate capacitance charges until its unit
-        // carries the centre current, with gm = gm200 (i/iref)^alpha, so the
-        // pole follows the current. V(gate) holds the unit current in units
-        // of iref, and cm dv/dt = gm dv_gate becomes the charge below.
+        // carries the conveyed centre current, with gm = gm200 (i/iref)^alpha,
+        // so the pole follows the current. V(gate) holds the unit current in
+        // units of iref, and cm dv/dt = gm dv_gate becomes the charge below.
         // ------------------------------------------------------------------
         unit = iref * max(V(gate, vss), 1e-4);
-        I(gate, vss) <+ V(gate, vss) - centre / iref
+        I(gate, vss) <+ V(gate, vss) - conveyed / iref
                       + ddt(cm / gm200 * pow(max(V(gate, vss), 1e-4), 1 - alpha) / (1 - alpha));
         mirror = 8 * (ratio + ratio1 * ln(unit / iref)) * unit;
         I(sum, vss)  <+ -mirror;
@@ -179,7 +192,8 @@ module smoothread_va(vdd, vss, vref, pixc, pixn1, pixn2, pixn3, pixn4, pixn5, pi
         I(tia, vss) <+ (V(tia, vss) - V(ota, vss)) / rout;
 
         // ------------------------------------------------------------------
-        // buffer: offset of the pair region at its input, swing, slew and pole
+        // buffer: gain and the offset of the pair region at its input, swing,
+        // slew in each direction and pole
         // ------------------------------------------------------------------
         level  = V(tia, vss);
         lower  = 1 / (1 + safe_exp((level - vthn) / vband));
@@ -187,11 +201,15 @@ module smoothread_va(vdd, vss, vref, pixc, pixn1, pixn2, pixn3, pixn4, pixn5, pi
         offset = vosp * lower + vospn * (1 - lower) * (1 - upper) + vosn * upper;
         low    = V(vss) + vlow;
         high   = V(vdd) - vhigh;
-        target = clip(level - offset, low, high, clow, chigh);
-        drive  = 2 * `M_PI * bw * (target - V(outer, vss)) / srate;
+        target = clip(gbuf * level - offset, low, high, clow, chigh);
+        lag    = target - V(outer, vss);
+        if (lag > 0)
+            drive = srise * tanh(2 * `M_PI * bw * lag / srise);
+        else
+            drive = sfall * tanh(2 * `M_PI * bw * lag / sfall);
         // A conductance a thousandth of the pole's keeps the DC solution
         // at the target when the slew term saturates during Newton steps.
-        I(outer, vss) <+ -1e-12 * srate * tanh(drive) + ddt(1e-12 * V(outer, vss))
+        I(outer, vss) <+ -1e-12 * drive + ddt(1e-12 * V(outer, vss))
                         + 2e-15 * `M_PI * bw * (V(outer, vss) - target);
         I(out, vss) <+ (V(out, vss) - V(outer, vss)) / rout;
 

@@ -23,14 +23,6 @@ test fit-singular {two equal columns are refused} -body {
     probe::fit {{1 1} {2 2} {3 3}} {1 2 3}
 } -returnCodes error -match glob -result {*singular*}
 
-test number-suffixes {SPICE suffixes scale their numbers} -body {
-    lmap word {1n 2.5meg 40m 1e-6 3p} {format %.4g [probe::number $word]}
-} -result {1e-09 2.5e+06 0.04 1e-06 3e-12}
-
-test number-garbled {a word that is not a number is refused} -body {
-    probe::number 1x
-} -returnCodes error -match glob -result {*not a SPICE number*}
-
 test columns-good {wrdata rows lose their sweep columns} -body {
     probe::columns [file join $cases probe_rows.txt] 3
 } -result {{1.0 2.0} {1.5 2.5} {2.0 3.0}}
@@ -78,14 +70,6 @@ test clip-wider {a wider corner comes back wider} -body {
     lmap value [probe::clip_corner $y1 $y2 0.002 0.02] {format %.4f $value}
 } -result {3.1000 0.0300}
 
-test slew-behind {OUT behind its input gives the buffer's slew} -body {
-    list [format %.3g [model::slew 2e6 8e6]] [format %.3g [model::slew 8e6 8.5e6]]
-} -result {2e+06 8.5e+06}
-
-test slew-none {a step with no rise is refused} -body {
-    model::slew 0 5e6
-} -returnCodes error -match glob -result {*no rising slope*}
-
 # An ideal 4 mV/nA channel with an offset of +1.25 nA.
 proc ideal_sweeps {offset gain} {
     set transfer [lmap index [lsearch -all [lrepeat 25 x] x] {
@@ -109,62 +93,70 @@ test untrimmed-known {the mid-scale offset keeps its sign} -body {
     set found
 } -result {1.2500 -0.7500}
 
-test untrimmed-short {a short code sweep is refused} -body {
+test untrimmed-mid-scale {codes 15 and 16 alone give the same offset} -body {
+    lassign [ideal_sweeps -0.75 3.6] transfer codes
+    format %.4f [model::untrimmed $transfer [lrange $codes 15 16] 15]
+} -result -0.7500
+
+test untrimmed-short {codes that leave out 16 are refused} -body {
     lassign [ideal_sweeps 0 4.0] transfer codes
-    model::untrimmed $transfer [lrange $codes 0 30]
-} -returnCodes error -match glob -result {*code sweep of 31*}
+    model::untrimmed $transfer [lrange $codes 0 15]
+} -returnCodes error -match glob -result {*leave out 15 or 16}
 
 # ----------------------------------------------------------------------
-# parameters from a synthetic probe
+# terms that mismatch sets, from a synthetic channel copy
 # ----------------------------------------------------------------------
-# Rows of an ideal channel: Rf, a mirror ratio with a slope, a DAC step of
-# 8 nA about code 15.5 plus a rest, an OTA gain and offset, buffer offsets
-# by region, and a clip at 0.1 and 3.2 V with 10 mV corners. The mirror's
-# slope bends the overdriven line by about a millivolt, so the clip edges
-# are held to 10 mV.
-proc synthetic_rows {} {
-    set rf 510e3; set ratio 1.004; set ratio1 0.002; set rest 1.5e-9; set gain 2e4; set vos 0.4e-3
-    set rows [dict create]
-    foreach name {transfer levels codes swing} { dict set rows $name {} }
-    foreach {name count start step mean code} {
-        transfer 25 -0.3 0.025 0.2 16  levels 7 0.05 0.05 0 16  codes 32 0 1 0.2 -1  swing 241 -0.6 0.005 0.35 16
-    } {
-        for {set index 0} {$index < $count} {incr index} {
-            set value [expr {$start + $step * $index}]
-            set d 0.0; set m $mean; set c $code
-            switch -- $name {
-                transfer - swing { set d $value }
-                levels { set m $value }
-                codes { set c $index }
-            }
-            set neighbours [expr {8e-6 * ($m + $d / 2)}]
-            set centre [expr {1e-6 * ($m - $d / 2)}]
-            set mirror [expr {8 * ($ratio + $ratio1 * log($centre / 200e-9)) * $centre}]
-            set dac [expr {8e-9 * ($c - 15.5) + $rest}]
-            set across [expr {$rf * ($neighbours - $mirror - $dac)}]
-            set tiaout [expr {(1.5 + $vos + $across) / (1 + 1.0 / $gain)}]
-            set sum [expr {$tiaout - $across}]
-            set offset [expr {$tiaout < 1.078 ? 1e-4 : ($tiaout > 1.944 ? -2e-4 : 0.5e-4)}]
-            set out [expr {$tiaout - $offset}]
-            set out [expr {$out - 0.01 * log(1 + exp(($out - 3.2) / 0.01)) + 0.01 * log(1 + exp((0.1 - $out) / 0.01))}]
-            set cin [expr {3.3 - 1.0 - 0.4 * sqrt($centre / 200e-9)}]
-            set pixc [expr {0.7 - 0.003 * log($centre / 200e-9)}]
-            dict lappend rows $name [list $out $tiaout $sum 1.5 $cin $pixc 1.078 1.944 89e-6 $neighbours $centre]
-        }
-    }
-    return $rows
+# The block benches' gains, and rows of a channel whose OTA has an offset
+# vos and the blocks' gain, whose buffer has an offset of 1e-4, 5e-5 and
+# -2e-4 V in its three regions, and whose mirror runs deviation off the
+# array's law at 200 nA. The transfer's DAC and codes 15 and 16 are
+# those of a DAC that steps 8 nA a code about 15.5 and pulls 0.3 nA more.
+set channel_blocks [dict create again 2e4 gbuf 0.9999 vthn 1.078 vthp 1.944 ratio 1.001 ratio1 0.002]
+
+proc channel_row {tiaout vos deviation dac} {
+    set sum [expr {1.5 + $vos - $tiaout / 2e4}]
+    set offset [expr {$tiaout < 1.078 ? 1e-4 : ($tiaout > 1.944 ? -2e-4 : 5e-5)}]
+    set input 200e-9
+    set output [expr {8 * (1.001 + 0.002 * log($input / 200e-9) + $deviation) * $input}]
+    return [list [expr {0.9999 * $tiaout - $offset}] $tiaout $sum 1.5 89e-6 $input $output $dac]
 }
 
-test parameters-synthetic {the probe's fits recover a known channel} -body {
-    set found [probe::parameters [synthetic_rows] 3.3]
-    list [format %.1f [dict get $found rf]] [format %.5f [dict get $found ratio]] \
-        [format %.5f [dict get $found ratio1]] [format %.3f [expr {1e9 * [dict get $found dac16]}]] \
-        [format %.3f [expr {1e9 * ([dict get $found dac31] - [dict get $found dac0]) / 31}]] \
-        [format %.0f [dict get $found again]] [format %.4f [expr {1e3 * [dict get $found vostia]}]] \
-        [format %.2f [dict get $found alpha]] [format %.4f [dict get $found vslope]] \
+proc channel_data {vos deviation} {
+    set transfer [lmap index [lsearch -all [lrepeat 25 x] x] {
+        channel_row [expr {0.3 + 0.1 * $index}] $vos $deviation -4.3e-9}]
+    set codes [lmap code {15 16} {channel_row 1.5 $vos $deviation [expr {-8e-9 * ($code - 15.5) - 0.3e-9}]}]
+    return [dict create transfer $transfer codes $codes code_numbers {15 16}]
+}
+
+test terms-sample {offsets, deviation and DAC of a mismatch sample} -body {
+    set found [probe::terms [channel_data 0.4e-3 -0.0038] $channel_blocks 1]
+    list [format %.4f [expr {1e3 * [dict get $found vostia]}]] \
         [lmap key {vosp vospn vosn} {format %.2f [expr {1e4 * [dict get $found $key]}]}] \
-        [format %.2f [dict get $found vlow]] [format %.2f [expr {3.3 - [dict get $found vhigh]}]]
-} -result {510000.0 1.00400 0.00200 5.500 8.000 20000 0.4000 0.50 0.0030 {1.00 0.50 -2.00} 0.10 3.20}
+        [format %.5f [dict get $found ratio_deviation]] [format %.5f [dict get $found ratio]] \
+        [lmap key {dac15 dac16 dac_transfer16} {format %.2f [expr {1e9 * [dict get $found $key]}]}] \
+        [format %.3g [dict get $found idd]]
+} -result {0.4000 {1.00 0.50 -2.00} -0.00380 0.99720 {3.70 -4.30 -4.30} 8.9e-05}
+
+test terms-signs {an offset and a deviation of the other sign keep it} -body {
+    set found [probe::terms [channel_data -0.3e-3 0.0041] $channel_blocks 1]
+    list [format %.4f [expr {1e3 * [dict get $found vostia]}]] [format %.5f [dict get $found ratio_deviation]]
+} -result {-0.3000 0.00410}
+
+test terms-nominal {nominal devices take the DAC and supply alone} -body {
+    lsort [dict keys [probe::terms [channel_data 0.4e-3 0] $channel_blocks 0]]
+} -result {dac15 dac16 dac_transfer16 idd}
+
+test terms-codes {code points that do not match their codes are refused} -body {
+    set data [channel_data 0 0]
+    dict set data code_numbers {14 15 16}
+    probe::terms $data $channel_blocks 1
+} -returnCodes error -match glob -result {*2 code points for codes 14 15 16}
+
+test terms-region {a transfer that never reaches the NMOS region is refused} -body {
+    set data [channel_data 0 0]
+    dict set data transfer [lrange [dict get $data transfer] 0 12]
+    probe::terms $data $channel_blocks 1
+} -returnCodes error -match glob -result {*no output level in the buffer's n region}
 
 # ----------------------------------------------------------------------
 # the Verilog-A model through ngspice
@@ -173,14 +165,14 @@ test parameters-synthetic {the probe's fits recover a known channel} -body {
 # the closed-loop share again/(1 + again), and 8 nA a code about 15.5.
 # The bench pixels' 1 nS at a column that moves with its current takes
 # about 2e-5 of the gain, below the third decimal.
-proc ideal_card {name rf ratio again rest} {
-    set found [dict create rf $rf ratio $ratio ratio1 0 again $again vostia 0 vosp 0 vospn 0 vosn 0]
+proc ideal_card {name rf ratio again rest args} {
+    set found [dict merge [dict create rf $rf ratio $ratio ratio1 0 again $again vostia 0 vosp 0 vospn 0 vosn 0] $args]
     for {set code 0} {$code < 32} {incr code} { dict set found dac$code [expr {8e-9 * ($code - 15.5) + $rest}] }
     return [model::card [file join $::work $name.spice] $found]
 }
 
-proc model_result {name rf ratio again rest} {
-    set card [ideal_card $name $rf $ratio $again $rest]
+proc model_result {name rf ratio again rest args} {
+    set card [ideal_card $name $rf $ratio $again $rest {*}$args]
     lassign [model::model_sweeps $::work $::header $::no_cells $card] transfer codes
     return [list [format %.3f [model::gain $transfer]] [format %.3f [model::untrimmed $transfer $codes]]]
 }
@@ -204,6 +196,36 @@ test model-loop {an OTA gain of 9 keeps nine tenths} -body {
 test model-dac {8 nA more from the DAC into SUM reads as -1 nA of offset} -body {
     lindex [model_result dac 500e3 1 1e12 8e-9] 1
 } -result -1.000
+
+# With conveyances of 0.5 and 0.75 the channel carries 1.25 of its 2. At
+# d = 0 each pixel sinks 200.7 nA, its 1 nS at 0.7 V included, so the
+# stages leave 401.4 nA at SUM, which reads as 80.28 nA of d.
+test model-conveyance {each stage's conveyance in its own path} -body {
+    list [model_result neighbour 500e3 1 1e12 0 convn 0.5 convc 0.75] \
+        [model_result centre 500e3 1 1e12 0 convn 0.75 convc 0.5]
+} -result {{2.500 -80.281} {2.500 80.281}}
+
+test model-leakage {a stage's leakage reads as offset of its own sign} -body {
+    list [lindex [model_result leak_neighbour 500e3 1 1e12 0 ioffn 1e-9] 1] \
+        [lindex [model_result leak_centre 500e3 1 1e12 0 ioffc 1e-9] 1]
+} -result {1.000 -1.000}
+
+test model-buffer-gain {a buffer gain of one half halves the gain} -body {
+    lindex [model_result buffer 500e3 1 1e12 0 gbuf 0.5] 0
+} -result 2.000
+
+# The window step raises OUT by 2.4 V. Slewing at 0.08 V/us takes 30 us
+# on the rise alone, so only the rise's rate may slow the step. The pole
+# at 0.5 MHz keeps the model's DC conductance, a thousandth of the pole's,
+# from adding more than 0.008 V/us.
+test model-slew {the rising slew rate limits a rising step} -body {
+    set times {}
+    foreach {name rise fall} {slow_rise 0.08e6 1e9 slow_fall 1e9 0.08e6} {
+        model::use_model $work [ideal_card $name 500e3 1 1e12 0 srise $rise sfall $fall bw 0.5e6]
+        lappend times [expr {[model::settling $work $header $no_cells settle_$name] > 20}]
+    }
+    set times
+} -result {1 0}
 
 test model-no-netlist {a missing netlist fails} -body {
     model::model_sweeps $work $header [file join $cases no_such_netlist.spice] [ideal_card missing 500e3 1 1e12 0]

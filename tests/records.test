@@ -137,6 +137,16 @@ test calibration-failed {a failed sample is listed and lowers the yield} -body {
     list $trimmed [regexp {ff: runs failed, samples 77 \(spice: ngspice found no operating point} $text]
 } -result {98.5 1}
 
+# The machine's own path to the project never reaches a record.
+test failure-relative {a failed run's log is named from the project's root} -body {
+    set folder [file join $work failed_run]
+    file mkdir $folder
+    set channel [open [file join $folder command.log] w]
+    puts $channel "spice: ngspice found no operating point for probe.raw; see [file join $records::root build records x.log]"
+    close $channel
+    records::failure $folder
+} -result {spice: ngspice found no operating point for probe.raw; see build/records/x.log}
+
 test calibration-missing {a sample that left neither record nor log fails the collection} -body {
     set root [file join $work runs]
     file delete [file join $root calibration_record_ff spec calibration_record ff_sample_77 command.log]
