@@ -13,9 +13,11 @@ again by reading after the first review. Each finding below is a case that
 failed on the plan as first written. Rows 8 to 12 come from a later review
 of the built channel on its schematic, by reading and by operating-point,
 noise and loop runs at the corners and crossings, rows 13 to 15 from the
-review of the plan for the drawn array, and rows 16 to 19 from the reviews
-of the landed model and of the plan for its rework. The table gives each finding's
-severity, the fix that was made, and the test or run that now covers it.
+review of the plan for the drawn array, rows 16 to 19 from the reviews
+of the landed model and of the plan for its rework, and rows 20 to 25 from
+the review of the drawn array, the model and the plan for power-down. The
+table gives each finding's severity, the fix that was made, and the test or
+run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -101,8 +103,9 @@ severity, the fix that was made, and the test or run that now covers it.
        PTAT bias current and its Vsg rose while the units' fell.
      - moderate
      - The cascode bias is two diode-connected devices in series, a 20u/2u
-       in weak inversion that sets the units' Vsd and a 24u/1u replica of
-       the cascodes, so both track the diode leg's own Vsg.
+       in weak inversion that sets the units' Vsd and a 48u/1u replica (two
+       fingers) of the 12u/1u cascodes, so both track the diode leg's own
+       Vsg.
      - cascode_margin row (at least 50 mV) of signoff/array_bias.toml, an
        operating-point sweep of the schematic array from 375 down to 50 nA
        at tt, ss, ff and both passive crossings, each at 3.0 and 3.6 V and
@@ -207,17 +210,15 @@ severity, the fix that was made, and the test or run that now covers it.
      - The cause is in the kit. Its transistor and rppd models carry no
        Newton limiting, so steps from zero reach fields at which a
        segment's conductance vanishes (design failures, note 15), and the
-       cells were left as they are. The trim procedure and the model's probe
-       solve one operating point from zero and start every later analysis
-       from its node voltages, stepping supply and d out from it. The kit's
-       part stands in the pending list as a tool item.
+       cells were left as they are. Every deck, the trim procedure and the
+       model's probe start from a full-node guess of the running channel at
+       their process, supply and temperature (row 21).
      - trim_newton_iterations row of signoff/smoothread.toml (at most a
        third of the 67826 iterations that a sample took before) in every CI
-       run; tcltest spice.test and trim.test on the snapshot, the count and
-       their garbled inputs. The deck benches still start from zero, and in
-       the whole sign-off run the input-stage loop at ss found one operating
-       point only through the transient fallback, which the tool item in the
-       pending list names.
+       run; tcltest spice.test, trim.test and guess.test on the snapshot,
+       the guess, the count and their garbled inputs; the sign-off run's
+       notes, which name every operating point that came through the
+       transient fallback.
    * - 18
      - The calibration record at tt, seed 3. Rf came from one
        transimpedance instance and the closed loop from another, which
@@ -241,3 +242,79 @@ severity, the fix that was made, and the test or run that now covers it.
      - model_noise row at tt, ss and ff in every CI run; tcltest
        noise.test on spectra of known terms and a resistor of known
        thermal noise.
+   * - 20
+     - The model bench at any corner. Rf, the mirror ratio and its slope
+       were fitted to the voltage across the TIA's feedback in the same
+       channel copy, corner and sample that the bench then compared, so
+       model_agreement read 0.0006 % whatever the model's structure.
+     - serious
+     - What the gain, the dynamics and the noise depend on comes from
+       benches of each block alone with nominal devices at the run's corner
+       (models/blocks.tcl). Only the mismatch-set terms (the OTA's and the
+       buffer pairs' offsets, the DAC's codes, the ratio's deviation) come
+       from the channel copy, and the per-sample offset is reported as a
+       fit.
+     - model_agreement (locked) at tt, ss and ff and model_offset on ten
+       samples at each corner in every CI run; the rf_segments fault, which
+       moves the model's gain through the TIA's own bench; tcltest
+       blocks.test and model.test.
+   * - 21
+     - The trim at ss on a mismatch draw that CI never takes. The cold
+       operating point ended in a singular matrix at an Rf segment node and
+       every homotopy failed, so no code was written; the calibration
+       record lost 3 of 200 samples at tt and 20 of 200 at ff the same way.
+     - serious
+     - Every deck that is not about start-up, the trim procedure and the
+       probe start from a full-node guess of the running channel, solved
+       at each process, passives, supply and temperature and committed with
+       its generator (benches/guess.tcl, design failures, note 25).
+     - The trim bench on 30 samples in every CI run; twenty samples of
+       mismatch draw 7 at ss and ff, each with a code and no fallback
+       (design failures, note 25); the calibration record; tcltest
+       guess.test.
+   * - 22
+     - The input-stage loop bench at ss, 350 nA, whose operating point came
+       only through the transient fallback, was explained by a pending row
+       marked as a fault of the sign-off command, although the kit's models
+       caused it.
+     - moderate
+     - The row is gone. The kit's fault is a design failure note (note 15)
+       with its workaround, the full-node guess of row 21.
+     - signoff/pending, printed by every CI run; the sign-off run's notes of
+       transient fallbacks.
+   * - 23
+     - array_bias at ff, -20 C, 3.6 V. The start-up pull-up drew 1542.5 nA
+       against 100 nA, and a mirror-sensed start-up of 38 to 80 nA left the
+       channel's cold operating points on the transient fallback or
+       without any.
+     - moderate
+     - The full-node guess comes first (row 21). The start-up that senses
+       the core and is held off by EN comes with the power-down mode, which
+       is not built yet.
+     - startup_current row of signoff/array_bias.toml, in signoff/pending
+       until that start-up is built.
+   * - 24
+     - The buffer's pair handover under mismatch (the nonlinearity ran on
+       nominal devices only), settling at ss and 85 C, where the mirror
+       pole is slowest, and a dark flat-field step with the same 1.2 V tail
+       had never been run.
+     - minor
+     - Ten mismatch samples of the transfer bench at ss, -20 and 85 C, as a
+       row of the project's own; the window bench at ss and 85 C among the
+       crossings; the dark step (all nine from 350 to 50 nA) as the second
+       case of the settling figure, which takes the worse of the two.
+     - nonlinearity_mismatch row of signoff/smoothread.toml and the
+       settling row (settle_step_us and settle_dark_us) in every CI run;
+       ``make crossings``; tcltest settle-cases tests in measure.test.
+   * - 25
+     - unit_margin of -11.3 mV at ff devices, wcs passives, 85 C, 3.0 V.
+       The diode leg's cascode sits inside the diode loop, so a unit's Vsg
+       covers its own Vsd and the cascode's, and the two margins shared
+       about 70 mV.
+     - minor
+     - The nine cascodes are 12u/1u and the cascode replica 48u/1u (two
+       fingers), which moves margin to the units (design failures, note
+       24).
+     - unit_margin and cascode_margin rows of signoff/array_bias.toml at
+       tt, ss, ff and both passive crossings, each at 3.0 and 3.6 V and -20
+       and 85 C, in every CI run; the array's DRC, LVS and centroid rows.

@@ -183,9 +183,9 @@ Each note gives what failed, why, and what was changed.
     solves in 4 iterations, while 10 A and 1 kA give singular matrices at
     the segments' internal nodes and fail every homotopy. The connection of
     rppd in the cells (bn to VSS, terminals in the kit's order n1, bn, n2)
-    is correct, and no cell was changed. The kit's part is in the pending
-    list as a tool item, and the trim procedure works round it by starting
-    each analysis near its answer (notes 16 to 18).
+    is correct, and no cell was changed. The fault is the kit's, and every
+    deck, the trim procedure and the model's probe work round it by
+    starting each analysis near its answer (notes 16 to 18 and 25).
 
 16. **Nodesets from one snapshot, first attempt.** The procedure solves the
     op at code 16, 27 C and 3.3 V once from zero, saves it, and gives every
@@ -279,3 +279,87 @@ Each note gives what failed, why, and what was changed.
     case, because the sweep's own points fell into the same failures. The
     record lists such samples with the reason, and counts them as failing
     in its yields.
+
+24. **Wider cascodes that left the units short.** Widening the nine cascodes
+    of the centre array from 4u/1u to 12u/1u, and the cascode replica with
+    them from 24u/1u to 72u/1u, raised unit_margin only from -11.3 to
+    -3.4 mV (ff devices, wcs passives, 85 C, 3.0 V). At 85 C the cascodes
+    run near weak inversion, where their Vdsat (0.128 V at 350 nA) hardly
+    falls with width, and the replica's Vsg fell with the cascodes', so the
+    units' Vsd rose by only 8 mV. A 48u/1u replica raises it by 14 mV more,
+    and the least margins are then 10.4 mV for the units and 69.2 mV for
+    the cascodes (``signoff sim signoff/array_bias.toml array_bias`` at tt,
+    ss, ff, ss_bcs and ff_wcs, schematic). Drawn as four fingers of 12 um,
+    that replica widened the bias stack until the middle of the array and
+    of its cascode row lay more than 20 um from the well taps, and DRC
+    failed LU.a (``signoff run signoff/sr_mirror.toml --only drc,lvs``,
+    drawn GDS). It is drawn as two fingers of 24 um, and the array passes
+    DRC.
+
+25. **Operating points from a full-node guess, fourth attempt.** The
+    snapshots of notes 16 to 18 served only the trim procedure and the
+    probe, and each began with a cold op. The deck benches started from
+    zero, so the input-stage loop at ss reached one operating point only
+    through ngspice's transient fallback, and the calibration record lost
+    23 samples whose cold op or hold at -20 C failed. benches/guess.tcl
+    (``make guess``) now solves the running channel at code 16, d = 0 and a
+    200 nA mean, and the centre array's fixture at its 375 nA start, for
+    tt, ss and ff devices with their own passives and the two crossed
+    passive corners, at 3.0, 3.3 and 3.6 V and -20, 27 and 85 C, each from
+    zero and once more from itself. The 45 channel points took 2495 to
+    4155 iterations of gmin stepping each, and two of them (tt at 3.6 V,
+    27 C, and ss devices with bcs passives at 3.0 V, 27 C) came only
+    through the transient fallback; solved again from themselves they all
+    took 17 to 29 iterations. The committed include files give every node
+    a .nodeset in one block per condition, which a deck selects through
+    the kit's corner parameters, its supply and guess_temp, set by its
+    control block to the run's temperature before a reset. The trim
+    procedure and the probe read the same blocks and run each condition of
+    a hold in its own deck. The first operating point of each deck at tt
+    took the following Newton iterations without and with the guess (the
+    decks of ``signoff sim`` at tt, nominal devices, extracted array, run
+    by hand with the guess disabled and enabled): transfer, noise and
+    supply 3252 and 16, window 3108 and 16, tia_loop 9398 (through the
+    transient fallback) and 16, buffer_loop 3074 and 16, input_loop 2955
+    and 16, dac_loop 2844 and 16, and the start-up bench's running
+    reference 4183 and 20. Without the guess each of these needed gmin
+    stepping; with it none did. Over whole decks the tia_loop bench went
+    from 99849 iterations with five transient fallbacks to 13706 with
+    none, and the input-stage loop from 17355 with one fallback to 74.
+    The loop benches of the TIA and the buffer still need gmin stepping at
+    four of their ten operating points, those at OUT = 0.17 and 2.83 V,
+    which lie 330 nA of d from the guess, and the transfer sweep now steps
+    out from d = 0 in two halves, because a sweep that starts at -300 nA
+    needed gmin stepping. A trim sample took 2114 iterations at ss with no
+    gmin stepping (``signoff sim`` of the trim bench, nominal devices),
+    against 5418 before. A deck bench at a condition outside the grid
+    gets no nodesets and starts from zero as before, while the trim
+    procedure and the probe refuse such a condition. On a mismatch draw
+    that CI never takes (``signoff sim signoff/smoothread.toml trim
+    --corner ss,ff --samples 10 --seed 7``, samples 70001 to 70010,
+    extracted array), every one of the twenty samples got a code (14 to
+    17) with no retry and no transient fallback. The trimmed offset held
+    over supply and temperature was 0.269 to 0.602 nA at ss and 0.161 to
+    0.601 nA at ff, and the flat field 0.314 to 1.199 nA and 0.088 to
+    0.856 nA. A sample took 1334 to 1494 iterations at ss and 1322 to 7395
+    at ff, where samples 70001, 70005 and 70009 each needed gmin stepping
+    twice.
+
+26. **Nodesets refused on the resistors' thermal nodes.** The first block
+    deck of the model took its .nodeset lines from every node of its own
+    operating point, and ngspice warned "Nodeset on non-existent node" and
+    ignored the line for each rppd's internal thermal node dt, which the
+    rawfile lists but a .nodeset line cannot name. The block decks leave
+    out every node that ends in ``.dt`` (models/blocks.tcl, the block deck
+    by hand at tt, nominal devices).
+
+27. **Transimpedance bench driven into the rail by a long Rf.** The model's
+    transimpedance bench drives SUM from -2.4 to +2.4 uA. With Rf drawn
+    with 24 segments (tests/faults/rf_segments.patch), 655 kOhm at ss took
+    the output to 3.07 V against the 3.0 V supply, the OTA's gain fitted
+    over the whole sweep came out as 95 instead of about 28000, and the
+    model's gain fell 1.04 % below the transistors' (``signoff sim`` of the
+    model bench at ss on a patched copy, nominal devices, extracted array).
+    Rf and the OTA's gain are now fitted over the points 0.3 V or more
+    inside the rails, and the same run gave 28417 and a gain error of
+    0.0001 %.

@@ -130,12 +130,16 @@ The smoothread readout channel datasheet (in doc/) gives the pins, the
 operating conditions, the electrical characteristics over corners and
 samples, the typical curves (doc/img/, drawn from the records in
 doc/records/), the trim procedure, the behavioural model and what
-verification covers. The Verilog-A model,
-models/smoothread.va, takes every parameter from a probe of one copy of the
-transistor channel at the same corner and sample (models/channel_probe.tcl)
-and its noise terms from block noise runs (models/block_noise.tcl). The
-model bench holds it to the transistors on gain, untrimmed offset, settling
-and noise.
+verification covers. The Verilog-A model, models/smoothread.va, takes what
+its gain, dynamics and noise depend on from benches of each block alone
+with nominal devices at the run's corner (models/blocks.tcl and
+models/block_noise.tcl), so its gain, settling and noise are predictions.
+What mismatch sets in one sample (the OTA's and the buffer pairs' offsets,
+the DAC's codes, the mirror ratio's deviation) comes from a probe of one
+copy of the transistor channel at the same corner and sample
+(models/channel_probe.tcl), so its per-sample offset is a fit. The model
+bench holds it to the transistors on gain, untrimmed offset, settling and
+noise.
 
 ## 4 Use
 
@@ -147,6 +151,7 @@ are missing, and matplotlib from PyPI for the test of the plotting script.
 | Command | What it does |
 |---|---|
 | `make gds` | draws the centre array with the kit's PCells into build/gds/sr_mirror.gds (KLayout, layout/sr_mirror.py) |
+| `make guess` | solves the running channel, and the centre array's fixture, at every process, passives, supply and temperature that a bench meets, and writes the full-node guesses benches/guess*.inc (benches/guess.tcl); the files are committed and made again after any change of a cell |
 | `make png` | renders doc/img/sr_mirror_layout.png from that GDS (layout/render.py); the committed picture is made this way |
 | `make typical` | every bench once at tt through `signoff sim`, the table of figures, then the trim and its hold for mismatch seed 1 at tt |
 | `make test` | tcltest, then `signoff run` whole on each configuration in signoff/, then signoff/pending |
@@ -167,9 +172,9 @@ which lists each figure not yet met and each part not yet built.
 |---|---|
 | cells/ | one leaf subcircuit a file, and the top level; cells/sr_mirror.spice is also the LVS reference of the drawn array |
 | layout/ | the array's KLayout script, the centroid bench and the script that renders the layout picture |
-| models/ | the bench pixel model, the channel model (Verilog-A, compiled into build/ by `make`), its probe, block noise runs, bench and records |
+| models/ | the bench pixel model, the channel model (Verilog-A, compiled into build/ by `make`), its block benches, channel probe, block noise runs, bench and records |
 | lib/ | channel deck assembly and the ngspice runner, shared by the trim and the model |
-| benches/ | ngspice decks, one a figure group, their shared includes, the crossing and record configurations and the curve converter |
+| benches/ | ngspice decks, one a figure group, their shared includes, the full-node guesses with their generator, the crossing and record configurations and the curve converter |
 | trim/ | the trim procedure |
 | tests/ | tcltest files, synthetic cases and the planted faults |
 | signoff/ | the three sign-off configurations (channel, drawn array, array bias), the locked limits and the pending list |
