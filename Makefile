@@ -26,10 +26,11 @@ gds:
 png: gds
 	$(KLAYOUT) layout/render.py
 
-# full-node guess of the running channel at every process, passives,
-# supply and temperature that a bench meets, on the cells as the channel
-# configuration simulates them (the drawn array extracted). The include
-# files are committed; remake them after a change of any cell.
+# full-node guess of the running channel, and of the centre array's
+# fixture, at every process, passives, supply and temperature that a bench
+# meets, on the cells as the channel configuration simulates them (the
+# drawn array extracted). The include files are committed; remake them
+# after a change of any cell.
 guess: all gds
 	signoff sim $(CONFIG) noise --corner tt --samples 0 --out build/guess/cells
 	tclsh benches/guess.tcl all build/guess/cells/spec/noise/tt/cells.spice build/guess/work benches

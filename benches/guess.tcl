@@ -27,19 +27,28 @@ namespace eval guess {
 # The running channel at code 16, d = 0 and a 200 nA mean, or the centre
 # array alone at the 375 nA where its benches start (benches/array.inc),
 # solved from zero on nominal devices. Where every homotopy of ngspice
-# fails the supply is ramped up from 0.1 V in a DC sweep instead. The
+# fails the supply is ramped up from 0.1 V in a DC sweep instead, and
+# where that fails too, the point starts from a neighbour's (from, an
+# op.raw of the same fixture at another supply or temperature). The
 # result is kept only if the channel runs (SUM at VREF and OUT near
 # mid-scale) or the array copies its input.
-proc guess::solve {dir cells fixture process res vdd temp} {
+proc guess::solve {dir cells fixture process res vdd temp {from ""}} {
     file mkdir $dir
     set spice::top [file join $guess::root cells smoothread.spice]
     set entry [dict create process $process res $res cap typ hbt typ vdd $vdd temp $temp param_vref 1.5]
     lassign [spice::header $dir $entry 0] header
     set raw [file join $dir op.raw]
-    file delete $raw
+    file delete $raw [file join $dir result]
 
-    set log [spice::ngspice $dir cold [guess::deck $fixture $header $cells "op"]]
-    set method cold
+    if {$from ne ""} {
+        set method neighbour
+        file copy -force $from [file join $dir neighbour.raw]
+        set log [spice::ngspice $dir neighbour [guess::deck $fixture $header $cells "op" [spice::nodesets $dir neighbour.raw]]]
+        if {![file exists $raw]} { error "guess: no operating point at $process $res $vdd V $temp C from $from; see $dir" }
+    } else {
+        set method cold
+        set log [spice::ngspice $dir cold [guess::deck $fixture $header $cells "op"]]
+    }
     if {![file exists $raw]} {
         set method ramp
         set log [spice::ngspice $dir ramp [guess::deck $fixture $header $cells [format "dc vdd 0.1 %g 0.05" $vdd]]]
@@ -120,16 +129,33 @@ proc guess::folder {work condition} {
 # Each condition is solved by a child process of this script; at most
 # jobs run at once.
 proc guess::solve_all {work cells fixture} {
+    variable failed {}
+    guess::run_children $work $cells $fixture [lmap condition [guess::conditions] {list $condition ""}]
+
+    # a point that found no way from zero starts from its nearest solved
+    # neighbour, the same temperature first
+    if {![llength $failed]} { return }
+    set retries {}
+    foreach entry $failed {
+        lassign $entry condition
+        set neighbour [guess::neighbour $condition [lmap entry $failed {lindex $entry 0}]]
+        if {$neighbour eq ""} { error "guess: $condition: [lindex $entry 1], and no neighbour solved" }
+        lappend retries [list $condition [file join [guess::folder $work $neighbour] op.raw]]
+    }
+    set failed {}
+    guess::run_children $work $cells $fixture $retries
+    if {[llength $failed]} { error "guess: [join [lmap entry $failed {join $entry {: }}] {; }]" }
+}
+
+proc guess::run_children {work cells fixture entries} {
     variable jobs
     variable script
     variable running 0
-    variable failed {}
-    set waiting [guess::conditions]
-    while {[llength $waiting] || $running} {
-        while {[llength $waiting] && $running < $jobs} {
-            set condition [lindex $waiting 0]
-            set waiting [lrange $waiting 1 end]
-            set command [list [info nameofexecutable] $script solve $cells [guess::folder $work $condition] $fixture {*}$condition]
+    while {[llength $entries] || $running} {
+        while {[llength $entries] && $running < $jobs} {
+            lassign [lindex $entries 0] condition from
+            set entries [lrange $entries 1 end]
+            set command [list [info nameofexecutable] $script solve $cells [guess::folder $work $condition] $fixture {*}$condition $from]
             set pipe [open "|$command 2>@1" r]
             fconfigure $pipe -blocking 0
             fileevent $pipe readable [list guess::collect $pipe $condition]
@@ -137,7 +163,21 @@ proc guess::solve_all {work cells fixture} {
         }
         vwait guess::running
     }
-    if {[llength $failed]} { error "guess: [join $failed {; }]" }
+}
+
+# The solved condition of the same process and passives nearest to one
+# that failed: another supply at its temperature, else another
+# temperature at its supply, else any.
+proc guess::neighbour {condition failed} {
+    lassign $condition process res vdd temp
+    set best ""
+    foreach other [guess::conditions] {
+        lassign $other p r v t
+        if {$p ne $process || $r ne $res || $other in $failed || $other eq $condition} { continue }
+        set distance [expr {abs($v - $vdd) / 0.3 + abs($t - $temp) / 47.0 * 10}]
+        if {$best eq "" || $distance < $bestdistance} { set best $other; set bestdistance $distance }
+    }
+    return $best
 }
 
 proc guess::collect {pipe condition} {
@@ -146,7 +186,7 @@ proc guess::collect {pipe condition} {
     append ::guess::output($pipe) [read $pipe]
     if {![eof $pipe]} { return }
     fconfigure $pipe -blocking 1
-    if {[catch {close $pipe}]} { lappend failed "$condition: [string trim $::guess::output($pipe)]" }
+    if {[catch {close $pipe}]} { lappend failed [list $condition [string trim $::guess::output($pipe)]] }
     unset ::guess::output($pipe)
     incr running -1
 }
@@ -186,18 +226,23 @@ proc guess::write {work path variant conditions {keys {}}} {
     set what [dict get {
         channel "decks that instantiate the macro as xdut, from the running channel at code 16, d = 0 and a 200 nA mean"
         core    "decks that instantiate the core as xdut, from the running channel at code 16, d = 0 and a 200 nA mean"
+        channel_schematic "runs of the trim procedure on the schematic array, from the running channel at code 16, d = 0 and a 200 nA mean"
         array   "the centre array's benches (benches/array.inc), at the 375 nA where their sweeps start"
     } $variant]
     set lines [list \
         "* ----------------------------------------------------------------------" \
         "* $name  -  full-node guess of the running channel" \
-        "* ----------------------------------------------------------------------" \
-        "* Generated by benches/guess.tcl (make guess); do not edit. Operating" \
-        "* points on nominal devices for $what." \
-        "* A deck's control block sets guess_temp to its temperature and resets" \
-        "* before its first analysis, because a netlist parameter cannot see the" \
-        "* temperature." \
-        ".param guess_temp = 27" ""]
+        "* ----------------------------------------------------------------------"]
+    set text "Generated by benches/guess.tcl (make guess); do not edit. Operating\
+        points on nominal devices for $what. A deck's control block sets guess_temp\
+        to its temperature and resets before its first analysis, because a netlist\
+        parameter cannot see the temperature."
+    set line "*"
+    foreach word $text {
+        if {[string length "$line $word"] > 72} { lappend lines $line; set line "*" }
+        append line " $word"
+    }
+    lappend lines $line ".param guess_temp = 27" ""
     set first 1
     foreach condition $conditions {
         lassign $condition process res vdd temp
@@ -231,14 +276,14 @@ proc guess::write {work path variant conditions {keys {}}} {
 # ----------------------------------------------------------------------
 # command line
 # ----------------------------------------------------------------------
-# The schematic cells of the array's fixture, for the bench that reads
-# device quantities.
-proc guess::schematic_cells {work} {
+# Schematic cells: those of the array's fixture, for the bench that reads
+# device quantities, or of the whole channel, for the operators' trim.
+proc guess::schematic_cells {work name cells} {
     set text ""
-    foreach cell {sr_bias sr_input sr_mirror} {
+    foreach cell $cells {
         append text [spice::read_file [file join $guess::root cells $cell.spice]] \n
     }
-    set path [file join $work schematic_cells.spice]
+    set path [file join $work $name.spice]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
@@ -248,8 +293,8 @@ proc guess::schematic_cells {work} {
 proc guess::main {argv} {
     switch -- [lindex $argv 0] {
         solve {
-            lassign [lrange $argv 1 end] cells dir fixture process res vdd temp
-            puts [guess::solve $dir [file normalize $cells] $fixture $process $res $vdd $temp]
+            lassign [lrange $argv 1 end] cells dir fixture process res vdd temp from
+            puts [guess::solve $dir [file normalize $cells] $fixture $process $res $vdd $temp $from]
         }
         all {
             lassign [lrange $argv 1 end] cells work out
@@ -258,10 +303,14 @@ proc guess::main {argv} {
             set cells [file normalize $cells]
             file mkdir $out $work
             set conditions [guess::conditions]
+            set channel_cells {sr_bias sr_input sr_mirror sr_dac sr_tia sr_buffer}
             set runs [list \
                 channel $cells [list guess.inc channel guess_core.inc core] \
+                channel_schematic [guess::schematic_cells $work channel_schematic $channel_cells] \
+                    [list guess_schematic.inc channel_schematic] \
                 array $cells [list guess_array.inc array] \
-                array_schematic [guess::schematic_cells $work] [list guess_array_schematic.inc array]]
+                array_schematic [guess::schematic_cells $work array_schematic {sr_bias sr_input sr_mirror}] \
+                    [list guess_array_schematic.inc array]]
             foreach {fixture netlist files} $runs {
                 guess::solve_all [file join $work $fixture] $netlist [lindex [split $fixture _] 0]
                 foreach {file variant} $files {

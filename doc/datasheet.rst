@@ -705,6 +705,15 @@ with DRC, LVS, extraction and its own rows) and signoff/array_bias.toml (the
 array's cascode bias on the schematic). Only a last line of SIGNOFF PASS is
 signed off. signoff/pending lists every figure not yet met.
 
+The kit's transistor and rppd models take unlimited Newton steps, so an
+operating point of the channel solved from zero needs gmin stepping and
+sometimes fails. Every deck that is not about start-up therefore starts
+from a full-node guess of the running channel (benches/guess*.inc, made by
+``make guess`` with benches/guess.tcl), taken at the deck's process,
+passives, supply and temperature, and the trim procedure and the model's
+probe read the same guess. The start-up bench takes it for its running
+reference only, and its supply ramps start from a dead channel.
+
 The following runs are outside CI and are recorded. ``make crossings`` runs
 each block's shortest bench at the crossings that the corners leave out
 (results in the smoothread overview, section 2, Results). ``make linearity``, ``make spectrum``

@@ -334,7 +334,16 @@ Each note gives what failed, why, and what was changed.
     gmin stepping (``signoff sim`` of the trim bench, nominal devices),
     against 5418 before. A deck bench at a condition outside the grid
     gets no nodesets and starts from zero as before, while the trim
-    procedure and the probe refuse such a condition. On a mismatch draw
+    procedure and the probe refuse such a condition. The extracted array
+    names its units' inner nets by position, so the operators' trim on the
+    schematic array first ran with 24 nodes unset and took 65357
+    iterations in its search, 18 of them runs of gmin stepping (``make trim
+    CORNER=ss SEED=3``). A second channel guess on the schematic array
+    (benches/guess_schematic.inc) now serves a netlist whose array names
+    those nets. Solving it, the schematic channel at tt, 3.6 V and 27 C
+    found no operating point from zero by any homotopy or by a supply
+    ramp, so a point that fails that way now starts from its nearest
+    solved neighbour (there 3.3 V at 27 C, 3034 iterations). On a mismatch draw
     that CI never takes (``signoff sim signoff/smoothread.toml trim
     --corner ss,ff --samples 10 --seed 7``, samples 70001 to 70010,
     extracted array), every one of the twenty samples got a code (14 to

@@ -85,7 +85,7 @@ proc spice::session {dir name header netlist units {start snapshot.raw}} {
     }
     lappend control "rusage totiter"
     if {[lindex $start 0] eq "guess"} {
-        set nodesets [spice::guess $header {*}[lrange $start 1 end]]
+        set nodesets [spice::guess $header {*}[lrange $start 1 end] [spice::guess_path $netlist]]
     } else {
         set nodesets [spice::nodesets $dir $start]
     }
@@ -215,6 +215,28 @@ proc spice::code_free {node} {
 # ----------------------------------------------------------------------
 # full-node guess of the running channel
 # ----------------------------------------------------------------------
+# The guess for the view of the centre array that a netlist holds: the
+# schematic names its units' inner nets (u11s1 and so on), while the
+# extracted array names them by position.
+proc spice::guess_path {netlist} {
+    variable root
+    set inside 0
+    set found ""
+    foreach line [split [spice::read_file $netlist] \n] {
+        if {[regexp -nocase {^\.subckt\s+sr_mirror\s} $line]} {
+            set inside 1
+            set found extracted
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp {\mu11s1\M} $line]} {
+            set found schematic
+        }
+    }
+    if {$found eq ""} { error "spice: $netlist holds no sr_mirror" }
+    set name [expr {$found eq "schematic" ? "guess_schematic.inc" : "guess.inc"}]
+    return [file join $root benches $name]
+}
+
 # benches/guess.inc holds one block of .nodeset lines for each process,
 # passives, supply and temperature, each under a line
 # "* guess PROCESS RES VDD TEMP". The blocks read here are those of the

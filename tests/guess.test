@@ -41,6 +41,18 @@ test guess-missing {a missing guess file fails} -body {
     spice::guess [file join $cases guess_header_tt.spice] 3.3 27 [file join $cases no_such.inc]
 } -returnCodes error -match glob -result {*cannot read*}
 
+# The extracted case carries the name u11s1 outside its array, which
+# must not count.
+test guess-path {each view of the array takes its own file} -body {
+    lmap cells {guess_cells_schematic.spice guess_cells_extracted.spice} {
+        file tail [spice::guess_path [file join $cases $cells]]
+    }
+} -result {guess_schematic.inc guess.inc}
+
+test guess-path-no-array {a netlist without the array fails} -body {
+    spice::guess_path [file join $cases guess_header_tt.spice]
+} -returnCodes error -match glob -result {*holds no sr_mirror*}
+
 test header-condition {supply and temperature of a header} -body {
     list [spice::header_condition [file join $cases guess_header_tt.spice]] \
         [spice::header_condition [file join $cases guess_header_ss.spice]]
@@ -60,6 +72,22 @@ test core-names {the core's nodes lose one level, the macro's nets become top ne
 test core-name-unknown {a macro net that the core has no port for fails} -body {
     guess::core_name xdut.stray
 } -returnCodes error -match glob -result {*no core name for xdut.stray*}
+
+# ----------------------------------------------------------------------
+# a neighbour for a point that found no way from zero
+# ----------------------------------------------------------------------
+test neighbour-supply {another supply at the same temperature comes first} -body {
+    list [guess::neighbour {tt typ 3.6 27} {{tt typ 3.6 27}}] [guess::neighbour {ss wcs 3.0 -20} {{ss wcs 3.0 -20}}]
+} -result {{tt typ 3.3 27} {ss wcs 3.3 -20}}
+
+test neighbour-failed {a neighbour that failed too is passed over, in either order} -body {
+    list [guess::neighbour {tt typ 3.6 27} {{tt typ 3.6 27} {tt typ 3.3 27}}] \
+        [guess::neighbour {tt typ 3.6 27} {{tt typ 3.3 27} {tt typ 3.6 27}}]
+} -result {{tt typ 3.0 27} {tt typ 3.0 27}}
+
+test neighbour-none {a process whose every point failed has no neighbour} -body {
+    guess::neighbour {nokit typ 3.3 27} {}
+} -result {}
 
 # ----------------------------------------------------------------------
 # writing the include files
