@@ -340,7 +340,9 @@ Each note gives what failed, why, and what was changed.
     iterations in its search, 18 of them runs of gmin stepping (``make trim
     CORNER=ss SEED=3``). A second channel guess on the schematic array
     (benches/guess_schematic.inc) now serves a netlist whose array names
-    those nets. Solving it, the schematic channel at tt, 3.6 V and 27 C
+    those nets, and the same trim and its verify-trim took 5 s and 10 s
+    with no gmin stepping (code 15, worst held offset 0.2462 nA). Solving
+    that guess, the schematic channel at tt, 3.6 V and 27 C
     found no operating point from zero by any homotopy or by a supply
     ramp, so a point that fails that way now starts from its nearest
     solved neighbour (there 3.3 V at 27 C, 3034 iterations). On a mismatch draw
