@@ -29,7 +29,7 @@ namespace eval guess {
 # solved from zero on nominal devices. Where every homotopy of ngspice
 # fails the supply is ramped up from 0.1 V in a DC sweep instead, and
 # where that fails too, the point starts from a neighbour's (from, an
-# op.raw of the same fixture at another supply or temperature). The
+# point.txt of the same fixture at another supply or temperature). The
 # result is kept only if the channel runs (SUM at VREF and OUT near
 # mid-scale) or the array copies its input.
 proc guess::solve {dir cells fixture process res vdd temp {from ""}} {
@@ -37,13 +37,13 @@ proc guess::solve {dir cells fixture process res vdd temp {from ""}} {
     set spice::top [file join $guess::root cells smoothread.spice]
     set entry [dict create process $process res $res cap typ hbt typ vdd $vdd temp $temp param_vref 1.5]
     lassign [spice::header $dir $entry 0] header
-    set raw [file join $dir op.raw]
+    set raw [file join $dir point.txt]
     file delete $raw [file join $dir result]
 
     if {$from ne ""} {
         set method neighbour
-        file copy -force $from [file join $dir neighbour.raw]
-        set log [spice::ngspice $dir neighbour [guess::deck $fixture $header $cells "op" [spice::nodesets $dir neighbour.raw]]]
+        file copy -force $from [file join $dir neighbour.txt]
+        set log [spice::ngspice $dir neighbour [guess::deck $fixture $header $cells "op" [spice::nodesets $dir neighbour.txt]]]
         if {![file exists $raw]} { error "guess: no operating point at $process $res $vdd V $temp C from $from; see $dir" }
     } else {
         set method cold
@@ -61,8 +61,8 @@ proc guess::solve {dir cells fixture process res vdd temp {from ""}} {
     set homotopy [expr {[regexp {Transient op started} $log] ? "transient" :
                         [regexp {gmin stepping completed} $log] ? "gmin" : "none"}]
     set count [regexp -all -inline -line {^Total iterations = (\d+)\s*$} $log]
-    file rename -force $raw [file join $dir start.raw]
-    set polish [spice::ngspice $dir polish [guess::deck $fixture $header $cells "op" [spice::nodesets $dir start.raw]]]
+    file rename -force $raw [file join $dir start.txt]
+    set polish [spice::ngspice $dir polish [guess::deck $fixture $header $cells "op" [spice::nodesets $dir start.txt]]]
     if {![file exists $raw] || [regexp {gmin stepping|Transient op started} $polish]} {
         error "guess: the operating point at $process $res $vdd V $temp C does not solve from itself; see $dir"
     }
@@ -74,10 +74,10 @@ proc guess::solve {dir cells fixture process res vdd temp {from ""}} {
     return $result
 }
 
-# A deck of the fixture whose first analysis is given, writing op.raw.
+# A deck of the fixture whose first analysis is given, writing point.txt.
 proc guess::deck {fixture header cells analysis {nodesets {}}} {
     set dir [file dirname $header]
-    set control [list $analysis [spice::save $dir op.raw] "rusage totiter"]
+    set control [list $analysis [spice::save $dir point.txt] "rusage totiter"]
     if {$fixture eq "channel"} {
         return [spice::deck $header $cells [join $control \n] $nodesets]
     }
@@ -140,7 +140,7 @@ proc guess::solve_all {work cells fixture} {
         lassign $entry condition
         set neighbour [guess::neighbour $condition [lmap entry $failed {lindex $entry 0}]]
         if {$neighbour eq ""} { error "guess: $condition: [lindex $entry 1], and no neighbour solved" }
-        lappend retries [list $condition [file join [guess::folder $work $neighbour] op.raw]]
+        lappend retries [list $condition [file join [guess::folder $work $neighbour] point.txt]]
     }
     set failed {}
     guess::run_children $work $cells $fixture $retries
@@ -249,7 +249,7 @@ proc guess::write {work path variant conditions {keys {}}} {
         foreach key [list $process $res] {
             if {![dict exists $keys $key]} { error "guess: the kit has no corner $key" }
         }
-        set state [spice::state [file join [guess::folder $work $condition] op.raw]]
+        set state [spice::state [file join [guess::folder $work $condition] point.txt]]
         lappend lines "* guess $process $res $vdd $temp"
         lappend lines [format ".%s (guess_temp == %g && abs(vdd - %g) < 1e-3 && abs(sg13g2_hv_nmos_mueo - %s) < 1e-6 && abs(rsh_rppd - %s) < 1e-6)" \
             [expr {$first ? "if" : "elseif"}] $temp $vdd [dict get $keys $process] [dict get $keys $res]]

@@ -217,7 +217,8 @@ proc spice::code_free {node} {
 # ----------------------------------------------------------------------
 # The guess for the view of the centre array that a netlist holds: the
 # schematic names its units' inner nets (u11s1 and so on), while the
-# extracted array names them by position.
+# extracted array names them by position. A netlist without the array (a
+# synthetic channel) takes the channel's own guess, whose nodes it lacks.
 proc spice::guess_path {netlist} {
     variable root
     set inside 0
@@ -232,7 +233,6 @@ proc spice::guess_path {netlist} {
             set found schematic
         }
     }
-    if {$found eq ""} { error "spice: $netlist holds no sr_mirror" }
     set name [expr {$found eq "schematic" ? "guess_schematic.inc" : "guess.inc"}]
     return [file join $root benches $name]
 }

@@ -49,9 +49,13 @@ test guess-path {each view of the array takes its own file} -body {
     }
 } -result {guess_schematic.inc guess.inc}
 
-test guess-path-no-array {a netlist without the array fails} -body {
-    spice::guess_path [file join $cases guess_header_tt.spice]
-} -returnCodes error -match glob -result {*holds no sr_mirror*}
+test guess-path-no-array {a netlist without the array takes the channel's guess} -body {
+    file tail [spice::guess_path [file join $cases guess_header_tt.spice]]
+} -result guess.inc
+
+test guess-path-missing {a missing netlist fails} -body {
+    spice::guess_path [file join $cases no_such.spice]
+} -returnCodes error -match glob -result {*cannot read*}
 
 test header-condition {supply and temperature of a header} -body {
     list [spice::header_condition [file join $cases guess_header_tt.spice]] \

@@ -108,21 +108,26 @@ and moves the model's gain with it, and the diode unit swapped with a corner
 unit in the layout script fails array_centroid at 10.33 um.
 
 The crossings that the corners leave out were run once, outside CI, with
-`make crossings`: the shortest bench of each block (transfer, input_loop,
-tia_loop, buffer_loop, dac_loop, startup) on the channel with the extracted
-array, and the array bench on the extracted array alone, with nominal
-devices, then the array bias bench (schematic). The crossings are ss at
-85 C, ff at -20 C and 3.0 V, ff at 85 C and 3.0 V, ss devices with bcs
-passives (3.0 V, -20 C) and ff devices with wcs passives (3.6 V, 85 C).
-Every locked row met its limit at each of them. The gain ran from 3.575
-mV/nA (bcs passives) to 4.446 mV/nA (wcs), the nonlinearity was at most
-0.0031 %, the least phase margins were 63.5 degrees (input stage, ff
+`make crossings` on the final cells: the shortest bench of each block
+(transfer, input_loop, tia_loop, buffer_loop, dac_loop, startup) on the
+channel with the extracted array, the window bench at ss and 85 C, and the
+array bench on the extracted array alone, with nominal devices, then the
+array bias bench (schematic). The crossings are ss at 85 C, ff at -20 C and
+3.0 V, ff at 85 C and 3.0 V, ss devices with bcs passives (3.0 V, -20 C)
+and ff devices with wcs passives (3.6 V, 85 C). Every locked row met its
+limit at each of them. The gain ran from 3.575 mV/nA (ff at -20 C and
+3.0 V, bcs passives) to 4.446 mV/nA (wcs), the nonlinearity was at most
+0.0010 %, the least phase margins were 63.5 degrees (input stage, ff
 devices with wcs passives), 64.8 degrees (buffer, ff at 85 C and 3.0 V),
 73.5 degrees (TIA, ff at -20 C and 3.0 V) and 72.3 degrees (DAC reference,
-ff at 85 C and 3.0 V), start-up took at most 11.0 us, and the array
-alone had at most 0.038 nA of flat field (ff devices with wcs passives). The
-array bias rows are those of the table above, whose corners include both
-passive crossings.
+ff at 85 C and 3.0 V), start-up took at most 11.0 us, and the array alone
+had at most 0.016 nA of flat field (ff devices with wcs passives). At ss
+and 85 C the window bench settled in 13.67 us after the full-scale step
+and 13.60 us after the dark step, with a calibrated scan error of 0.057
+nA; its uncalibrated scan error of 24.4 nA there is held only at tt, where
+its row stands. No operating point of these runs came through ngspice's
+transient fallback. The array bias rows are those of the table above,
+whose corners include both passive crossings.
 
 ## 3 Datasheet and model
 
