@@ -109,8 +109,8 @@ The trim is taken at 27 C and 3.3 V of each corner's devices and held at
 ----------------------------
 
 All figures of the following table come from the whole sign-off run of
-``.ci/run`` in a fresh clone (``signoff run`` on each configuration in
-signoff/). Min and max are taken over the corners of Section 3 and, where a
+``.ci/run`` at commit b3aeb2f in a fresh clone beside the shared folder
+(``signoff run`` on each configuration in signoff/, 307 s on 8 cores). Min and max are taken over the corners of Section 3 and, where a
 row has samples, over the ten mismatch samples at each corner. Typ is tt
 with nominal devices, or the median of the tt samples or levels where a row
 has several. "Extracted array" is the channel with the drawn centre array
@@ -128,23 +128,23 @@ extracted and every other block from its schematic.
      - Unit
      - View, run
    * - Offset after trim, held over 3.0 to 3.6 V and -20 to 85 C
-     - 0.062
-     - 0.368
-     - 0.645
+     - 0.090
+     - 0.275
+     - 0.813
      - 2
      - nA
      - extracted array, trim bench
    * - Flat-field error after trim, 50 to 350 nA
-     - 0.207
-     - 0.515
-     - 1.409
+     - 0.153
+     - 0.535
+     - 0.916
      - 6
      - nA
      - extracted array, trim bench
    * - Untrimmed offset, one sigma of ten signed samples
-     - 0.999
-     - 1.030
-     - 1.063
+     - 0.660
+     - 0.694
+     - 0.735
      - none
      - nA
      - extracted array, trim bench
@@ -158,14 +158,22 @@ extracted and every other block from its schematic.
    * - Nonlinearity over +/-300 nA, ss at -20 and 85 C
      - 0.00018
      -
-     - 0.00026
+     - 0.00029
      - 0.3
      - % of 2.4 V
      - extracted array, transfer bench
-   * - Settling to 0.2 % after the window step
+   * - The same, ten mismatch samples at ss (project's own row)
+     - 0.0079
+     -
+     - 0.0405
+     - 0.3
+     - % of 2.4 V
+     - extracted array, transfer bench
+   * - Settling to 0.2 %, worse of the full-scale window step and the dark
+       flat-field step (all nine from 350 to 50 nA)
      - 11.04
-     - 11.85
-     - 13.02
+     - 11.90
+     - 13.08
      - 20
      - us
      - extracted array, window bench
@@ -178,8 +186,8 @@ extracted and every other block from its schematic.
      - extracted array, window bench
    * - Scan error after a two-point calibration
      - 0.011
-     - 0.026
-     - 0.070
+     - 0.027
+     - 0.073
      - 6
      - nA
      - extracted array, window bench
@@ -191,9 +199,9 @@ extracted and every other block from its schematic.
      - deg
      - extracted array, buffer_loop bench
    * - Phase margin, transimpedance loop
-     - 74.6
-     - 79.6
-     - 84.1
+     - 74.5
+     - 79.5
+     - 84.0
      - at least 55
      - deg
      - extracted array, tia_loop bench
@@ -212,9 +220,9 @@ extracted and every other block from its schematic.
      - deg
      - extracted array, dac_loop bench
    * - Start-up after VDD crosses 90 %, 1 us and 100 us ramps
-     - 4.44
+     - 4.45
      - 8.15
-     - 10.77
+     - 10.78
      - 100
      - us
      - extracted array, startup bench
@@ -233,59 +241,59 @@ extracted and every other block from its schematic.
      - nA
      - extracted array, noise bench
    * - Model against transistors, transfer gain
-     - 0.0001
-     - 0.0001
-     - 0.0006
+     - 0.00003
+     - 0.00007
+     - 0.00011
      - 3
      - %
      - model and extracted array, model bench
    * - Model against transistors, untrimmed offset
      - 0.0000
-     - 0.0034
-     - 0.0080
+     - 0.0029
+     - 0.0074
      - 0.1
      - nA
      - model and extracted array, model bench
    * - Model against transistors, settling time
-     - 1.86
-     - 1.86
-     - 2.22
+     - 1.27
+     - 1.57
+     - 1.77
      - 10
      - %
      - model and extracted array, model bench
    * - Model against transistors, noise
-     - 0.13
-     - 0.13
-     - 1.27
+     - 0.25
+     - 0.25
+     - 1.37
      - 10
      - %
      - model and extracted array, model bench
    * - Newton iterations of one trim sample, nominal devices
-     - 5015
-     - 5465
-     - 5465
+     - 1300
+     - 1301
+     - 1312
      - 22608
      -
      - extracted array, trim bench
    * - Flat-field error of the array alone, less its error at 200 nA
-     - 0.031
-     - 0.245
-     - 0.741
+     - 0.046
+     - 0.423
+     - 0.879
      - 6, and 1.5 of budget
      - nA
      - extracted array, array bench
    * - Cascode margin of the array, 50 to 350 nA, 3.0 and 3.6 V, -20 and 85 C
-     - 78.5
-     - 99.8
-     - 116.6
+     - 69.2
+     - 91.3
+     - 109.0
      - at least 50
      - mV
      - schematic, array_bias bench, with the passive crossings
    * - Unit segment margin, the same (stretch)
-     - -11.3
-     - 156.9
-     - 324.4
-     - at least 0, missed
+     - 10.4
+     - 176.7
+     - 342.9
+     - at least 0
      - mV
      - schematic, array_bias bench, with the passive crossings
    * - Start-up pull-up current once the core runs
@@ -296,9 +304,10 @@ extracted and every other block from its schematic.
      - nA
      - schematic, array_bias bench, with the passive crossings
 
-In the same run the trim chose codes 14 to 17, and the signed untrimmed
-offsets of the thirty samples ran from -2.07 to +1.25 nA. A trim sample took
-4656 to 11932 Newton iterations. The offset
+In the same run the trim chose codes 15 to 17, and the signed untrimmed
+offsets of the thirty samples ran from -1.26 to +0.72 nA. A trim sample took
+1321 to 7940 Newton iterations, and no operating point of the run came
+through ngspice's transient fallback. The offset
 after trim is the worst of nine hold points with the gain fitted at each
 point, and the flat field is the worst of seven levels from 50 to 350 nA at
 the corner's own supply and temperature, each after trim.
@@ -642,40 +651,37 @@ bench on the extracted array, every other block from its schematic).
 Every factor but Rf's lies within 0.01 % of one, so at these corners the
 gain is Rf's, and the block benches predict the transistors' gain to
 0.0001 %. The settling errors were 1.57, 1.27 and 1.77 % and the noise
-errors 0.25, 0.71 and 1.37 % at tt, ss and ff. With ten mismatch samples
-at ss (``--samples 10``) the model's fitted offset differed from the
-transistors' by 0.0002 to 0.0073 nA (sample 4), and with two at tt by
-0.0002 and 0.0039 nA. On a copy of the project with Rf drawn with 24
-segments (tests/faults/rf_segments.patch), the transimpedance bench gave
-655.0 kOhm at ss and the model's gain rose with it to 5.239711 mV/nA
-against the transistors' 5.239704 mV/nA (the same command at ss on that
-copy). A nominal run of the model bench took 39 to 75 s of one core and a
-mismatch sample 8 to 9 s.
+errors 0.25, 0.71 and 1.37 % at tt, ss and ff, the same figures as the
+model rows of the sign-off run in Section 4. Over the thirty mismatch
+samples of that run the model's fitted offset differed from the
+transistors' by at most 0.0074 nA (tt, sample 4). On a copy of the project
+with Rf drawn with 24 segments (tests/faults/rf_segments.patch), the
+transimpedance bench gave 655.0 kOhm at ss and the model's gain rose with
+it to 5.239711 mV/nA against the transistors' 5.239704 mV/nA (the same
+command at ss on that copy). A nominal run of the model bench took 39 to
+75 s of one core and a mismatch sample 8 to 9 s.
 
 The settling times here are taken from the end of the 200 ns edges over a
 41 us transient, so they differ from the window bench's, which counts from
 the edges' start at the end of a 60 us window. The model's transfer over
 the whole range, its noise spectrum and its trim are recorded by ``make
-linearity``, ``make spectrum`` and ``make calibration``. The records in
-doc/records and the figures below were made by the previous revision of
-the model, whose parameters were all probed in the channel, so they do not
-yet show the block benches' parameters. The largest
+linearity``, ``make spectrum`` and ``make calibration``, each made with the
+parameters of Section 7.2 and the cells of the sign-off run. The largest
 difference of the model from a 601-point transistor sweep at ss, 85 C was
-0.0026 mV, and the model's nonlinearity at tt, ss and ff was 0.00022,
-0.00017 and 0.00089 % (doc/records/linearity.csv). From 100 Hz to 100 kHz
+0.0033 mV, and the model's nonlinearity at tt, ss and ff was 0.00020,
+0.00013 and 0.00107 % (doc/records/linearity.csv). From 100 Hz to 100 kHz
 the spectrum record integrates to 0.0439 and 0.0440 nA at tt, 0.0419 and
-0.0415 nA at ss and 0.0461 and 0.0466 nA at ff (transistors and model, a
+0.0416 nA at ss and 0.0461 and 0.0467 nA at ff (transistors and model, a
 trapezoidal sum over ten points a decade, a little below ngspice's own
 total in the noise bench).
 The calibration record (``make calibration``, 200 samples a corner) trims
-the model of each sample over all 32 codes. Every sample that ran held its
-trimmed offset within 2 nA and its flat field within 6 nA. Its yields count
-the runs that failed as misses: 98.5 % at tt (3 samples found no cold
-operating point), 100 % at ss and 90.0 % at ff (20 samples lost an
-operating point in the hold at -20 C), each the same against both limits.
-Against the transistor trim of samples 1 to 10 at each corner, the largest
-differences were 1 code, 0.065 nA of untrimmed offset, 0.191 nA of trimmed
-offset and 0.496 nA of flat field (doc/records/calibration_check.csv).
+the model of each sample over all 32 codes. Every one of the 600 samples
+ran, each from the full-node guess at its hold points, and every one held
+its trimmed offset within 2 nA and its flat field within 6 nA, so the
+yields are 100 % at tt, ss and ff against both limits. Against the
+transistor trim of samples 1 to 10 at each corner, the largest differences
+were 1 code, 0.0074 nA of untrimmed offset, 0.038 nA of trimmed offset and
+0.507 nA of flat field (doc/records/calibration_check.csv).
 
 8 Layout of the centre array
 ----------------------------
@@ -687,7 +693,7 @@ gate-area centroid of the outputs falls on the diode's for any linear
 gradient. The cascodes stand in one row beside the array in the order of
 their units. In the sign-off run the drawn array had no DRC error in the
 kit's KLayout deck, matched its schematic in LVS (66 devices, 5 ports),
-covered 3720.5 um2 and carried 128.3 fF of extracted wiring, and the
+covered 3862.0 um2 and carried 151.0 fF of extracted wiring, and the
 gate-area centroid of its outputs lay 0 um from the diode's in x and y.
 
 .. figure:: img/sr_mirror_layout.png

@@ -109,7 +109,7 @@ run that now covers it.
      - cascode_margin row (at least 50 mV) of signoff/array_bias.toml, an
        operating-point sweep of the schematic array from 375 down to 50 nA
        at tt, ss, ff and both passive crossings, each at 3.0 and 3.6 V and
-       -20 and 85 C; least 78.5 mV at ff, 85 C, 3.6 V in the whole sign-off
+       -20 and 85 C; least 69.2 mV at ff, 85 C, 3.6 V in the whole sign-off
        run of ``.ci/run`` (schematic).
    * - 9
      - Every corner. The start-up pull-up drew 0.63 to 1.54 uA for good
@@ -132,7 +132,7 @@ run that now covers it.
      - moderate
      - The trim bench prints the signed untrimmed offset under
        offset_untrimmed_na, so offset_untrimmed_sigma is the signed sigma.
-     - offset_untrimmed_sigma row in the sign-off run (0.999 to 1.063 nA
+     - offset_untrimmed_sigma row in the sign-off run (0.660 to 0.735 nA
        at the three corners, extracted array); tcltest
        report-untrimmed-signed (tests/trim.test) holds the sign.
    * - 11
@@ -184,7 +184,7 @@ run that now covers it.
      - The array also holds its budgeted share, 1.5 nA (two sigma of a
        0.5 % ratio over 150 nA), in a row of the project's own.
      - array_flat_field_budget row of signoff/sr_mirror.toml, on the
-       extracted array at tt, ss and ff with ten samples (worst 0.741 nA in
+       extracted array at tt, ss and ff with ten samples (worst 0.879 nA in
        the sign-off run).
    * - 16
      - The records that only a model can make (full linearity, long spectra,
@@ -195,8 +195,9 @@ run that now covers it.
      - The model carries the mirror pole with a transconductance that
        follows the centre current, the transimpedance and buffer dynamics,
        the swing, the DAC's current at every code, the offset of each buffer
-       pair region, block noise and the supply current, all from runs of the
-       same corner and sample.
+       pair region, block noise and the supply current, from benches of
+       each block and from the channel copy of the same corner and sample
+       (row 20).
      - model_agreement (locked), model_offset, model_settling and
        model_noise rows of signoff/smoothread.toml in every CI run;
        tcltest model.test; the calibration record's comparison with the

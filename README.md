@@ -42,11 +42,12 @@ The following table lists the ports of `smoothread` (cells/smoothread.spice).
 
 ## 2 Results
 
-All figures below come from one run of `.ci/run` (tcltest, then `signoff run`
-on signoff/array_bias.toml, signoff/smoothread.toml and
-signoff/sr_mirror.toml) in a fresh clone on 8 cores. The View column says what
+All figures below come from one run of `.ci/run` at commit b3aeb2f (tcltest,
+203 passed, then `signoff run` on signoff/array_bias.toml,
+signoff/smoothread.toml and signoff/sr_mirror.toml) in a fresh clone beside
+the shared folder on 8 cores, which took 307 s. The View column says what
 was simulated. "Extracted array" means the channel, or the array alone, with
-sr_mirror extracted from its drawn layout (capacitance only, 128.3 fF of
+sr_mirror extracted from its drawn layout (capacitance only, 151.0 fF of
 wiring, by the sign-off command's pex check) and every other block from its
 schematic with estimated wire loads; "schematic" means every block from its
 schematic. Rows run at the corners tt (3.3 V, 27 C), ss (3.0 V, -20 C, rppd
@@ -58,54 +59,64 @@ not among them.
 
 | Row | Limit | Worst | View | Where |
 |---|---|---|---|---|
-| offset_trimmed, input-referred offset after trim, held over 3.0 to 3.6 V and -20 to 85 C | at most 2 nA | 0.645 nA | extracted array | ff, sample 8 |
-| flat_field, nine equal inputs from 50 to 350 nA after trim | at most 6 nA | 1.409 nA | extracted array | ff, sample 8 |
+| offset_trimmed, input-referred offset after trim, held over 3.0 to 3.6 V and -20 to 85 C | at most 2 nA | 0.813 nA | extracted array | ff, sample 10 |
+| flat_field, nine equal inputs from 50 to 350 nA after trim | at most 6 nA | 0.916 nA | extracted array | tt, sample 10 |
 | gain, untrimmed | 3.2 to 4.8 mV/nA | 3.639 to 4.366 mV/nA | extracted array | ff and ss |
 | nonlinearity over -300 to +300 nA, share of 2.4 V | at most 0.3 % | 0.0003 % | extracted array | ss, 85 C |
-| settling after the full-scale window step, centre to 50 nA | at most 20 us | 13.02 us | extracted array | ff |
+| nonlinearity_mismatch, the same on ten mismatch samples at ss, -20 and 85 C (project's own) | at most 0.3 % | 0.041 % | extracted array | ss, -20 C, sample 10 |
+| settling, the worse of the full-scale window step (centre to 50 nA) and the dark flat-field step (all nine from 350 to 50 nA) | at most 20 us | 13.08 us | extracted array | ff |
 | buffer_phase_margin at OUT = 0.17 to 2.83 V | at least 55 deg | 65.3 deg | extracted array | ff |
-| tia_phase_margin at OUT = 0.17 to 2.83 V | at least 55 deg | 74.6 deg | extracted array | ff |
+| tia_phase_margin at OUT = 0.17 to 2.83 V | at least 55 deg | 74.5 deg | extracted array | ff |
 | input_stage_phase_margin at 50 and 350 nA | at least 55 deg | 63.5 deg | extracted array | ss |
 | dac_reference_phase_margin | at least 55 deg | 72.1 deg | extracted array | ff |
 | startup, 1 us and 100 us ramps | at most 100 us | 10.8 us | extracted array | ss |
 | supply_current | at most 200 uA | 89.0 uA | extracted array | tt |
 | function_typical, scan error against the ideal filter | at most 6 nA | 0.484 nA | extracted array | tt |
-| function_corners, scan error after a two-point calibration | at most 6 nA | 0.070 nA | extracted array | ff |
-| model_agreement, Verilog-A model against the transistors on gain | at most 3 % | 0.0006 % | model and extracted array | ff |
-| model_offset, the model's untrimmed offset against the transistors' of the same sample (project's own) | at most 0.1 nA | 0.0080 nA | model and extracted array | ff, sample 7 |
-| model_settling, the model's settling time on the window step (project's own) | at most 10 % | 2.22 % | model and extracted array | ss |
-| model_noise, the model's noise from 100 Hz to 100 kHz (project's own) | at most 10 % | 1.27 % | model and extracted array | ff |
-| trim_newton_iterations, one trim sample (project's own) | at most 22608 | 5465 | extracted array | tt |
+| function_corners, scan error after a two-point calibration | at most 6 nA | 0.073 nA | extracted array | ff |
+| model_agreement, the model's predicted gain against the transistors' | at most 3 % | 0.0001 % | model and extracted array | ss |
+| model_offset, the model's fitted untrimmed offset against the transistors' of the same sample (project's own) | at most 0.1 nA | 0.0074 nA | model and extracted array | tt, sample 4 |
+| model_settling, the model's predicted settling time on the window step (project's own) | at most 10 % | 1.77 % | model and extracted array | ff |
+| model_noise, the model's predicted noise from 100 Hz to 100 kHz (project's own) | at most 10 % | 1.37 % | model and extracted array | ff |
+| trim_newton_iterations, one trim sample (project's own) | at most 22608 | 1312 | extracted array | ss |
 | noise, 100 Hz to 100 kHz (stretch, from .noise) | at most 0.2 nA | 0.046 nA | extracted array | ff |
-| offset_untrimmed_sigma, signed (reported) | none | 0.999 to 1.063 nA | extracted array | sigma of ten samples at each corner |
-| array_flat_field, the array alone at VREF, 50 to 350 nA, less its error at 200 nA | at most 6 nA | 0.741 nA | extracted array | ss, sample 6 |
-| array_flat_field_budget, the array's share (project's own) | at most 1.5 nA | 0.741 nA | extracted array | ss, sample 6 |
+| offset_untrimmed_sigma, signed (reported) | none | 0.660 to 0.735 nA | extracted array | sigma of ten samples at each corner |
+| array_flat_field, the array alone at VREF, 50 to 350 nA, less its error at 200 nA | at most 6 nA | 0.879 nA | extracted array | ss, sample 6 |
+| array_flat_field_budget, the array's share (project's own) | at most 1.5 nA | 0.879 nA | extracted array | ss, sample 6 |
 | array_centroid, output units' gate-area centroid from the diode unit's (project's own) | at most 0.1 um | 0 um | drawn GDS | x and y |
-| cascode_margin, Vsd less Vdsat of the nine cascodes, 50 to 350 nA (project's own) | at least 50 mV | 78.5 mV | schematic | ff, 85 C, 3.6 V |
-| unit_margin, the same for the units' drain-end segments (stretch, project's own) | at least 0 mV | -11.3 mV, missed | schematic | ff devices, wcs passives, 85 C, 3.0 V |
+| cascode_margin, Vsd less Vdsat of the nine cascodes, 50 to 350 nA (project's own) | at least 50 mV | 69.2 mV | schematic | ff, 85 C, 3.6 V |
+| unit_margin, the same for the units' drain-end segments (stretch, project's own) | at least 0 mV | 10.4 mV | schematic | ff devices, wcs passives, 85 C, 3.0 V |
 | startup_current, start-up pull-up once the core runs (project's own) | at most 100 nA | 1542.5 nA, missed, open | schematic | ff, -20 C, 3.6 V |
 
 The drawn array (build/gds/sr_mirror.gds, from layout/sr_mirror.py) has zero
 DRC errors in the kit's KLayout deck, matches its schematic in LVS (66
-devices, 5 ports), covers 3720.5 um2 and carries 128.3 fF of extracted
+devices, 5 ports), covers 3862.0 um2 and carries 151.0 fF of extracted
 wiring, all from the same run. doc/img/sr_mirror_layout.png is rendered from
 that GDS by layout/render.py (`make png`).
 
-In the same run the trim bench chose codes 14 to 17, with residuals of at
-most 0.64 nA at the trim point, an LSB of 0.90 to 1.14 nA (rppd wcs to bcs),
-and steps between adjacent codes of 0.94 to 1.11 LSB. The signed untrimmed
-offsets of the thirty samples ran from -2.07 to +1.25 nA, with means of
--0.14 to -0.19 nA at the three corners. The channel's and the array's
+In the same run the trim bench chose codes 15 to 17, with residuals of at
+most 0.69 nA at the trim point, an LSB of 0.89 to 1.13 nA (rppd wcs to bcs),
+and steps between adjacent codes of 0.91 to 1.07 LSB. The signed untrimmed
+offsets of the thirty samples ran from -1.26 to +0.72 nA, with means of
+-0.28 to -0.32 nA at the three corners. The channel's and the array's
 configurations ended SIGNOFF PASS, and the array bias configuration ended
 SIGNOFF OPEN, with its start-up current in signoff/pending. A trim sample
-took 4656 to 11932 Newton iterations. The input-stage loop bench at ss found
-one operating point only through ngspice's transient fallback, which the
-tool item kit_newton_limiting in signoff/pending explains; its margin, 63.5
-degrees, is that of the earlier runs. The planted
-faults were caught in that run: the input stage without its diode-stack load
-fails input_stage_phase_margin, Rf drawn with 24 segments fails gain at ss
-and moves the model's gain with it, and the diode unit swapped with a corner
-unit in the layout script fails array_centroid at 10.33 um.
+took 1321 to 7940 Newton iterations. Every deck, the trim and the model's
+probe start from a full-node guess of the running channel (benches/guess.tcl,
+`make guess`), and no operating point of the run came through ngspice's
+transient fallback. The planted faults were caught in that run: the input
+stage without its diode-stack load fails input_stage_phase_margin at 12.6
+degrees, Rf drawn with 24 segments fails gain at ss (5.240 mV/nA), and moves
+the model's gain with it through the transimpedance bench (checked by hand
+on a patched copy, the datasheet's Section 7.3), and the diode
+unit swapped with a corner unit in the layout script fails array_centroid at
+10.33 um.
+
+On a mismatch draw that CI never takes (`signoff sim
+signoff/smoothread.toml trim --corner ss,ff --samples 10 --seed 7`, extracted
+array) every one of the twenty samples got a code, with trimmed offsets of
+at most 0.602 nA and flat fields of at most 1.199 nA. The model's
+calibration record (`make calibration`, 200 samples a corner) solved every
+sample and met both limits on each.
 
 The crossings that the corners leave out were run once, outside CI, with
 `make crossings` on the final cells: the shortest bench of each block
