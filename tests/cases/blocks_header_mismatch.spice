@@ -1,10 +1,10 @@
 * ss
-.lib /kit/models/cornerMOSlv.lib mos_ss_mismatch
-.lib /kit/models/cornerMOShv.lib mos_ss_mismatch
-.lib /kit/models/cornerRES.lib res_wcs_mismatch
-.lib /kit/models/cornerCAP.lib cap_wcs_mismatch
-.lib /kit/models/cornerHBT.lib hbt_wcs_mismatch
-.lib /kit/models/cornerDIO.lib dio_ss
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss_mismatch
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss_mismatch
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs_mismatch
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs_mismatch
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_wcs_mismatch
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_ss
 .option seed=7 method=gear reltol=1e-4 itl1=500
 .temp -20
 .param vdd=3.0

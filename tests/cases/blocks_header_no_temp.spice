@@ -1,4 +1,4 @@
 * a header without its temperature
-.lib /kit/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .param vdd=3.3
 .param vref=1.5
