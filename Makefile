@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG  := signoff/smoothread.toml
-BENCHES := transfer window supply noise tia_loop buffer_loop input_loop dac_loop startup trim
+BENCHES := transfer window supply noise tia_loop buffer_loop input_loop dac_loop startup power_down trim
 CROSSINGS := ss_hot ff_cold_low ff_hot_low ss_bcs ff_wcs
-SHORTEST  := transfer input_loop tia_loop buffer_loop dac_loop startup
+SHORTEST  := transfer input_loop tia_loop buffer_loop dac_loop startup power_down
 SLOW_HOT  := ss_hot
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CORNER  ?= tt

@@ -26,13 +26,14 @@ namespace eval guess {
 # ----------------------------------------------------------------------
 # The running channel at code 16, d = 0 and a 200 nA mean, or the centre
 # array alone at the 375 nA where its benches start (benches/array.inc),
-# solved from zero on nominal devices. Where every homotopy of ngspice
-# fails the supply is ramped up from 0.1 V in a DC sweep instead, and
-# where that fails too, the point starts from a neighbour's (from, an
-# point.txt of the same fixture at another supply or temperature). The
-# result is kept only if the channel runs (SUM at VREF and OUT near
-# mid-scale) or the array copies its input.
-proc guess::solve {dir cells fixture process res vdd temp {from ""}} {
+# on nominal devices. It is solved from the block of an earlier guess file
+# at the same condition (seed), where there is one, else from zero. Where
+# every homotopy of ngspice fails the supply is ramped up from 0.1 V in a
+# DC sweep instead, and where that fails too, the point starts from a
+# neighbour's (from, an point.txt of the same fixture at another supply or
+# temperature). The result is kept only if the channel runs (SUM at VREF
+# and OUT near mid-scale) or the array copies its input.
+proc guess::solve {dir cells fixture process res vdd temp {from ""} {seed ""}} {
     file mkdir $dir
     set spice::top [file join $guess::root cells smoothread.spice]
     set entry [dict create process $process res $res cap typ hbt typ vdd $vdd temp $temp param_vref 1.5]
@@ -46,8 +47,15 @@ proc guess::solve {dir cells fixture process res vdd temp {from ""}} {
         set log [spice::ngspice $dir neighbour [guess::deck $fixture $header $cells "op" [spice::nodesets $dir neighbour.txt]]]
         if {![file exists $raw]} { error "guess: no operating point at $process $res $vdd V $temp C from $from; see $dir" }
     } else {
-        set method cold
-        set log [spice::ngspice $dir cold [guess::deck $fixture $header $cells "op"]]
+        set nodesets [guess::seed $header $vdd $temp $seed]
+        if {[llength $nodesets]} {
+            set method seed
+            set log [spice::ngspice $dir seed [guess::deck $fixture $header $cells "op" $nodesets]]
+        }
+        if {![file exists $raw]} {
+            set method cold
+            set log [spice::ngspice $dir cold [guess::deck $fixture $header $cells "op"]]
+        }
     }
     if {![file exists $raw]} {
         set method ramp
@@ -72,6 +80,18 @@ proc guess::solve {dir cells fixture process res vdd temp {from ""}} {
     puts $channel $result
     close $channel
     return $result
+}
+
+# The block of an earlier guess file at the header's condition, or none
+# where the file or that block is missing. Nodes that the cells no longer
+# have are only a start, so a changed cell can take its old guess.
+proc guess::seed {header vdd temp path} {
+    if {$path eq "" || ![file exists $path]} { return {} }
+    if {[catch {spice::guess $header $vdd $temp $path} lines]} {
+        if {[string match "*has no guess for*" $lines]} { return {} }
+        error $lines
+    }
+    return $lines
 }
 
 # A deck of the fixture whose first analysis is given, writing point.txt.
@@ -128,9 +148,9 @@ proc guess::folder {work condition} {
 
 # Each condition is solved by a child process of this script; at most
 # jobs run at once.
-proc guess::solve_all {work cells fixture} {
+proc guess::solve_all {work cells fixture {seed ""}} {
     variable failed {}
-    guess::run_children $work $cells $fixture [lmap condition [guess::conditions] {list $condition ""}]
+    guess::run_children $work $cells $fixture [lmap condition [guess::conditions] {list $condition "" $seed}]
 
     # a point that found no way from zero starts from its nearest solved
     # neighbour, the same temperature first
@@ -153,9 +173,9 @@ proc guess::run_children {work cells fixture entries} {
     variable running 0
     while {[llength $entries] || $running} {
         while {[llength $entries] && $running < $jobs} {
-            lassign [lindex $entries 0] condition from
+            lassign [lindex $entries 0] condition from seed
             set entries [lrange $entries 1 end]
-            set command [list [info nameofexecutable] $script solve $cells [guess::folder $work $condition] $fixture {*}$condition $from]
+            set command [list [info nameofexecutable] $script solve $cells [guess::folder $work $condition] $fixture {*}$condition $from $seed]
             set pipe [open "|$command 2>@1" r]
             fconfigure $pipe -blocking 0
             fileevent $pipe readable [list guess::collect $pipe $condition]
@@ -293,8 +313,8 @@ proc guess::schematic_cells {work name cells} {
 proc guess::main {argv} {
     switch -- [lindex $argv 0] {
         solve {
-            lassign [lrange $argv 1 end] cells dir fixture process res vdd temp from
-            puts [guess::solve $dir [file normalize $cells] $fixture $process $res $vdd $temp $from]
+            lassign [lrange $argv 1 end] cells dir fixture process res vdd temp from seed
+            puts [guess::solve $dir [file normalize $cells] $fixture $process $res $vdd $temp $from $seed]
         }
         all {
             lassign [lrange $argv 1 end] cells work out
@@ -311,8 +331,10 @@ proc guess::main {argv} {
                 array $cells [list guess_array.inc array] \
                 array_schematic [guess::schematic_cells $work array_schematic {sr_bias sr_input sr_mirror}] \
                     [list guess_array_schematic.inc array]]
+            # Each fixture starts from the file that it writes, as committed.
             foreach {fixture netlist files} $runs {
-                guess::solve_all [file join $work $fixture] $netlist [lindex [split $fixture _] 0]
+                set seed [file normalize [file join $out [lindex $files 0]]]
+                guess::solve_all [file join $work $fixture] $netlist [lindex [split $fixture _] 0] $seed
                 foreach {file variant} $files {
                     guess::write [file join $work $fixture] [file join $out $file] $variant $conditions
                 }
@@ -323,7 +345,7 @@ proc guess::main {argv} {
             }
         }
         default {
-            error "usage: guess.tcl all CELLS WORK OUT | solve CELLS DIR FIXTURE PROCESS RES VDD TEMP"
+            error "usage: guess.tcl all CELLS WORK OUT | solve CELLS DIR FIXTURE PROCESS RES VDD TEMP ?FROM? ?SEED?"
         }
     }
 }

@@ -5,13 +5,15 @@ smoothread input_loop_record: centre input stage loop gain and phase at 350 nA, 
 .include ../cells/smoothread.spice
 .include channel.inc
 .include trim_pins.inc
+.include enable.inc
 .include sweep.inc
 .include guess_core.inc
 
 vdd  vdd  0  {vdd}
 xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8
-+    trim4 trim3 trim2 trim1 trim0 out
++    trim4 trim3 trim2 trim1 trim0 en out
 +    sensec pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8 sum sum out dacrd dacrd
++    vdd vdd vdd vdd vdd vdd
 +    smoothread_core
 
 * probe between the column and the regulating amplifier's gate

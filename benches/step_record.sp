@@ -5,11 +5,12 @@ smoothread step_record: full-scale window step recorded at OUT, whole channel
 .include ../cells/smoothread.spice
 .include channel.inc
 .include trim_pins.inc
+.include enable.inc
 .include guess.inc
 
 vdd  vdd  0  {vdd}
 xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8
-+    trim4 trim3 trim2 trim1 trim0 out smoothread
++    trim4 trim3 trim2 trim1 trim0 en out smoothread
 
 * ----------------------------------------------------------------------
 * pixel controls, 1 uA per volt, 200 ns edges

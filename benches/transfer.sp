@@ -5,12 +5,13 @@ smoothread transfer: DC sweep of d from -300 to +300 nA at a 200 nA mean
 .include ../cells/smoothread.spice
 .include channel.inc
 .include trim_pins.inc
+.include enable.inc
 .include sweep.inc
 .include guess.inc
 
 vdd  vdd  0  {vdd}
 xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8
-+    trim4 trim3 trim2 trim1 trim0 out smoothread
++    trim4 trim3 trim2 trim1 trim0 en out smoothread
 
 .control
 * full-node guess at this temperature

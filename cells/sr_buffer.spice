@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * sr_buffer.spice  -  rail-to-rail class-AB unity-gain output buffer
 * ----------------------------------------------------------------------
-.subckt sr_buffer vdd vss inp inn out ib
+.subckt sr_buffer vdd vss inp inn out ib en
 
 * ----------------------------------------------------------------------
 * bias
@@ -89,6 +89,22 @@ xrzp            zero_p        gate_p     vss           rppd    w=1u    l=85u    
 xrzn            zero_n        gate_n     vss           rppd    w=1u    l=85u                       $ about 22 kOhm: zero cancels the mirror pole
 
 * ----------------------------------------------------------------------
+* power-down
+* ----------------------------------------------------------------------
+
+* output devices off, OUT held at vss for the ADC
+xmpdinvp        enb           en         vdd           vdd  sg13_hv_pmos  w=1u    l=1u   ng=1
+xmpdinvn        enb           en         vss           vss  sg13_hv_nmos  w=1u    l=1u   ng=1
+xmpdp           gate_p        en         vdd           vdd  sg13_hv_pmos  w=1u    l=1u   ng=1
+xmpdn           gate_n        enb        vss           vss  sg13_hv_nmos  w=1u    l=1u   ng=1
+
+* With the output gates clamped, the class-AB control devices see both
+* reference stacks across them and conduct; their gates are clamped too.
+xmpdabp         ab_p          en         vdd           vdd  sg13_hv_pmos  w=1u    l=1u   ng=1
+xmpdabn         ab_n          enb        vss           vss  sg13_hv_nmos  w=1u    l=1u   ng=1
+xmpdout         out           enb        vss           vss  sg13_hv_nmos  w=4u    l=1u   ng=1   $ 2 pF to vss in about 0.1 us
+
+* ----------------------------------------------------------------------
 * estimated wire loads
 * ----------------------------------------------------------------------
 cw_gate_p       gate_p        vss        25f
@@ -112,5 +128,6 @@ cw_ab_p_mid     ab_p_mid      vss        3f
 cw_bias_n       bias_n        vss        15f
 cw_switch_n     switch_n      vss        5f
 cw_switch_p     switch_p      vss        5f
+cw_enb          enb           vss        5f
 
 .ends sr_buffer

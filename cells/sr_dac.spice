@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * sr_dac.spice  -  5-bit offset trim current DAC
 * ----------------------------------------------------------------------
-.subckt sr_dac vdd vss vref sum t4 t3 t2 t1 t0 ib fb rd
+.subckt sr_dac vdd vss vref sum t4 t3 t2 t1 t0 ib fb rd en
 
 * ----------------------------------------------------------------------
 * Bias
@@ -127,6 +127,16 @@ xpinv0    t0n        t0         vdd     vdd  sg13_hv_pmos  w=1u    l=1u   ng=1
 xninv0    t0n        t0         vss     vss  sg13_hv_nmos  w=1u    l=1u   ng=1
 
 * ----------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------
+* The reference loop runs on VREF alone and its compensation capacitor
+* holds the follower on, so both ends of the follower are clamped.
+xpinven   enb        en         vdd     vdd  sg13_hv_pmos  w=1u    l=1u   ng=1
+xninven   enb        en         vss     vss  sg13_hv_nmos  w=1u    l=1u   ng=1
+xnpddrive drive      enb        vss     vss  sg13_hv_nmos  w=1u    l=1u   ng=1
+xppdunit  unit_gate  en         vdd     vdd  sg13_hv_pmos  w=1u    l=1u   ng=1
+
+* ----------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------
 cw_bias_n     bias_n     vss  5f
@@ -145,6 +155,7 @@ cw_t3n        t3n        vss  5f
 cw_t2n        t2n        vss  5f
 cw_t1n        t1n        vss  5f
 cw_t0n        t0n        vss  5f
+cw_enb        enb        vss  5f
 cw_rd_1       rd_1       vss  2f
 cw_rd_2       rd_2       vss  2f
 cw_rd_3       rd_3       vss  2f

@@ -41,9 +41,10 @@ proc spice::deck {header netlist control {extra {}}} {
     set lines [list "* smoothread channel run" \
         ".include \"$header\"" ".include \"$netlist\"" [spice::top_text $top] \
         ".include \"$root/benches/channel.inc\"" ".include \"$root/benches/sweep.inc\"" \
+        ".include \"$root/benches/enable.inc\"" \
         "vdd  vdd  0  {vdd}" \
         "xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8" \
-        "+    trim4 trim3 trim2 trim1 trim0 out smoothread" \
+        "+    trim4 trim3 trim2 trim1 trim0 en out smoothread" \
         "" "* trim pins decoded from one code source, at the rails of VDD as it is swept" \
         "vcode  code  0  dc 16"]
     foreach bit {4 3 2 1 0} {

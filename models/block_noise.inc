@@ -5,7 +5,7 @@
 * noise gain from the source that an analysis names.
 vdd    vdd   0  {vdd}
 vref   vref  0  {vref}
-xbias  vdd 0 ibtia ibbuf ibdac ibmir ibinc vdd vdd vdd vdd vdd vdd vdd vdd sr_bias
+xbias  vdd 0 ibtia ibbuf ibdac ibmir ibinc vdd vdd vdd vdd vdd vdd vdd vdd vdd sr_bias
 
 * ----------------------------------------------------------------------
 * mirror at 200 nA, its eight output units held at VREF
@@ -20,7 +20,7 @@ xmirror  vdd 0 mirin mirout ibmir sr_mirror
 vinctl   inctl      0  0.2
 npixel   inpix  inctl  0  pixmod
 vinout   inout      0  dc 1.5 ac 1
-xinput   vdd 0 inpix inpix inout ibinc sr_input
+xinput   vdd 0 inpix inpix inout ibinc vdd sr_input
 
 * ----------------------------------------------------------------------
 * OTA of the transimpedance stage as a follower
@@ -44,4 +44,4 @@ xtiarf   vdd 0 vref rfsum rfinn rfout ibbuf sr_tia
 * ----------------------------------------------------------------------
 vdacsum  dacsum     0  dc 1.5 ac 1
 vdact4   dact4      0  {vdd}
-xdac     vdd 0 vref dacsum dact4 0 0 0 0 ibdac dacrd dacrd sr_dac
+xdac     vdd 0 vref dacsum dact4 0 0 0 0 ibdac dacrd dacrd vdd sr_dac

@@ -10,7 +10,7 @@ vref   vref  0  {vref}
 
 * bias, one output to each block, the others sinking from the supply
 xbias  vdd 0 tia_ib load_ib dac_ib array_ib centre_ib stage_ib
-+      vdd vdd vdd vdd vdd vdd vdd sr_bias
++      vdd vdd vdd vdd vdd vdd vdd vdd sr_bias
 
 * ----------------------------------------------------------------------
 * transimpedance stage, closed, driven by a current at SUM
@@ -18,7 +18,7 @@ xbias  vdd 0 tia_ib load_ib dac_ib array_ib centre_ib stage_ib
 * It drives the buffer, which drives the ADC's 2 pF.
 itia      tia_sum   0         dc 0 ac 0
 xtia      vdd 0 vref tia_sum tia_sum tia_out tia_ib sr_tia
-xtiaload  vdd 0 tia_out tia_load tia_load load_ib sr_buffer
+xtiaload  vdd 0 tia_out tia_load tia_load load_ib vdd sr_buffer
 xtiaadc   tia_load  0         cap_cmim  w=36.5u  l=36.5u
 
 * ----------------------------------------------------------------------
@@ -28,14 +28,14 @@ xtiaadc   tia_load  0         cap_cmim  w=36.5u  l=36.5u
 vpixel     pixel_ctl   0           dc 0.2 ac 0
 ncentre    centre_col  pixel_ctl   0  pixmod
 vcentre    centre_pin  centre_col  0
-xcentre    vdd 0 centre_pin centre_pin array_cin centre_ib sr_input
+xcentre    vdd 0 centre_pin centre_pin array_cin centre_ib vdd sr_input
 vdiode     array_in    array_cin   0
 xarray     vdd 0 array_in array_out array_ib sr_mirror
 varray     array_out   0           dc {vref} ac 0
 
 nstage     stage_col   pixel_ctl   0  pixmod
 vstage     stage_pin   stage_col   0
-xstage     vdd 0 stage_pin stage_pin stage_out stage_ib sr_input
+xstage     vdd 0 stage_pin stage_pin stage_out stage_ib vdd sr_input
 vstageout  stage_out   0           dc {vref} ac 0
 
 * ----------------------------------------------------------------------
@@ -43,4 +43,4 @@ vstageout  stage_out   0           dc {vref} ac 0
 * ----------------------------------------------------------------------
 vdac     dac_out  0  dc {vref} ac 0
 vdacbit  dac_t4   0  {vdd}
-xdac     vdd 0 vref dac_out dac_t4 0 0 0 0 dac_ib dac_rd dac_rd sr_dac
+xdac     vdd 0 vref dac_out dac_t4 0 0 0 0 dac_ib dac_rd dac_rd vdd sr_dac

@@ -19,7 +19,7 @@ namespace eval model {
     variable mid_codes {15 16}
     variable card_names {
         vpix vslope convn convc ioffn ioffc gm200 alpha cm ratio ratio1 csum rf cf again gbw vostia
-        gbuf vosp vospn vosn vthn vthp vband bw srise sfall vlow vhigh clow chigh idd
+        gbuf vosp vospn vosn vthn vthp vband bw srise sfall vlow vhigh clow chigh idd ipd
     }
 }
 

@@ -5,11 +5,11 @@
 `include "disciplines.vams"
 
 module smoothread_va(vdd, vss, vref, pixc, pixn1, pixn2, pixn3, pixn4, pixn5, pixn6, pixn7, pixn8,
-                     trim4, trim3, trim2, trim1, trim0, out);
+                     trim4, trim3, trim2, trim1, trim0, en, out);
     inout vdd, vss, vref, pixc, pixn1, pixn2, pixn3, pixn4, pixn5, pixn6, pixn7, pixn8;
-    inout trim4, trim3, trim2, trim1, trim0, out;
+    inout trim4, trim3, trim2, trim1, trim0, en, out;
     electrical vdd, vss, vref, pixc, pixn1, pixn2, pixn3, pixn4, pixn5, pixn6, pixn7, pixn8;
-    electrical trim4, trim3, trim2, trim1, trim0, out;
+    electrical trim4, trim3, trim2, trim1, trim0, en, out;
     electrical gate, sum, ota, tia, ven, outer;
 
     // ------------------------------------------------------------------
@@ -71,6 +71,10 @@ module smoothread_va(vdd, vss, vref, pixc, pixn1, pixn2, pixn3, pixn4, pixn5, pi
     parameter real dac28 =  100e-9; parameter real dac29 =  108e-9; parameter real dac30 =  116e-9; parameter real dac31 =  124e-9;
     parameter real idd     = 89e-6   from [0:inf);
 
+    // power-down: supply current with EN low and the switch that holds OUT at VSS
+    parameter real ipd     = 1e-9    from [0:inf);
+    parameter real rpd     = 10e3    from (0:inf);
+
     // noise, S = white + flicker/f; input stages and mirror at 200 nA, scaled with current
     parameter real nmirw   = 0.0     from [0:inf);
     parameter real nmirf   = 0.0     from [0:inf);
@@ -89,7 +93,7 @@ module smoothread_va(vdd, vss, vref, pixc, pixn1, pixn2, pixn3, pixn4, pixn5, pi
 
     real centre, n1, n2, n3, n4, n5, n6, n7, n8, neighbours, conveyed;
     integer code;
-    real unit, mirror, half, dac, level, lower, upper, offset, target, low, high, lag, drive;
+    real unit, mirror, half, dac, level, lower, upper, offset, target, low, high, lag, drive, on;
 
     // exponential, continued as a straight line above e^40
     analog function real safe_exp;
@@ -126,18 +130,26 @@ module smoothread_va(vdd, vss, vref, pixc, pixn1, pixn2, pixn3, pixn4, pixn5, pi
 
     analog begin
         // ------------------------------------------------------------------
-        // input stages: each column is held near vpix and its current is
-        // conveyed, less what the stage loses
+        // enable: the channel runs with EN above half the supply; the wake
+        // from power-down is not modelled
         // ------------------------------------------------------------------
-        centre = column(V(pixc, vss), vpix, vslope, iref);
-        n1 = column(V(pixn1, vss), vpix, vslope, iref);
-        n2 = column(V(pixn2, vss), vpix, vslope, iref);
-        n3 = column(V(pixn3, vss), vpix, vslope, iref);
-        n4 = column(V(pixn4, vss), vpix, vslope, iref);
-        n5 = column(V(pixn5, vss), vpix, vslope, iref);
-        n6 = column(V(pixn6, vss), vpix, vslope, iref);
-        n7 = column(V(pixn7, vss), vpix, vslope, iref);
-        n8 = column(V(pixn8, vss), vpix, vslope, iref);
+        half = 0.5 * V(vdd, vss);
+        on = V(en, vss) > half;
+
+        // ------------------------------------------------------------------
+        // input stages: each column is held near vpix and its current is
+        // conveyed, less what the stage loses; in power-down the pins are
+        // released
+        // ------------------------------------------------------------------
+        centre = on * column(V(pixc, vss), vpix, vslope, iref);
+        n1 = on * column(V(pixn1, vss), vpix, vslope, iref);
+        n2 = on * column(V(pixn2, vss), vpix, vslope, iref);
+        n3 = on * column(V(pixn3, vss), vpix, vslope, iref);
+        n4 = on * column(V(pixn4, vss), vpix, vslope, iref);
+        n5 = on * column(V(pixn5, vss), vpix, vslope, iref);
+        n6 = on * column(V(pixn6, vss), vpix, vslope, iref);
+        n7 = on * column(V(pixn7, vss), vpix, vslope, iref);
+        n8 = on * column(V(pixn8, vss), vpix, vslope, iref);
         neighbours = n1 + n2 + n3 + n4 + n5 + n6 + n7 + n8;
         I(pixc, vss)  <+ -centre;
         I(pixn1, vss) <+ -n1;
@@ -166,7 +178,6 @@ module smoothread_va(vdd, vss, vref, pixc, pixn1, pixn2, pixn3, pixn4, pixn5, pi
         // ------------------------------------------------------------------
         // trim DAC, offset binary from the static pins
         // ------------------------------------------------------------------
-        half = 0.5 * V(vdd, vss);
         code = 16 * (V(trim4, vss) > half) + 8 * (V(trim3, vss) > half) + 4 * (V(trim2, vss) > half)
              + 2 * (V(trim1, vss) > half) + (V(trim0, vss) > half);
         case (code)
@@ -179,7 +190,7 @@ module smoothread_va(vdd, vss, vref, pixc, pixn1, pixn2, pixn3, pixn4, pixn5, pi
             24: dac = dac24; 25: dac = dac25; 26: dac = dac26; 27: dac = dac27;
             28: dac = dac28; 29: dac = dac29; 30: dac = dac30; default: dac = dac31;
         endcase
-        I(sum, vss) <+ -dac;
+        I(sum, vss) <+ -on * dac;
 
         // ------------------------------------------------------------------
         // transimpedance stage: one-pole OTA with finite gain, Rf and Cf
@@ -211,12 +222,12 @@ module smoothread_va(vdd, vss, vref, pixc, pixn1, pixn2, pixn3, pixn4, pixn5, pi
         // at the target when the slew term saturates during Newton steps.
         I(outer, vss) <+ -1e-12 * drive + ddt(1e-12 * V(outer, vss))
                         + 2e-15 * `M_PI * bw * (V(outer, vss) - target);
-        I(out, vss) <+ (V(out, vss) - V(outer, vss)) / rout;
+        I(out, vss) <+ on * (V(out, vss) - V(outer, vss)) / rout + (1 - on) * V(out, vss) / rpd;
 
         // ------------------------------------------------------------------
         // supply and noise
         // ------------------------------------------------------------------
-        I(vdd, vss) <+ idd;
+        I(vdd, vss) <+ on * idd + (1 - on) * ipd;
         I(sum, vss)  <+ white_noise(nmirw * unit / iref, "mirror")
                       + flicker_noise(nmirf * pow(unit / iref, 2), 1, "mirror_flicker");
         I(gate, vss) <+ white_noise(ninw * centre / iref / (iref * iref), "centre")

@@ -57,6 +57,30 @@ test guess-path-missing {a missing netlist fails} -body {
     spice::guess_path [file join $cases no_such.spice]
 } -returnCodes error -match glob -result {*cannot read*}
 
+# ----------------------------------------------------------------------
+# seed from an earlier file
+# ----------------------------------------------------------------------
+test seed-block {the condition's block of an earlier file} -body {
+    guess::seed [file join $cases guess_header_ss.spice] 3.0 -20 [file join $cases guess_case.inc]
+} -result {{.nodeset v(out)=1.499000} {.nodeset v(xdut.sum)=1.498000}}
+
+test seed-other-condition {a condition that the earlier file lacks starts from zero} -body {
+    guess::seed [file join $cases guess_header_tt.spice] 3.0 -20 [file join $cases guess_case.inc]
+} -result {}
+
+test seed-no-file {no earlier file starts from zero} -body {
+    list [guess::seed [file join $cases guess_header_tt.spice] 3.3 27 [file join $cases no_such.inc]] \
+        [guess::seed [file join $cases guess_header_tt.spice] 3.3 27 ""]
+} -result {{} {}}
+
+test seed-garbled {a garbled earlier file fails} -body {
+    guess::seed [file join $cases guess_header_ss.spice] 3.0 -20 [file join $cases guess_garbled.inc]
+} -returnCodes error -match glob -result {*garbled line*}
+
+test seed-twice {an earlier file with two blocks for the condition fails} -body {
+    guess::seed [file join $cases guess_header_tt.spice] 3.3 27 [file join $cases guess_twice.inc]
+} -returnCodes error -match glob -result {*two guesses*}
+
 test header-condition {supply and temperature of a header} -body {
     list [spice::header_condition [file join $cases guess_header_tt.spice]] \
         [spice::header_condition [file join $cases guess_header_ss.spice]]

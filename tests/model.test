@@ -227,6 +227,32 @@ test model-slew {the rising slew rate limits a rising step} -body {
     set times
 } -result {1 0}
 
+# EN low releases the pins, holds OUT at VSS and draws the card's ipd;
+# EN high draws idd, with OUT 2 mV under VREF from the 4 nA that code 16
+# puts into SUM. Each run is one operating point with EN from a source
+# through the bench's 1 kOhm.
+proc model_enable {name level} {
+    set card [ideal_card $name 500e3 1 1e12 0 idd 90e-6 ipd 7e-9]
+    model::use_model $::work $card
+    set deck [join [list "* smoothread model enable" ".include \"$::header\"" \
+        [spice::top_text $spice::top] \
+        ".include \"[file join $spice::root benches channel.inc]\"" ".include \"[file join $spice::root benches sweep.inc]\"" \
+        ".include \"[file join $spice::root benches trim_pins.inc]\"" \
+        "vdd  vdd  0  {vdd}" "ven  ensrc  0  [expr {$level ? {{vdd}} : 0}]" "xren  ensrc  en  0  rppd  w=1u  l=4u" \
+        "xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8" \
+        "+    trim4 trim3 trim2 trim1 trim0 en out smoothread" \
+        ".control" "op" "print v(out) i(vdd) i(vctlc)" ".endc" ".end"] \n]
+    set log [spice::ngspice $::work $name $deck]
+    if {![regexp -line {^v\(out\) = (\S+)} $log -> out] || ![regexp -line {^i\(vdd\) = (\S+)} $log -> supply]} {
+        error "model: no operating point in $name"
+    }
+    return [list [format %.4f $out] [format %.3f [expr {-1e9 * $supply}]]]
+}
+
+test model-power-down {EN low holds OUT at VSS and draws ipd, EN high draws idd} -body {
+    list [model_enable enable_low 0] [model_enable enable_high 1]
+} -result {{0.0000 7.000} {1.4980 90000.000}}
+
 test model-no-netlist {a missing netlist fails} -body {
     model::model_sweeps $work $header [file join $cases no_such_netlist.spice] [ideal_card missing 500e3 1 1e12 0]
 } -returnCodes error -match glob -result {*cannot read*}

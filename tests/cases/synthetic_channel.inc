@@ -4,7 +4,7 @@
 * A behavioural stand-in for the trim tests only: OUT = 1.5 V + 4 mV/nA x
 * (d + synth_offset + code - 15.5 + a handover step above d = 25 nA).
 .subckt smoothread vdd vss vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8
-+ trim4 trim3 trim2 trim1 trim0 out
++ trim4 trim3 trim2 trim1 trim0 en out
 
 * columns held at 0.7 V; each source's current is minus the pixel's
 vpc  pixc   vss  0.7

@@ -1,0 +1,123 @@
+smoothread power_down: supply current and OUT with EN low, wake after 2 us and 1 ms
+* ----------------------------------------------------------------------
+* power_down.sp  -  power-down current, output level and wake time
+* ----------------------------------------------------------------------
+.include ../cells/smoothread.spice
+.include channel.inc
+.include trim_pins.inc
+.include guess_core.inc
+
+* ----------------------------------------------------------------------
+* supply, one ammeter a block
+* ----------------------------------------------------------------------
+vdd        vdd  0          {vdd}
+vtapbias   vdd  vddbias    0
+vtapinput  vdd  vddinput   0
+vtapmirror vdd  vddmirror  0
+vtapdac    vdd  vdddac     0
+vtaptia    vdd  vddtia     0
+vtapbuffer vdd  vddbuffer  0
+
+xdut vdd 0 vref pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8
++    trim4 trim3 trim2 trim1 trim0 en out
++    pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8 sum sum out dacrd dacrd
++    vddbias vddinput vddmirror vdddac vddtia vddbuffer
++    smoothread_core
+
+* ----------------------------------------------------------------------
+* EN through about 1 kOhm, 10 ns edges
+* ----------------------------------------------------------------------
+* The pixels start at the guess's 200 nA, step at 5 us to 50 nA at the
+* centre and 350 nA at the neighbours, and sink so throughout. EN falls
+* at 60 us and rises after tdown.
+.param tdown=2u
+ven   ensrc  0  pwl(0 {vdd} 60u {vdd} 60.01u 0 {60u+tdown} 0 {60.01u+tdown} {vdd})
+xren  ensrc  en  0  rppd  w=1u  l=4u
+
+vctlcref  ctlcref  0  0
+vctlnref  ctlnref  0  0
+vctlc   ctlc   0  pwl(0 0.2 5u 0.2 5.2u 0.05)
+vctln1  ctln1  0  pwl(0 0.2 5u 0.2 5.2u 0.35)
+vctln2  ctln2  0  pwl(0 0.2 5u 0.2 5.2u 0.35)
+vctln3  ctln3  0  pwl(0 0.2 5u 0.2 5.2u 0.35)
+vctln4  ctln4  0  pwl(0 0.2 5u 0.2 5.2u 0.35)
+vctln5  ctln5  0  pwl(0 0.2 5u 0.2 5.2u 0.35)
+vctln6  ctln6  0  pwl(0 0.2 5u 0.2 5.2u 0.35)
+vctln7  ctln7  0  pwl(0 0.2 5u 0.2 5.2u 0.35)
+vctln8  ctln8  0  pwl(0 0.2 5u 0.2 5.2u 0.35)
+
+.control
+* full-node guess at this temperature
+alterparam guess_temp = $temp
+reset
+
+set taps = ( bias input mirror dac tia buffer )
+let wake_worst = 0
+let wake_dead = 0
+let pd_current_na = -1
+let out_pd_mv = -1
+
+foreach down 2u 1m
+  alterparam tdown = $down
+  reset
+  let tdown = $down
+  let tstop = 210e-6 + tdown
+  tran 20n $&tstop 0 200n
+  let en_rise = 60.01e-6 + tdown
+
+  * running values before EN fell
+  meas tran out_run avg v(out) from=55u to=60u
+  meas tran idd_run avg i(vdd) from=55u to=60u
+
+  * with EN low: current over the last 10 us of the long power-down,
+  * each block from its tap, and OUT into its 2 pF
+  if tdown gt 100e-6
+    let pd_from = en_rise - 10e-6
+    let pd_to = en_rise - 0.01e-6
+    meas tran idd_pd avg i(vdd) from=$&pd_from to=$&pd_to
+    let pd_current_na = abs(1e9*idd_pd)
+    foreach tap $taps
+      meas tran idd_pd_$tap avg i(vtap$tap) from=$&pd_from to=$&pd_to
+      let pd_{$tap}_na = 1e9*idd_pd_{$tap}
+      print pd_{$tap}_na
+    end
+    meas tran out_pd max v(out) from=$&pd_from to=$&pd_to
+    let out_pd_mv = 1e3*out_pd
+    print pd_current_na out_pd_mv
+  end
+
+  * wake: the last time after EN rose that OUT is outside 0.2 % of full
+  * scale of its running level or the supply current outside 5 % of its
+  * running value
+  let after = time gt en_rise
+  let out_out = after*(abs(v(out) - out_run) gt 4.8e-3)
+  let idd_out = after*(abs(i(vdd) - idd_run) gt 0.05*abs(idd_run))
+  let last_out = vecmax(time*out_out)
+  let last_idd = vecmax(time*idd_out)
+  let last = vecmax(time*(out_out + idd_out gt 0))
+  let end_time = time[length(time) - 1]
+  let wake_us = 1e6*(last - en_rise)
+  if last lt en_rise
+    let wake_us = 0
+  end
+
+  * A channel still outside either band 10 us before the end of the
+  * window has not come back.
+  if end_time - last lt 10e-6
+    let wake_dead = 1
+    echo "wake_dead: after $down of power-down the channel did not return to its running point"
+  else
+    let wake_{$down}_us = wake_us
+    print wake_{$down}_us
+    if wake_us gt wake_worst
+      let wake_worst = wake_us
+    end
+  end
+end
+
+if wake_dead eq 0
+  let wake_us = wake_worst
+  print wake_us
+end
+.endc
+.end
