@@ -85,7 +85,7 @@ clean:
 
 CURVES := build/curves
 
-# step and loop records on the extracted array, nominal devices
+# step, loop and wake records on the extracted array, nominal devices
 curves: all gds
 	rm -rf $(CURVES)
 	mkdir -p $(CURVES) doc/records

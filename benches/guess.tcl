@@ -18,7 +18,7 @@ namespace eval guess {
     variable jobs         4
 
     # nets of the macro's pins that the guess sets beside its own nodes
-    variable pins {pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8 out vref}
+    variable pins {pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8 out vref en}
 }
 
 # ----------------------------------------------------------------------
@@ -31,8 +31,9 @@ namespace eval guess {
 # every homotopy of ngspice fails the supply is ramped up from 0.1 V in a
 # DC sweep instead, and where that fails too, the point starts from a
 # neighbour's (from, an point.txt of the same fixture at another supply or
-# temperature). The result is kept only if the channel runs (SUM at VREF
-# and OUT near mid-scale) or the array copies its input.
+# temperature), swept in supply where the neighbour's differs. The result
+# is kept only if the channel runs (SUM at VREF and OUT near mid-scale) or
+# the array copies its input.
 proc guess::solve {dir cells fixture process res vdd temp {from ""} {seed ""}} {
     file mkdir $dir
     set spice::top [file join $guess::root cells smoothread.spice]
@@ -44,8 +45,10 @@ proc guess::solve {dir cells fixture process res vdd temp {from ""} {seed ""}} {
     if {$from ne ""} {
         set method neighbour
         file copy -force $from [file join $dir neighbour.txt]
-        set log [spice::ngspice $dir neighbour [guess::deck $fixture $header $cells "op" [spice::nodesets $dir neighbour.txt]]]
+        set analysis [guess::approach [spice::state $from] $vdd]
+        set log [spice::ngspice $dir neighbour [guess::deck $fixture $header $cells $analysis [spice::nodesets $dir neighbour.txt]]]
         if {![file exists $raw]} { error "guess: no operating point at $process $res $vdd V $temp C from $from; see $dir" }
+        spice::at_supply $raw $vdd
     } else {
         set nodesets [guess::seed $header $vdd $temp $seed]
         if {[llength $nodesets]} {
@@ -80,6 +83,17 @@ proc guess::solve {dir cells fixture process res vdd temp {from ""} {seed ""}} {
     puts $channel $result
     close $channel
     return $result
+}
+
+# The first analysis from a neighbour's point: an op where it lies at the
+# same supply, else a DC sweep of the supply from the neighbour's to this
+# one, because a jump of 0.3 V left the rppd segments' Newton steps
+# wandering where each small step converges.
+proc guess::approach {state vdd} {
+    if {![dict exists $state vdd]} { error "guess: the neighbour's point has no supply node" }
+    set near [dict get $state vdd]
+    if {abs($near - $vdd) < 1e-6} { return "op" }
+    return [format "dc vdd %g %g %g" $near $vdd [expr {$vdd > $near ? 0.025 : -0.025}]]
 }
 
 # The block of an earlier guess file at the header's condition, or none

@@ -86,24 +86,9 @@ foreach down 2u 1m
     print pd_current_na out_pd_mv
   end
 
-  * wake: the last time after EN rose that OUT is outside 0.2 % of full
-  * scale of its running level or the supply current outside 5 % of its
-  * running value
-  let after = time gt en_rise
-  let out_out = after*(abs(v(out) - out_run) gt 4.8e-3)
-  let idd_out = after*(abs(i(vdd) - idd_run) gt 0.05*abs(idd_run))
-  let last_out = vecmax(time*out_out)
-  let last_idd = vecmax(time*idd_out)
-  let last = vecmax(time*(out_out + idd_out gt 0))
-  let end_time = time[length(time) - 1]
-  let wake_us = 1e6*(last - en_rise)
-  if last lt en_rise
-    let wake_us = 0
-  end
-
-  * A channel still outside either band 10 us before the end of the
-  * window has not come back.
-  if end_time - last lt 10e-6
+  * wake against the running point before EN fell
+  .include wake.inc
+  if wake_back eq 0
     let wake_dead = 1
     echo "wake_dead: after $down of power-down the channel did not return to its running point"
   else

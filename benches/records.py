@@ -10,6 +10,12 @@ CONFIG    = "benches/records.toml"
 GENERATOR = "make curves (benches/records.py)"
 STEP_FROM = -2.0
 
+# The wake transient steps by 200 ns at most, so a curve's ends may fall
+# up to that far inside its window.
+WAKE_FROM = -5.0
+WAKE_TO   = 60.0
+WAKE_EDGE = 0.25
+
 # ----------------------------------------------------------------------
 # runs: record, bench, corner
 # ----------------------------------------------------------------------
@@ -21,6 +27,17 @@ LOOP_RUNS = [
     ("tia",           "tia_loop_record",    "ff"),
     ("input_stage",   "input_loop_record",  "ss"),
     ("dac_reference", "dac_loop_record",    "ff"),
+]
+WAKE_RUNS = [("wake", "wake_record", corner) for corner in ("tt", "ss", "ff")]
+
+# power-downs of the wake bench: name in its figures, length in us, and
+# whether the bench records its curve
+WAKE_DOWNS = [
+    ("20n",  0.02,   False),
+    ("100n", 0.1,    False),
+    ("500n", 0.5,    False),
+    ("2u",   2.0,    True),
+    ("1m",   1000.0, True),
 ]
 
 
@@ -86,19 +103,29 @@ def describe(folder, bench):
     else:
         raise RecordError("%s: no sr_mirror" % cells)
 
-    figures = {}
-    with open(log) as handle:
-        for line in handle:
-            match = re.match(r"^(\w+)\s*=\s*(\S+)$", line.strip())
-            if match:
-                figures[match.group(1)] = "%s = %.4g" % (match.group(1), float(match.group(2)))
+    figures = printed(log)
     if not figures:
         raise RecordError("%s: the deck printed no figure" % log)
 
     source = "benches/%s.sp" % bench
     with open(source) as handle:
         title = handle.readline().strip().split(": ", 1)[-1]
-    return conditions, view, ", ".join(figures.values()), "%s, %s" % (source, title)
+    figures = ", ".join("%s = %.4g" % (name, value) for name, value in figures.items())
+    return conditions, view, figures, "%s, %s" % (source, title)
+
+
+def printed(log):
+    """The name = value lines of a run's log, in order."""
+    figures = {}
+    with open(log) as handle:
+        for number, line in enumerate(handle, start=1):
+            match = re.match(r"^(\w+)\s*=\s*(\S+)$", line.strip())
+            if match:
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise RecordError("%s line %d: %s is not a number" % (log, number, match.group(1)))
+    return figures
 
 
 def header(name, view, lines, columns):
@@ -191,21 +218,98 @@ def loop_record(root, target):
 
 
 # ----------------------------------------------------------------------
+# wake record
+# ----------------------------------------------------------------------
+def wake_figures(log):
+    """Wake time of each power-down, or None where the channel did not come back."""
+    figures = printed(log)
+    with open(log) as handle:
+        dead = re.findall(r"^wake_dead: after (\S+) of power-down", handle.read(), re.MULTILINE)
+    wakes = {}
+    for down, _, _ in WAKE_DOWNS:
+        name = "wake_%s_us" % down
+        if name in figures and down in dead:
+            raise RecordError("%s: %s printed with a wake_dead line for %s" % (log, name, down))
+        if down in dead:
+            wakes[down] = None
+        elif name not in figures:
+            raise RecordError("%s: neither %s nor a wake_dead line for %s" % (log, name, down))
+        elif not math.isfinite(figures[name]) or figures[name] < 0:
+            raise RecordError("%s: %s = %g is not a time" % (log, name, figures[name]))
+        else:
+            wakes[down] = figures[name]
+    return wakes
+
+
+def wake_curve(path):
+    table = read_table(path, ["time_us", "out_v", "idd_ua"])
+    times = [row[0] for row in table]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise RecordError("%s: time_us does not rise" % path)
+    if times[0] > WAKE_FROM + WAKE_EDGE or times[-1] < WAKE_TO - WAKE_EDGE:
+        raise RecordError("%s: runs from %.3f to %.3f us, not %g to %g us" % (
+            path, times[0], times[-1], WAKE_FROM, WAKE_TO))
+    return table
+
+
+def wake_record(root, target):
+    notes, rows, views = [], [], []
+    for _, bench, corner in WAKE_RUNS:
+        folder = run_folder(root, bench, corner)
+        conditions, view, figures, title = describe(folder, bench)
+        views.append(view)
+        notes.append("%s: %s" % (corner, command(root, bench, corner)))
+        notes.append("%s: run at %s, %s" % (corner, conditions, figures))
+        wakes = wake_figures(os.path.join(folder, "run.log"))
+        for down, _, _ in WAKE_DOWNS:
+            if wakes[down] is None:
+                notes.append("%s: wake_dead, after %s of power-down the channel did not come back" % (corner, down))
+        for down, length_us, curve in WAKE_DOWNS:
+            if not curve:
+                continue
+            path = os.path.join(folder, "wake_%s.txt" % down)
+            written = None
+            for time_us, out_v, idd_ua in wake_curve(path):
+                if WAKE_FROM <= time_us <= WAKE_TO:
+                    if written is not None and round(time_us, 6) <= written:
+                        raise RecordError("%s: two points within 1 ps at %.6f us" % (path, time_us))
+                    written = round(time_us, 6)
+                    rows.append("%s,%g,%.6f,%.6f,%.4f" % (corner, length_us, time_us, out_v, idd_ua))
+    notes.insert(0, "deck %s" % title)
+    notes.insert(1, "down_us how long EN was low, time_us from the end of its 10 ns rising edge, "
+                    "OUT into 2 pF, idd_ua drawn from VDD")
+    notes.insert(2, "wake_*_us from EN rising until OUT is within 4.8 mV of its level before EN fell "
+                    "and the VDD current within 5 % of its value then")
+    lines = header("wake.csv", one_view(views), notes, ["corner", "down_us", "time_us", "out_v", "idd_ua"])
+    write(os.path.join(target, "wake.csv"), lines, rows)
+
+
+# ----------------------------------------------------------------------
 # command line
 # ----------------------------------------------------------------------
-USAGE = "usage: records.py commands ROOT | records.py write ROOT TARGET"
+COLLECT = {
+    "step":  (STEP_RUNS, step_record),
+    "loops": (LOOP_RUNS, loop_record),
+    "wake":  (WAKE_RUNS, wake_record),
+}
+USAGE = "usage: records.py commands ROOT | records.py write ROOT TARGET [%s ...]" % " | ".join(COLLECT)
 
 
 def main(argv):
     if len(argv) == 2 and argv[0] == "commands":
-        for _, bench, corner in STEP_RUNS + LOOP_RUNS:
-            print(command(argv[1], bench, corner))
+        for runs, _ in COLLECT.values():
+            for _, bench, corner in runs:
+                print(command(argv[1], bench, corner))
         return 0
-    if len(argv) == 3 and argv[0] == "write":
+    if len(argv) >= 3 and argv[0] == "write":
+        names = argv[3:] or list(COLLECT)
+        unknown = [name for name in names if name not in COLLECT]
+        if unknown:
+            raise RecordError("no record named %s" % ", ".join(unknown))
         if not os.path.isdir(argv[2]):
             raise RecordError("%s: no such folder" % argv[2])
-        step_record(argv[1], argv[2])
-        loop_record(argv[1], argv[2])
+        for name in names:
+            COLLECT[name][1](argv[1], argv[2])
         return 0
     print(USAGE, file=sys.stderr)
     return 2

@@ -25,6 +25,8 @@ STEP_BAND   = 0.002*FULL_SCALE
 SETTLE_MAX  = 20.0
 OFFSET_MAX  = 2.0
 FLAT_MAX    = 6.0
+WAKE_MAX    = 50.0
+WAKE_SHARE  = 0.05
 COLOURS     = {"tt": "#1f77b4", "ss": "#2ca02c", "ff": "#d62728"}
 SPARE       = ["#9467bd", "#8c564b", "#e377c2", "#7f7f7f", "#bcbd22", "#17becf"]
 LOOP_COLOURS = ["#1f77b4", "#ff7f0e", "#2ca02c", "#d62728"] + SPARE
@@ -40,6 +42,7 @@ RECORDS = {
     "step":            ("step.csv",             ["corner"],         ["time_us", "out_v"]),
     "loops":           ("loops.csv",            ["loop", "corner"], ["frequency_hz", "gain_db", "phase_deg"]),
     "spectrum":        ("spectrum.csv",         ["corner", "view"], ["frequency_hz", "noise_na_per_rthz"]),
+    "wake":            ("wake.csv",             ["corner"],         ["down_us", "time_us", "out_v", "idd_ua"]),
 }
 
 # picture: the records it draws from
@@ -50,6 +53,7 @@ PLOTS = {
     "step":             ["step"],
     "loops":            ["loops"],
     "noise":            ["spectrum"],
+    "wake":             ["wake"],
 }
 
 
@@ -65,9 +69,10 @@ class Record:
         self.numbers  = numbers
 
     def groups(self, *keys):
-        """Row indices of each distinct value of the text columns, in order of appearance."""
+        """Row indices of each distinct value of the columns, in order of appearance."""
         found = {}
-        for i, value in enumerate(zip(*(self.text[key] for key in keys))):
+        columns = (self.text[key] if key in self.text else self.numbers[key].tolist() for key in keys)
+        for i, value in enumerate(zip(*columns)):
             found.setdefault(value if len(keys) > 1 else value[0], []).append(i)
         return {key: np.array(rows) for key, rows in found.items()}
 
@@ -167,6 +172,17 @@ def check_flat(record):
             raise RecordError("%s: %s above %s" % (record.path, before, after))
 
 
+def check_wake(record):
+    rising(record, "time_us", "corner", "down_us")
+    positive(record, "down_us")
+    for (corner, down), rows in record.groups("corner", "down_us").items():
+        time = record.numbers["time_us"][rows]
+        if not time[0] < 0 < time[-1]:
+            raise RecordError("%s: %s, %g us down does not span EN rising" % (record.path, corner, down))
+        if record.numbers["idd_ua"][rows][-1] <= 0:
+            raise RecordError("%s: %s, %g us down ends with no current drawn from VDD" % (record.path, corner, down))
+
+
 CHECKS = {
     "linearity":       lambda record: rising(record, "d_na", "corner"),
     "linearity_check": lambda record: rising(record, "d_na"),
@@ -174,6 +190,7 @@ CHECKS = {
     "step":            lambda record: rising(record, "time_us", "corner"),
     "loops":           check_loops,
     "spectrum":        check_spectrum,
+    "wake":            check_wake,
 }
 
 
@@ -385,6 +402,48 @@ def plot_noise(path, spectrum):
     finish(fig, path, [spectrum])
 
 
+# ----------------------------------------------------------------------
+# wake
+# ----------------------------------------------------------------------
+# The level before EN fell lies outside the window of a long power-down,
+# so the bands are taken about the window's settled end instead.
+def back(time, out, idd):
+    """Last time after EN rose outside either band."""
+    outside = (time > 0) & ((np.abs(out - out[-1]) > STEP_BAND) | (np.abs(idd - idd[-1]) > WAKE_SHARE*abs(idd[-1])))
+    return max(time[np.nonzero(outside)[0][-1]], 0.0) if np.any(outside) else 0.0
+
+
+def down_label(down):
+    return "%g ms" % (down/1000.0) if down >= 1000.0 else "%g us" % down
+
+
+def plot_wake(path, wake):
+    fig = figure()
+    output = fig.add_subplot(2, 1, 1)
+    supply = fig.add_subplot(2, 1, 2, sharex=output)
+    corners = list(wake.groups("corner"))
+    lengths = sorted(set(wake.numbers["down_us"]))
+    styles = ["-", "--", ":", "-."]
+    for (corner, down), rows in wake.groups("corner", "down_us").items():
+        time = wake.numbers["time_us"][rows]
+        out = wake.numbers["out_v"][rows]
+        idd = wake.numbers["idd_ua"][rows]
+        line = dict(color=colour(corner, corners.index(corner)), ls=styles[lengths.index(down) % len(styles)], lw=1.2)
+        label = "%s, %s down, back in %.1f us" % (corner, down_label(down), back(time, out, idd))
+        output.plot(time, out, label=label, **line)
+        supply.plot(time, idd, **line)
+    for axis in (output, supply):
+        axis.axvline(0, color="#888888", lw=0.8)
+        axis.axvline(WAKE_MAX, color="black", ls="--", lw=0.8, label="limit, 50 us" if axis is output else None)
+        grid(axis)
+    output.set_title("Wake from power-down, EN rising at 0", fontsize=10)
+    output.set_ylabel("OUT (V)", fontsize=9)
+    output.legend(fontsize=7, loc="lower right", ncol=2)
+    supply.set_ylabel("VDD current (uA)", fontsize=9)
+    supply.set_xlabel("time from EN rising (us)", fontsize=9)
+    finish(fig, path, [wake])
+
+
 DRAW = {
     "transfer":         plot_transfer,
     "flat_field":       plot_flat_field,
@@ -392,6 +451,7 @@ DRAW = {
     "step":             plot_step,
     "loops":            plot_loops,
     "noise":            plot_noise,
+    "wake":             plot_wake,
 }
 
 

@@ -71,8 +71,9 @@ module smoothread_va(vdd, vss, vref, pixc, pixn1, pixn2, pixn3, pixn4, pixn5, pi
     parameter real dac28 =  100e-9; parameter real dac29 =  108e-9; parameter real dac30 =  116e-9; parameter real dac31 =  124e-9;
     parameter real idd     = 89e-6   from [0:inf);
 
-    // power-down: supply current with EN low and the switch that holds OUT at VSS
-    parameter real ipd     = 1e-9    from [0:inf);
+    // power-down: supply current with EN low (the power_down bench at tt)
+    // and the switch that holds OUT at VSS
+    parameter real ipd     = 1.09e-9 from [0:inf);
     parameter real rpd     = 10e3    from (0:inf);
 
     // noise, S = white + flicker/f; input stages and mirror at 200 nA, scaled with current

@@ -81,6 +81,21 @@ test seed-twice {an earlier file with two blocks for the condition fails} -body 
     guess::seed [file join $cases guess_header_tt.spice] 3.3 27 [file join $cases guess_twice.inc]
 } -returnCodes error -match glob -result {*two guesses*}
 
+# ----------------------------------------------------------------------
+# approach from a neighbour
+# ----------------------------------------------------------------------
+test approach-same-supply {a neighbour at the same supply takes an op} -body {
+    guess::approach [dict create vdd 3.3 out 1.5] 3.3
+} -result op
+
+test approach-both-ways {a sweep runs from the neighbour's supply to this one, down or up} -body {
+    list [guess::approach [dict create vdd 3.6] 3.3] [guess::approach [dict create vdd 3.0] 3.3]
+} -result {{dc vdd 3.6 3.3 -0.025} {dc vdd 3 3.3 0.025}}
+
+test approach-no-supply {a point without the supply node fails} -body {
+    guess::approach [dict create out 1.5] 3.3
+} -returnCodes error -match glob -result {*no supply node*}
+
 test header-condition {supply and temperature of a header} -body {
     list [spice::header_condition [file join $cases guess_header_tt.spice]] \
         [spice::header_condition [file join $cases guess_header_ss.spice]]

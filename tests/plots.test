@@ -56,7 +56,7 @@ proc picture {path} {
     list $width $height [expr {[file size $path] < 100000 ? "small" : "large"}]
 }
 
-set pictures {transfer flat_field offset_histogram step loops noise}
+set pictures {transfer flat_field offset_histogram step loops noise wake}
 
 # ----------------------------------------------------------------------
 # tests
@@ -69,7 +69,7 @@ test plots-all {every picture is drawn at 800 x 500 and under 100 kB} -constrain
         lappend result $name [picture [file join $folder img $name.png]]
     }
     set result
-} -result {0 transfer {800 500 small} flat_field {800 500 small} offset_histogram {800 500 small} step {800 500 small} loops {800 500 small} noise {800 500 small}}
+} -result {0 transfer {800 500 small} flat_field {800 500 small} offset_histogram {800 500 small} step {800 500 small} loops {800 500 small} noise {800 500 small} wake {800 500 small}}
 
 test plots-garbled {a value that is not a number fails, and nothing is drawn} -constraints matplotlib -body {
     set folder [records garbled {step.csv plots_garbled_step.csv}]
@@ -77,6 +77,28 @@ test plots-garbled {a value that is not a number fails, and nothing is drawn} -c
     list $status [string match {*step.csv line 6: out_v is not a number*} $output] \
         [glob -nocomplain [file join $folder img *.png]]
 } -result {1 1 {}}
+
+test plots-wake-sign {a wake record whose supply current ends negative fails} -constraints matplotlib -body {
+    set folder [records wake_sign {wake.csv plots_garbled_wake.csv}]
+    lassign [plot $folder] status output
+    list $status [string match {*wake.csv: tt, 2 us down ends with no current drawn from VDD*} $output] \
+        [glob -nocomplain [file join $folder img *.png]]
+} -result {1 1 {}}
+
+# OUT 6 mV from its end at 8 us and 4 mV at 10 us, the current 6 % from
+# its end at 9 us and 4 % at 12 us: the last point outside a band is 9 us.
+test plots-wake-back {the wake in a legend is the last time outside either band} -constraints matplotlib -body {
+    exec python3 -c {
+import sys
+sys.path.insert(0, sys.argv[1])
+import numpy as np
+import plots
+time = np.array([-5.0, 0.0, 8.0, 9.0, 10.0, 12.0, 60.0])
+out  = np.array([ 0.0, 0.0, 2.706, 2.7, 2.704, 2.7, 2.7])
+idd  = np.array([ 0.0, 0.0, 100.0, 106.0, 100.0, 104.0, 100.0])
+print("%.1f %.1f %.1f" % (plots.back(time, out, idd), plots.back(time, out, -idd), plots.back(time, out, np.full(7, 100.0))))
+} [file join $root doc]
+} -result {9.0 9.0 8.0}
 
 test plots-missing {a missing record fails with its name} -constraints matplotlib -body {
     set folder [records missing {} spectrum.csv]

@@ -157,4 +157,100 @@ test collect-unknown {an unknown record is refused} -body {
     records::collect nosuch [file join $work runs] $work
 } -returnCodes error -match glob -result {*no record nosuch*}
 
+# ----------------------------------------------------------------------
+# wake collection of the curve records on synthetic runs
+# ----------------------------------------------------------------------
+# Three corners whose run folders hold the same log and curves, then the
+# swaps given as corner, file and case, an empty case deleting the file.
+set project [file dirname $here]
+
+proc wake_runs {name {swap {}}} {
+    set runs [file join $::work $name]
+    file delete -force $runs
+    foreach corner {tt ss ff} {
+        set folder [file join $runs wake_record_$corner spec wake_record $corner]
+        file mkdir $folder
+        foreach {file text} [list run.sp "* run at $corner, 3.3 V, 27 C" cells.spice "* sr_mirror, extracted by Magic"] {
+            set channel [open [file join $folder $file] w]
+            puts $channel $text
+            close $channel
+        }
+        foreach {file case} {run.log wake_log.txt wake_2u.txt wake_2u.txt wake_1m.txt wake_1m.txt} {
+            file copy [file join $::cases $case] [file join $folder $file]
+        }
+    }
+    foreach {corner file case} $swap {
+        set path [file join $runs wake_record_$corner spec wake_record $corner $file]
+        file delete $path
+        if {$case ne ""} {
+            file copy [file join $::cases $case] $path
+        }
+    }
+    file mkdir [file join $runs target]
+    return $runs
+}
+
+# The collector names its deck from the project's root, as make runs it.
+proc collect_wake {runs} {
+    set before [pwd]
+    cd $::project
+    set status [catch {exec python3 benches/records.py write $runs [file join $runs target] wake 2>@1} output]
+    cd $before
+    list $status $output [file exists [file join $runs target wake.csv]]
+}
+
+proc wake_lines {runs pattern} {
+    lsearch -all -inline [spice::lines [file join $runs target wake.csv]] $pattern
+}
+
+test wake-commands {the wake runs follow the other record runs, one a corner} -body {
+    set before [pwd]
+    cd $project
+    set commands [exec python3 benches/records.py commands build/curves]
+    cd $before
+    lsearch -all -inline [split $commands \n] *wake_record*
+} -result {{signoff sim benches/records.toml wake_record --corner tt --samples 0 --out build/curves/wake_record_tt} {signoff sim benches/records.toml wake_record --corner ss --samples 0 --out build/curves/wake_record_ss} {signoff sim benches/records.toml wake_record --corner ff --samples 0 --out build/curves/wake_record_ff}}
+
+# Of the 2 us curve's 13 rows the one at 60.1 us lies past the window.
+test wake-collect {rows of both curves in their window, figures in the comments} -body {
+    set runs [wake_runs wake_good]
+    lassign [collect_wake $runs] status output written
+    list $status $written \
+        [lindex [wake_lines $runs corner,*] 0] \
+        [llength [wake_lines $runs tt,2,*]] [llength [wake_lines $runs ff,1000,*]] \
+        [wake_lines $runs tt,2,1.000000,*] [wake_lines $runs ss,1000,-5.000000,*] [wake_lines $runs ff,2,60.000000,*] \
+        [wake_lines $runs "# tt: run at*"]
+} -result {0 1 corner,down_us,time_us,out_v,idd_ua 12 10 tt,2,1.000000,0.400000,150.0000 ss,1000,-5.000000,0.000000,0.0011 ff,2,60.000000,2.701200,84.7200 {{# tt: run at tt, 3.3 V, 27 C, wake_20n_us = 7.93, wake_100n_us = 7.921, wake_500n_us = 8.319, wake_2u_us = 9.061, wake_1m_us = 7.934}}}
+
+test wake-dead {a power-down the channel did not come back from is noted} -body {
+    set runs [wake_runs wake_dead {ss run.log wake_log_dead.txt}]
+    lassign [collect_wake $runs] status output written
+    list $status [wake_lines $runs "# ss: wake_dead*"] [llength [wake_lines $runs "# *wake_20n_us*"]]
+} -result {0 {{# ss: wake_dead, after 20n of power-down the channel did not come back}} 2}
+
+test wake-lost {a power-down with neither figure nor wake_dead line fails} -body {
+    set runs [wake_runs wake_lost {ff run.log wake_log_lost.txt}]
+    collect_wake $runs
+} -match glob -result {1 {*neither wake_500n_us nor a wake_dead line for 500n*} 0}
+
+test wake-no-figure {a run that printed no figure fails} -body {
+    set runs [wake_runs wake_empty {tt run.log records_empty.txt}]
+    collect_wake $runs
+} -match glob -result {1 {*run.log: the deck printed no figure*} 0}
+
+test wake-garbled {a curve with a value that is not a number fails} -body {
+    set runs [wake_runs wake_garbled {ss wake_2u.txt wake_garbled.txt}]
+    collect_wake $runs
+} -match glob -result {1 {*wake_2u.txt line 6: not a number*} 0}
+
+test wake-short {a curve that stops short of 60 us after EN rising fails} -body {
+    set runs [wake_runs wake_short {tt wake_2u.txt wake_short.txt}]
+    collect_wake $runs
+} -match glob -result {1 {*wake_2u.txt: runs from -5.000 to 30.000 us, not -5 to 60 us*} 0}
+
+test wake-missing {a curve the run did not write fails} -body {
+    set runs [wake_runs wake_missing {ff wake_1m.txt {}}]
+    collect_wake $runs
+} -match glob -result {1 {*wake_1m.txt: no such file; did the run finish?*} 0}
+
 cleanupTests
