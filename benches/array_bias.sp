@@ -22,9 +22,9 @@ foreach unit $units
   save @n.xdut.x{$unit}k.nsg13_hv_pmos[vds] @n.xdut.x{$unit}k.nsg13_hv_pmos[vdss]
   save @n.xdut.x{$unit}c.nsg13_hv_pmos[vds] @n.xdut.x{$unit}c.nsg13_hv_pmos[vdss]
 end
-save @n.xbias.xms1a.nsg13_hv_pmos[ids]
+save @n.xbias.xmsl.nsg13_hv_pmos[ids] @n.xbias.xmsp.nsg13_hv_pmos[ids]
 dc vctl 0.375 0.05 -0.025
-let pullup = abs(@n.xbias.xms1a.nsg13_hv_pmos[ids])
+let pullup = abs(@n.xbias.xmsl.nsg13_hv_pmos[ids]) + abs(@n.xbias.xmsp.nsg13_hv_pmos[ids])
 let last = length(pullup) - 1
 
 let cascode_least = 10
@@ -44,7 +44,7 @@ end
 
 let cascode_margin_mv = 1e3*cascode_least
 let unit_margin_mv = 1e3*unit_least
-* start-up pull-up of the bias, drawn for good once the core runs
+* start-up of the bias, its leak and kick, drawn for good once the core runs
 let startup_na = 1e9*vecmax(pullup[1,$&last])
 print cascode_margin_mv unit_margin_mv startup_na
 .endc

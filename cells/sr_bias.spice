@@ -28,22 +28,18 @@ xr3    nr2   vss   vss  rppd  w=1u  l=97u
 * ----------------------------------------------------------------------
 * start-up
 * ----------------------------------------------------------------------
-* The pull-up senses the core through xms2, so a core that stops with EN
-* high (a supply dip) is kicked again. Once the core runs the pull-up's
-* current flows into xms2 for good, so the stack is long: 0.3u/720u in all
-* draws 26 to 64 nA over the corners and crossings.
-xms1a  st1   vss   vdd   vdd  sg13_hv_pmos  w=0.3u l=90u  ng=1
-xms1b  st2   vss   st1   vdd  sg13_hv_pmos  w=0.3u l=90u  ng=1
-xms1c  st3   vss   st2   vdd  sg13_hv_pmos  w=0.3u l=90u  ng=1
-xms1d  st4   vss   st3   vdd  sg13_hv_pmos  w=0.3u l=90u  ng=1
-xms1e  st5   vss   st4   vdd  sg13_hv_pmos  w=0.3u l=90u  ng=1
-xms1f  st6   vss   st5   vdd  sg13_hv_pmos  w=0.3u l=90u  ng=1
-xms1g  st7   vss   st6   vdd  sg13_hv_pmos  w=0.3u l=90u  ng=1
-xms1h  st8   vss   st7   vdd  sg13_hv_pmos  w=0.3u l=90u  ng=1
-xmsen  st    enb   st8   vdd  sg13_hv_pmos  w=1u   l=1u   ng=1   $ at the foot, so the stack rests at VDD and no node floats
-xms2   st    vbn   vss   vss  sg13_hv_nmos  w=20u  l=4u   ng=2   $ core sense, four core currents against the pull-up's 64 nA at most
+* A copy of the core current holds alive near VDD while the core runs,
+* against a leak of 25 to 62 nA, which is all the start-up draws then. A
+* dead core lets the leak pull alive low, and the kick pull-up, strong as
+* it must be while ngspice's gmin stepping loads every node, turns on.
+xmsc   alive vbp   vdd   vdd  sg13_hv_pmos  w=2u   l=8u   ng=1   $ one core current
+xmsl   alive vss   vss   vdd  sg13_hv_pmos  w=0.3u l=720u ng=1   $ leak; one device, so no inner node floats
+xmsp   st0   alive vdd   vdd  sg13_hv_pmos  w=1u   l=1u   ng=1
+xmsen  st    enb   st0   vdd  sg13_hv_pmos  w=1u   l=1u   ng=1   $ opens the kick with EN low
+xms2   st    vbn   vss   vss  sg13_hv_nmos  w=20u  l=4u   ng=2   $ holds the kick node low while the core runs
 xms3   vbp   st    vss   vss  sg13_hv_nmos  w=1u   l=1u   ng=1
-xmsoff st    enb   vss   vss  sg13_hv_nmos  w=1u   l=1u   ng=1   $ no kick while the core is clamped
+xmsoff st    enb   vss   vss  sg13_hv_nmos  w=1u   l=1u   ng=1
+xmsal  alive enb   vss   vss  sg13_hv_nmos  w=1u   l=1u   ng=1   $ alive low in power-down, so EN rising kicks at once
 
 * ----------------------------------------------------------------------
 * power-down
@@ -73,9 +69,10 @@ xmic   ibinc vbn   vss   vss  sg13_hv_nmos  w=4.25u l=4u   ng=1
 * ----------------------------------------------------------------------
 * estimated wire loads
 * ----------------------------------------------------------------------
-cw_vbn  vbn  vss  60f
-cw_vbp  vbp  vss  10f
-cw_st   st   vss  5f
-cw_enb  enb  vss  5f
+cw_vbn    vbn    vss  60f
+cw_vbp    vbp    vss  10f
+cw_st     st     vss  5f
+cw_alive  alive  vss  5f
+cw_enb    enb    vss  5f
 
 .ends sr_bias

@@ -14,7 +14,8 @@ thick-oxide (sg13_hv) devices. It is one current-mode readout channel for
 the channel forms the smooth spatial filter in current,
 d = (n1 + ... + n8)/8 - c, which it drives to the chip's ADC as
 OUT = VREF + 8 Rf d (4.0 mV/nA, 1.5 V +/- 1.2 V into 2 pF). A 5-bit DAC set
-by static pins trims the input-referred offset in production.
+by static pins trims the input-referred offset in production, and the EN
+pin puts the channel in power-down (Section 8).
 
 The eight neighbour input stages pull their currents out of the summing node
 SUM. The centre current is copied eight times by nine matched 1:1 PMOS units
@@ -65,10 +66,14 @@ The following table lists the pins of the macro (cells/smoothread.spice).
    * - TRIM4 to TRIM0
      - static logic inputs
      - 0 or VDD, offset binary, code 16 is +0.5 nA
+   * - EN
+     - static logic input
+     - 0 or VDD, high to run, low for power-down; above VDD/2 is high
    * - OUT
      - analog output
      - VREF + 8 Rf d into 2 pF; at DC it clips within 15 mV of either
-       rail (the model bench's overdriven sweep, nominal devices)
+       rail (the model bench's overdriven sweep, nominal devices); held at
+       VSS in power-down
 
 3 Operating conditions
 ----------------------
@@ -440,7 +445,9 @@ offset vostia. The buffer follows gbuf times its input less the offset of
 the active pair region (vosp below vthn, vospn between, vosn above vthp,
 blended over vband), with a pole at bw, a rising slew limit srise and a
 falling one sfall, and a soft clip at vlow and VDD - vhigh with corner
-widths clow and chigh. The supply draws idd.
+widths clow and chigh. The supply draws idd. With EN below VDD/2 the model
+releases the pixel pins, holds OUT at VSS through rpd and draws ipd from
+the supply.
 
 The noise terms are white and 1/f current noise of the mirror's output and
 of each input stage at 200 nA (white scaled with the current and 1/f with
@@ -518,6 +525,11 @@ The following table gives the run behind each group.
      - The DAC's output current at each code at d = 0, and the supply
        current at d = 0.
      - channel probe
+   * - ipd, rpd
+     - The supply current with EN low, typed in from the power_down bench
+       at tt (1.09 nA, Section 8), and 10 kOhm for the OUT switch. Neither
+       is taken at the run's corner.
+     - typed in
    * - vostia, vosp, vospn, vosn and ratio, on a mismatch sample
      - SUM - VREF plus the transimpedance output over again, and gbuf times
        the transimpedance output less OUT in each pair region, both over
@@ -683,7 +695,146 @@ transistor trim of samples 1 to 10 at each corner, the largest differences
 were 1 code, 0.0074 nA of untrimmed offset, 0.038 nA of trimmed offset and
 0.507 nA of flat field (doc/records/calibration_check.csv).
 
-8 Layout of the centre array
+8 Power-down
+------------
+
+EN low puts the channel in power-down. Each block that could keep running
+by itself is stopped by a switch on EN or on its local complement, made by
+a thick-oxide inverter in the block. The bias core's gates go to VDD and
+VSS, and the start-up's kick is opened at its foot while its node and its
+sense node are held low. The DAC's reference follower gate goes to VSS and its unit
+gate to VDD, because its reference loop would otherwise run on VREF alone.
+Each input stage's regulating node goes to VSS, so its common gate stops
+passing the pixel current even when cold. The buffer's output and class-AB
+control gates are switched off, and a 4u/1u NMOS holds OUT at VSS. The
+centre array and the transimpedance stage need no switch of their own,
+because they carry no current once the input stages and the bias stop.
+
+The pixel pins are released in power-down. The pixels keep sinking, so
+each column falls to VSS. When EN rises the start-up kicks the core, the
+input stages pull their columns back up, and the channel settles as after a
+window step. The start-up senses the core's current through a copy of
+it, so a core that stops with EN high (a supply dip) is kicked again, and
+once the core runs it draws only the leak that pulls its sense node low,
+25.5 to 62.0 nA (Section 4).
+
+The following table gives the VDD current with EN low, averaged over the
+last 10 us of a 1 ms power-down with the pixels sinking 50 nA at the centre
+and 350 nA at the neighbours. Each block's share is read from its own
+supply tap (the core's VDD ports). The figures come from ``signoff sim
+signoff/smoothread.toml power_down --corner tt``, and the same at ss and ff,
+on the extracted array at commit c9c99f7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Block
+     - tt (nA)
+     - ss (nA)
+     - ff (nA)
+     - Limit (nA)
+   * - sr_bias
+     - 0.0014
+     - 0.0001
+     - 0.140
+     -
+   * - sr_input, nine stages
+     - 0.152
+     - 0.115
+     - 1.048
+     -
+   * - sr_mirror
+     - 0.207
+     - 0.167
+     - 0.271
+     -
+   * - sr_dac
+     - 0.015
+     - 0.011
+     - 0.297
+     -
+   * - sr_tia
+     - 0.336
+     - 0.263
+     - 0.823
+     -
+   * - sr_buffer
+     - 0.376
+     - 0.238
+     - 5.745
+     -
+   * - Total
+     - 1.087
+     - 0.794
+     - 8.324
+     - 50
+
+OUT stood at most 4.0 uV above VSS with EN low (ff), against 10 mV. The
+model draws the tt total with EN low (Section 7.1).
+
+The wake time runs from the end of EN's 10 ns rising edge until OUT lies
+within 0.2 % of full scale (4.8 mV) of its level before EN fell and the VDD
+current within 5 % of its running value. The following table gives it
+after each power-down length, with the pixels as above and OUT near the
+top of its range. The figures come from the wake record (``make curves``,
+benches/wake_record.sp, doc/records/wake.csv), extracted array, nominal
+devices. The 2 us and 1 ms figures are those of the power_down bench at
+the same corners, which holds them to 50 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Power-down length
+     - tt (us)
+     - ss (us)
+     - ff (us)
+     - Limit (us)
+   * - 20 ns
+     - 7.93
+     - 8.63
+     - 1.86
+     -
+   * - 100 ns
+     - 7.92
+     - 8.58
+     - 3.80
+     -
+   * - 500 ns
+     - 8.32
+     - 8.51
+     - 5.54
+     -
+   * - 2 us
+     - 9.06
+     - 8.48
+     - 9.01
+     - 50
+   * - 1 ms
+     - 7.93
+     - 5.98
+     - 9.03
+     - 50
+
+Every power-down from 20 ns up restarts the channel; 20 ns is the shortest
+length run. At ff the shorter power-downs return sooner. The EN edges draw
+a brief peak of VDD current, visible in the curve below. At ff it reaches
+0.75 mA when EN falls, 0.50 mA of it through the EN inverters of the nine
+input stages and 0.24 mA in the buffer, whose output stage meets the OUT
+switch, and 0.30 mA when EN rises (the power_down deck at ff with the 2 us
+power-down, each tap's peak measured by hand).
+
+.. figure:: img/wake.png
+
+   OUT and the VDD current after EN rises, after power-downs of 2 us and
+   1 ms at tt, ss and ff, transistors with the extracted array, nominal
+   devices (``make curves``).
+
+The wake is not modelled. The behavioural model switches between running
+and power-down at once when EN crosses VDD/2.
+
+9 Layout of the centre array
 ----------------------------
 
 The centre array is drawn by layout/sr_mirror.py with the kit's PCells. The
@@ -701,8 +852,8 @@ gate-area centroid of its outputs lay 0 um from the diode's in x and y.
    The drawn array, rendered from build/gds/sr_mirror.gds by
    layout/render.py (``make png``).
 
-9 Verification
---------------
+10 Verification
+---------------
 
 CI (``.ci/run``) runs the tcltest files under tests/ and then ``signoff
 run`` on the three configurations: signoff/smoothread.toml (the channel,
@@ -711,6 +862,16 @@ with DRC, LVS, extraction and its own rows) and signoff/array_bias.toml (the
 array's cascode bias on the schematic). Only a last line of SIGNOFF PASS is
 signed off. signoff/pending lists every figure not yet met.
 
+The power-down rows run the power_down bench (benches/power_down.sp) on the
+whole channel at tt, ss and ff, with each block's supply metered at its own
+port of the core. The startup bench runs four cases at each corner: supply
+ramps of 1 us and 100 us with EN following VDD, a 100 us ramp with EN
+rising 10 us after it, and a dip of VDD to 0.6 V for 2 us with EN high,
+each judged from VDD crossing 90 % on its way up. The planted fault
+dac_clamp_missing removes the DAC's two power-down clamps and must fail
+pd_current; it drew 2.9 to 3.5 uA with EN low (``signoff run
+signoff/smoothread.toml --only faults`` at commit c9c99f7).
+
 The kit's transistor and rppd models take unlimited Newton steps, so an
 operating point of the channel solved from zero needs gmin stepping and
 sometimes fails. Every deck that is not about start-up therefore starts
@@ -718,7 +879,9 @@ from a full-node guess of the running channel (benches/guess*.inc, made by
 ``make guess`` with benches/guess.tcl), taken at the deck's process,
 passives, supply and temperature, and the trim procedure and the model's
 probe read the same guess. The start-up bench takes it for its running
-reference only, and its supply ramps start from a dead channel.
+reference and its supply dip only, and its supply ramps start from a dead
+channel. The power_down bench starts from the guess, and its EN edges then
+stop and restart the channel within the transient.
 
 The following runs are outside CI and are recorded. ``make crossings`` runs
 each block's shortest bench at the crossings that the corners leave out

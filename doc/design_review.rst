@@ -14,7 +14,7 @@ failed on the plan as first written. Rows 8 to 12 come from a later review
 of the built channel on its schematic, by reading and by operating-point,
 noise and loop runs at the corners and crossings, rows 13 to 15 from the
 review of the plan for the drawn array, rows 16 to 19 from the reviews
-of the landed model and of the plan for its rework, and rows 20 to 25 from
+of the landed model and of the plan for its rework, and rows 20 to 29 from
 the review of the drawn array, the model and the plan for power-down. The
 table gives each finding's severity, the fix that was made, and the test or
 run that now covers it.
@@ -289,11 +289,15 @@ run that now covers it.
        channel's cold operating points on the transient fallback or
        without any.
      - moderate
-     - The full-node guess comes first (row 21). The start-up that senses
-       the core and is held off by EN comes with the power-down mode, which
-       is not built yet.
-     - startup_current row of signoff/array_bias.toml, in signoff/pending
-       until that start-up is built.
+     - The full-node guess comes first (row 21). The start-up then senses
+       the core: a copy of the core current holds a node near VDD against
+       a 0.3u/720u leak, and that node gates a strong kick, so the running
+       core's start-up draws the leak alone, 25.5 to 62.0 nA, while a dead
+       core is kicked hard enough for gmin stepping. EN low opens the kick
+       (design failures, note 28).
+     - startup_current row of signoff/array_bias.toml at tt, ss, ff and
+       both passive crossings, each at 3.0 and 3.6 V and -20 and 85 C, in
+       every CI run; the startup bench's supply dip with EN high.
    * - 24
      - The buffer's pair handover under mismatch (the nonlinearity ran on
        nominal devices only), settling at ss and 85 C, where the mirror
@@ -319,3 +323,59 @@ run that now covers it.
      - unit_margin and cascode_margin rows of signoff/array_bias.toml at
        tt, ss, ff and both passive crossings, each at 3.0 and 3.6 V and -20
        and 85 C, in every CI run; the array's DRC, LVS and centroid rows.
+   * - 26
+     - ff, 85 C, 3.6 V, 490 us after EN falls, with the bias forced off
+       alone. The DAC's reference loop runs on VREF and its compensation
+       capacitor holds its follower on (3.56 uA), and the start-up's
+       pull-up draws into its hold-off switch (1.10 uA): 4.7 uA against
+       50 nA.
+     - serious
+     - An EN-gated switch on every path that can keep a block running by
+       itself: the bias core's gates to VDD and VSS, the start-up's pull-up
+       opened at its foot and its node held low, the DAC's follower gate to
+       VSS and unit gate to VDD, each input stage's regulating node to VSS,
+       and the buffer's output and class-AB control gates off with OUT held
+       at VSS. Each block's supply is a port of the core, so the
+       power_down bench meters it alone. The DAC's clamps left out is the
+       mode's planted fault.
+     - pd_current row at tt, ss and ff with each block's current printed
+       from its own tap, and the dac_clamp_missing fault on that row, in
+       every CI run.
+   * - 27
+     - ss, -20 C, 3.0 V, every pixel at 200 nA, 490 us after EN falls. Each
+       input stage's regulating node still stood at 0.98 V, so the common
+       gates passed the pixel currents, and the mirror drew 1.8 uA from VDD
+       into a floating SUM; at ff the nodes leaked away, so the pins' state
+       depended on the corner.
+     - serious
+     - An EN-gated pull-down on each input stage's regulating node. The
+       pixel pins are released and the columns fall to VSS.
+     - pd_current at ss and the input stages' own tap (power_down bench),
+       with the pixels sinking 50 and 350 nA throughout, in every CI run.
+   * - 28
+     - A guess on the bias nodes alone still needed gmin stepping at tt and
+       ss (3044 and 3591 iterations), and with a 33 to 80 nA pull-up the ss
+       corner reached its operating point only through the transient
+       fallback.
+     - serious
+     - The full-node guess of row 21 came before the start-up changed; the
+       guess is solved again from the committed one, and a condition that
+       fails from it starts from a neighbour swept in supply (design
+       failures, note 32). The weak start-up of that finding also left the
+       TIA loop's far levels without an operating point, so the kept
+       start-up is strong while the core is dead (row 23).
+     - The sign-off run's notes of transient fallbacks; tcltest guess.test.
+   * - 29
+     - The start-up's re-arm left out. After a 2 us power-down the bias
+       stays dead and OUT stays at VSS, and a settling figure taken against
+       OUT's own end value reads about 0 us at ss and tt.
+     - serious
+     - The wake is judged against OUT settled before EN fell and against
+       the running supply current, and a channel still outside either band
+       10 us before the end of its window prints wake_dead and no figure,
+       so the row fails as not measured.
+     - wake_time row at tt, ss and ff after power-downs of 2 us and 1 ms,
+       in every CI run. On a copy whose start-up never kicks (xms3's gate
+       tied to VSS) the bench printed wake_dead after both power-downs and
+       the row failed as not measured (``signoff sim
+       signoff/smoothread.toml power_down --corner tt``, run once by hand).

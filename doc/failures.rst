@@ -119,7 +119,8 @@ Each note gives what failed, why, and what was changed.
     from 100 to 500 came from this work and is kept in every configuration
     and in the operators' trim deck; with it, gmin stepping solved the
     startup bench's reference at ff for (4), which had fallen back to a
-    transient whose 10 us left OUT 11 mV short.
+    transient whose 10 us left OUT 11 mV short. The start-up of note 28
+    replaces this one.
 
 11. **Centroid bench refused for not reading the netlist.** The first
     centroid bench read only the GDS, and the sign-off command refused a
@@ -374,3 +375,57 @@ Each note gives what failed, why, and what was changed.
     Rf and the OTA's gain are now fitted over the points 0.3 V or more
     inside the rails, and the same run gave 28417 and a gain error of
     0.0001 %.
+
+28. **Start-up that senses the core: a weak stack, then a gated kick.**
+    With every deck starting from the full-node guess, the weak pull-up of
+    note 10 was tried again (sixth attempt) as a stack of eight 0.3u/90u
+    PMOS devices charging the kick node, which the running core pulls low.
+    It drew 26.2 to 63.6 nA once the core ran (``signoff sim
+    signoff/array_bias.toml array_bias`` at tt, ss, ff, ss_bcs and ff_wcs,
+    schematic), and the power-down and start-up rows were met at tt, ss and
+    ff. The TIA loop bench at ss, though, found no operating point at OUT =
+    0.17 and 2.83 V, 300 nA of d from the guess, in gmin stepping, source
+    stepping and the transient fallback alike, where a copy with the old
+    1.5 uA pull-up found it by gmin stepping at every level (``signoff sim
+    signoff/smoothread.toml tia_loop --corner ss``, extracted array, on
+    both copies). The homotopy needs a strong kick while gmin loads every
+    node, so the seventh attempt keeps the kick strong but gates it: a
+    copy of one core current holds a node (alive) near VDD against a leak
+    of one 0.3u/720u PMOS, and alive drives the gate of a 1u/1u PMOS
+    pull-up of the kick node. While the core runs the start-up draws the
+    leak alone, 25.5 to 62.0 nA (the same array_bias runs); a dead core
+    lets the leak pull alive low and the kick turns full on. EN low opens
+    the kick at its foot and holds alive low, so EN rising kicks at once.
+    With it the TIA loop at ss gave 78.9 deg, and the start-up bench took
+    4.5 to 6.9 us on the 1 us ramp and at most 29.0 us with EN rising
+    10 us after a 100 us ramp (``signoff sim`` of the tia_loop and startup
+    benches at tt, ss and ff, extracted array, before the guess was made
+    again).
+
+29. **Class-AB control conducting in power-down.** The first power_down
+    run read 569 nA at tt, 568.5 nA of it from the buffer's own tap. With
+    the output gates clamped to the rails, each class-AB control device had
+    its reference stack's two diode drops across its gate and source, so
+    current ran from VDD through the gate_p clamp, both control devices and
+    the gate_n clamp to VSS. The control gates ab_p and ab_n are now
+    clamped too, and the buffer draws 0.38 nA with EN low (``signoff sim
+    signoff/smoothread.toml power_down --corner tt``, extracted array).
+
+30. **Floating nodes in the start-up stack.** With the EN switch at the top
+    of the pull-up stack of note 28's sixth attempt, the seven inner nodes
+    had no DC path in power-down. After 1 ms one of them stood at -3.76 V in the transient,
+    and 0.3 us after EN rose ngspice stopped with "timestep too small" at
+    the centre column, while power-downs of 20 us and 100 us woke cleanly
+    (power_down deck at tt, run by hand with the nodes saved). The switch
+    was moved to the foot of the stack, whose nodes then rest at VDD, and
+    the 1 ms case woke in 7.9 us at tt. The leak of the start-up that was
+    kept is one device, with no inner node.
+
+31. **Bench pixel continued below ground, then put back.** To give a column
+    left at ground by a stopped stage some conductance, the bench pixel's
+    compliance was continued linearly below 0 V. The start-up bench's 1 us
+    ramp at ff then stopped with "timestep too small" at 82 ns, at the
+    centre column (``signoff sim signoff/smoothread.toml startup --corner
+    ff``, and the same case by hand with each pixel model compiled). The
+    original model passes that case and, with note 30 mended, the 1 ms
+    power-down too, so it is kept unchanged.

@@ -6,7 +6,7 @@ readout channel. Nine pixel columns sink 50 to 350 nA each, and the channel
 forms the smooth spatial filter in current, d = (n1 + ... + n8)/8 - c, and
 drives the chip's ADC with OUT = VREF + 8 Rf d (4.0 mV/nA, 1.5 V +/- 1.2 V
 into 2 pF). A 5-bit DAC set by static pins trims the input-referred offset in
-production.
+production, and an EN pin puts the channel in power-down.
 
 The smoothread readout channel datasheet, in doc/, gives the pins, conditions,
 characteristics, curves, trim procedure and model.
@@ -28,7 +28,16 @@ wire loads.
                                                        |
  TRIM4..0 -[sr_dac: VREF/R_D reference, 5 bits]--------+
  sr_bias: beta multiplier with start-up --> bias currents to every block
+ EN -------> power-down switches in sr_bias, sr_input, sr_dac and sr_buffer
 ```
+
+With EN low every block that could keep running by itself is switched off:
+the bias core's gates go to the rails and its start-up is opened, the DAC's
+reference follower is cut, each input stage's regulating node goes to VSS,
+and the buffer's output stage is turned off while an NMOS switch holds OUT
+at VSS. The pixel pins are released and the columns fall to VSS. The
+start-up senses the core, so EN rising, a supply ramp or a supply dip all
+restart it.
 
 The following table lists the ports of `smoothread` (cells/smoothread.spice).
 
@@ -38,7 +47,8 @@ The following table lists the ports of `smoothread` (cells/smoothread.spice).
 | VREF | analog input | 1.5 V, gates only |
 | PIXC, PIXN1 to PIXN8 | current inputs | 50 to 350 nA sunk by the pixel, held at 0.6 to 0.8 V |
 | TRIM4 to TRIM0 | static logic inputs | 0 or VDD, offset binary, code 16 = +0.5 nA |
-| OUT | analog output | 0.3 to 2.7 V at typical into 2 pF |
+| EN | static logic input | 0 or VDD; low puts the channel in power-down |
+| OUT | analog output | 0.3 to 2.7 V at typical into 2 pF; held at VSS in power-down |
 
 ## 2 Results
 
@@ -167,15 +177,15 @@ are missing, and matplotlib from PyPI for the test of the plotting script.
 | Command | What it does |
 |---|---|
 | `make gds` | draws the centre array with the kit's PCells into build/gds/sr_mirror.gds (KLayout, layout/sr_mirror.py) |
-| `make guess` | solves the running channel, and the centre array's fixture, at every process, passives, supply and temperature that a bench meets, and writes the full-node guesses benches/guess*.inc (benches/guess.tcl); the files are committed and made again after any change of a cell |
+| `make guess` | solves the running channel, and the centre array's fixture, at every process, passives, supply and temperature that a bench meets, each from the committed guess where it has that condition, and writes the full-node guesses benches/guess*.inc (benches/guess.tcl); the files are committed and made again after any change of a cell |
 | `make png` | renders doc/img/sr_mirror_layout.png from that GDS (layout/render.py); the committed picture is made this way |
-| `make typical` | every bench once at tt through `signoff sim`, the table of figures, then the trim and its hold for mismatch seed 1 at tt |
+| `make typical` | every bench once at tt through `signoff sim`, the power-down figures among them, the table of figures, then the trim and its hold for mismatch seed 1 at tt |
 | `make test` | tcltest, then `signoff run` whole on each configuration in signoff/, then signoff/pending |
 | `make crossings` | each block's shortest bench and the array's benches once at the five crossings, outside CI |
 | `make trim CORNER=ss SEED=3` | the three-point trim of one mismatch sample at 27 C and 3.3 V on the schematic channel; prints and writes build/trim/ss-seed3.code |
 | `make verify-trim CORNER=ss SEED=3` | holds that code at 3.0, 3.3 and 3.6 V and -20, 27 and 85 C, with the flat field; prints and writes build/trim/ss-seed3.verify |
 | `make linearity`, `make spectrum`, `make calibration` | the model's records, outside CI, into doc/records/ |
-| `make curves` | the transistor step and loop curves, outside CI, into doc/records/ |
+| `make curves` | the transistor step, loop and wake curves, outside CI, into doc/records/ |
 | `make plots` | the datasheet's curves from doc/records/ into doc/img/ (needs matplotlib), outside CI |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
@@ -186,11 +196,11 @@ which lists each figure not yet met and each part not yet built.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one leaf subcircuit a file, and the top level; cells/sr_mirror.spice is also the LVS reference of the drawn array |
+| cells/ | one leaf subcircuit a file, and the top level, whose core brings out the loop closures and each block's supply for the benches; cells/sr_mirror.spice is also the LVS reference of the drawn array |
 | layout/ | the array's KLayout script, the centroid bench and the script that renders the layout picture |
 | models/ | the bench pixel model, the channel model (Verilog-A, compiled into build/ by `make`), its block benches, channel probe, block noise runs, bench and records |
 | lib/ | channel deck assembly and the ngspice runner, shared by the trim and the model |
-| benches/ | ngspice decks, one a figure group, their shared includes, the full-node guesses with their generator, the crossing and record configurations and the curve converter |
+| benches/ | ngspice decks, one a figure group (the power_down bench among them), their shared includes, the full-node guesses with their generator, the crossing and record configurations and the curve converter |
 | trim/ | the trim procedure |
 | tests/ | tcltest files, synthetic cases and the planted faults |
 | signoff/ | the three sign-off configurations (channel, drawn array, array bias), the locked limits and the pending list |
