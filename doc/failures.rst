@@ -429,3 +429,37 @@ Each note gives what failed, why, and what was changed.
     ff``, and the same case by hand with each pixel model compiled). The
     original model passes that case and, with note 30 mended, the 1 ms
     power-down too, so it is kept unchanged.
+
+32. **Guess solved again after the cells changed.** The EN switches and
+    the new start-up added nodes, so ``make guess`` was run again. Solved
+    from zero, as before, the first conditions took about 3000 iterations
+    of gmin stepping each and many fell to the supply ramp, whose DC sweep
+    with the weak start-up ran for minutes a condition. Each condition now
+    starts from the block of the committed file at the same condition
+    (seed). With the cells of note 28's sixth attempt, 40 of the 45
+    channel points solved from it (7 with gmin stepping). The other five
+    (ff with bcs passives at 3.3 V, -20 and 27 C, ss with bcs passives at
+    3.0 and 3.3 V, 85 C, ff with wcs passives at 3.6 V, -20 C) failed from
+    the seed, from zero and from a neighbour's point 0.3 V away, and solved
+    in 41 to 71 iterations once the neighbour's point was swept in supply
+    to theirs (15 min 26 s on four jobs). With the kept start-up every
+    point of the four fixtures solved from its seed with no homotopy
+    (1 min 46 s).
+
+33. **Transient fallback at the loop benches' far levels.** With the
+    start-up of note 28, the TIA and buffer loop benches at ss reach the
+    operating points at OUT = 0.17, 0.6 and 2.83 V only through ngspice's
+    transient fallback (six of their ten analyses each), where a copy
+    with the old 1.5 uA pull-up reached them by gmin stepping. A kick of
+    0.3u/5u or 0.3u/20u and a 0.3u/20u leak changed nothing, and an op
+    started from nodesets taken at the level itself (a DC sweep out from
+    d = 0, written by wrnodev) still fell back (``signoff sim
+    signoff/smoothread.toml tia_loop`` and ``buffer_loop --corner ss`` on
+    each copy, extracted array). The fallback's points give the margins of
+    the gmin route within 0.03 deg (78.91 against 78.94 deg for the TIA,
+    73.74 deg for the buffer on both), so the rows are judged on running
+    channels, but the sign-off run now carries notes of the fallback and
+    the cause is not found. At ff the same benches take gmin
+    stepping at four analyses and no fallback. The level sweep of the
+    loop benches (benches/level.inc) now steps out from d = 0, because a
+    sweep that starts at d = -225 nA found no operating point at ss.

@@ -17,9 +17,9 @@ namespace eval probe {
     # mirror's ports and the DAC's output: the line of the top level and
     # what replaces it
     variable meters {
-        {^(xmir\s+vdd\s+vss\s+)cin(\s+)sum(\s+ibmir\s+sr_mirror)\s*$}
+        {^(xmir\s+\S+\s+vss\s+)cin(\s+)sum(\s+ibmir\s+sr_mirror)\s*$}
         "\\1mirror_in\\2mirror_out\\3\nvmirrorin   mirror_in   cin  0\nvmirrorout  mirror_out  sum  0"
-        {^(xdac\s+vdd\s+vss\s+vref\s+)sum(\s.*sr_dac)\s*$}
+        {^(xdac\s+\S+\s+vss\s+vref\s+)sum(\s.*sr_dac)\s*$}
         "\\1dac_out\\2\nvdacout  dac_out  sum  0"
     }
 }
