@@ -721,9 +721,8 @@ once the core runs it draws only the leak that pulls its sense node low,
 The following table gives the VDD current with EN low, averaged over the
 last 10 us of a 1 ms power-down with the pixels sinking 50 nA at the centre
 and 350 nA at the neighbours. Each block's share is read from its own
-supply tap (the core's VDD ports). The figures come from ``signoff sim
-signoff/smoothread.toml power_down --corner tt``, and the same at ss and ff,
-on the extracted array at commit c9c99f7.
+supply tap (the core's VDD ports). The figures come from the power_down
+bench of the sign-off run of Section 4, extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -735,9 +734,9 @@ on the extracted array at commit c9c99f7.
      - ff (nA)
      - Limit (nA)
    * - sr_bias
-     - 0.0014
+     - 0.0017
      - 0.0001
-     - 0.140
+     - 0.162
      -
    * - sr_input, nine stages
      - 0.152
@@ -757,17 +756,17 @@ on the extracted array at commit c9c99f7.
    * - sr_tia
      - 0.336
      - 0.263
-     - 0.823
+     - 0.824
      -
    * - sr_buffer
      - 0.376
-     - 0.238
+     - 0.239
      - 5.745
      -
    * - Total
      - 1.087
-     - 0.794
-     - 8.324
+     - 0.795
+     - 8.346
      - 50
 
 OUT stood at most 4.0 uV above VSS with EN low (ff), against 10 mV. The
@@ -792,38 +791,39 @@ the same corners, which holds them to 50 us.
      - ff (us)
      - Limit (us)
    * - 20 ns
-     - 7.93
-     - 8.63
-     - 1.86
+     - 13.84
+     - 12.86
+     - 15.55
      -
    * - 100 ns
-     - 7.92
-     - 8.58
-     - 3.80
+     - 13.78
+     - 12.82
+     - 15.24
      -
    * - 500 ns
-     - 8.32
-     - 8.51
-     - 5.54
+     - 13.67
+     - 12.68
+     - 15.16
      -
    * - 2 us
-     - 9.06
-     - 8.48
-     - 9.01
+     - 13.39
+     - 12.50
+     - 14.89
      - 50
    * - 1 ms
-     - 7.93
-     - 5.98
-     - 9.03
+     - 10.57
+     - 9.17
+     - 12.86
      - 50
 
 Every power-down from 20 ns up restarts the channel; 20 ns is the shortest
-length run. At ff the shorter power-downs return sooner. The EN edges draw
-a brief peak of VDD current, visible in the curve below. At ff it reaches
+length run. The EN edges draw a brief peak of VDD current, visible in the
+curve below. At ff it reaches
 0.75 mA when EN falls, 0.50 mA of it through the EN inverters of the nine
 input stages and 0.24 mA in the buffer, whose output stage meets the OUT
 switch, and 0.30 mA when EN rises (the power_down deck at ff with the 2 us
-power-down, each tap's peak measured by hand).
+power-down, each tap's peak measured by hand on the start-up of the sixth
+attempt in the design failures, note 28).
 
 .. figure:: img/wake.png
 

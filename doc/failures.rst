@@ -463,3 +463,16 @@ Each note gives what failed, why, and what was changed.
     stepping at four analyses and no fallback. The level sweep of the
     loop benches (benches/level.inc) now steps out from d = 0, because a
     sweep that starts at d = -225 nA found no operating point at ss.
+
+34. **Model bench's step with no operating point at ss.** The model
+    bench's transistor copy of the window step began its transient at
+    d = -300 nA, 300 nA from the guess, and with the start-up of note 28
+    its operating point at ss failed by every homotopy and the transient
+    fallback ("timestep too small" at an Rf segment node), so model
+    agreement, settling and noise gave no value at ss (``.ci/run`` in a
+    fresh clone at commit da14d6f). The run now starts at d = 0, where the
+    guess was taken, and ramps to -300 nA over 2 us before the step at
+    30 us, for the model and the transistors alike. At ss the bench then
+    gave 10.824 us against the model's 10.703 us (``signoff sim
+    signoff/smoothread.toml model --corner ss``, nominal devices,
+    extracted array).

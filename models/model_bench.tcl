@@ -124,14 +124,17 @@ proc model::untrimmed {transfer codes {first 0}} {
 # settling on the window step
 # ----------------------------------------------------------------------
 # d steps from -300 to +300 nA, the centre falling from 350 to 50 nA,
-# with the bench's 200 ns pixel edges, 1 us into a 41 us transient.
+# with the bench's 200 ns pixel edges, and is judged over 40 us. The run
+# starts at d = 0, where the guess was taken, and ramps to -300 nA over
+# 2 us first, because an operating point solved at -300 nA from the guess
+# failed at ss.
 proc model::settling {dir header netlist name} {
     variable root
     set file [file join $dir $name.txt]
-    set lines [list "alter @vhalf\[pwl\] = \[ 0 -0.3 1u -0.3 1.2u 0.3 \]" \
-        "tran 20n 41u 0 50n" \
-        "meas tran out_end find v(out) at=41u" \
-        "set settle_node = out" "let settle_start = 1.2u" "let settle_target = out_end" \
+    set lines [list "alter @vhalf\[pwl\] = \[ 0 0 2u -0.3 30u -0.3 30.2u 0.3 \]" \
+        "tran 20n 70.2u 0 50n" \
+        "meas tran out_end find v(out) at=70.2u" \
+        "set settle_node = out" "let settle_start = 30.2u" "let settle_target = out_end" \
         ".include $root/benches/settle.inc" \
         "echo \"settle_us = \$&settle_us\" > $file"]
     spice::session $dir $name $header $netlist [list [list [join $lines \n] $name.txt 1]]
