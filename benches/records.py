@@ -143,6 +143,16 @@ def write(path, lines, rows):
     print("records: wrote %s (%d rows)" % (path, len(rows)))
 
 
+def corner_run(root, bench, corner, notes, views):
+    """Folder and deck title of one corner's run; its command, conditions and view noted."""
+    folder = run_folder(root, bench, corner)
+    conditions, view, figures, title = describe(folder, bench)
+    views.append(view)
+    notes.append("%s: %s" % (corner, command(root, bench, corner)))
+    notes.append("%s: run at %s, %s" % (corner, conditions, figures))
+    return folder, title
+
+
 def one_view(views):
     if len(set(views)) != 1:
         raise RecordError("runs mix views: %s" % ", ".join(sorted(set(views))))
@@ -155,11 +165,7 @@ def one_view(views):
 def step_record(root, target):
     notes, rows, views = [], [], []
     for _, bench, corner in STEP_RUNS:
-        folder = run_folder(root, bench, corner)
-        conditions, view, figures, title = describe(folder, bench)
-        views.append(view)
-        notes.append("%s: %s" % (corner, command(root, bench, corner)))
-        notes.append("%s: run at %s, %s" % (corner, conditions, figures))
+        folder, title = corner_run(root, bench, corner, notes, views)
         table = read_table(os.path.join(folder, "step.txt"), ["time", "step_time_us", "v(out)"])
         for _, time_us, out_v in table:
             if time_us >= STEP_FROM:
@@ -255,11 +261,7 @@ def wake_curve(path):
 def wake_record(root, target):
     notes, rows, views = [], [], []
     for _, bench, corner in WAKE_RUNS:
-        folder = run_folder(root, bench, corner)
-        conditions, view, figures, title = describe(folder, bench)
-        views.append(view)
-        notes.append("%s: %s" % (corner, command(root, bench, corner)))
-        notes.append("%s: run at %s, %s" % (corner, conditions, figures))
+        folder, title = corner_run(root, bench, corner, notes, views)
         wakes = wake_figures(os.path.join(folder, "run.log"))
         for down, _, _ in WAKE_DOWNS:
             if wakes[down] is None:
