@@ -114,8 +114,8 @@ The trim is taken at 27 C and 3.3 V of each corner's devices and held at
 ----------------------------
 
 All figures of the following table come from the whole sign-off run of
-``.ci/run`` at commit b3aeb2f in a fresh clone beside the shared folder
-(``signoff run`` on each configuration in signoff/, 307 s on 8 cores). Min and max are taken over the corners of Section 3 and, where a
+``.ci/run`` at commit cbcbb58 in a fresh clone beside the shared folder
+(``signoff run`` on each configuration in signoff/, 574 s on 8 cores). Min and max are taken over the corners of Section 3 and, where a
 row has samples, over the ten mismatch samples at each corner. Typ is tt
 with nominal devices, or the median of the tt samples or levels where a row
 has several. "Extracted array" is the channel with the drawn centre array
@@ -133,23 +133,23 @@ extracted and every other block from its schematic.
      - Unit
      - View, run
    * - Offset after trim, held over 3.0 to 3.6 V and -20 to 85 C
-     - 0.090
-     - 0.275
-     - 0.813
+     - 0.133
+     - 0.311
+     - 0.903
      - 2
      - nA
      - extracted array, trim bench
    * - Flat-field error after trim, 50 to 350 nA
-     - 0.153
-     - 0.535
-     - 0.916
+     - 0.292
+     - 0.645
+     - 0.879
      - 6
      - nA
      - extracted array, trim bench
    * - Untrimmed offset, one sigma of ten signed samples
-     - 0.660
-     - 0.694
-     - 0.735
+     - 0.775
+     - 0.808
+     - 0.848
      - none
      - nA
      - extracted array, trim bench
@@ -168,17 +168,17 @@ extracted and every other block from its schematic.
      - % of 2.4 V
      - extracted array, transfer bench
    * - The same, ten mismatch samples at ss (project's own row)
-     - 0.0079
+     - 0.0049
      -
-     - 0.0405
+     - 0.0445
      - 0.3
      - % of 2.4 V
      - extracted array, transfer bench
    * - Settling to 0.2 %, worse of the full-scale window step and the dark
        flat-field step (all nine from 350 to 50 nA)
-     - 11.04
+     - 11.07
      - 11.90
-     - 13.08
+     - 13.05
      - 20
      - us
      - extracted array, window bench
@@ -211,9 +211,9 @@ extracted and every other block from its schematic.
      - deg
      - extracted array, tia_loop bench
    * - Phase margin, input stage at 50 and 350 nA
-     - 63.5
-     - 70.8
-     - 79.0
+     - 63.0
+     - 70.3
+     - 78.6
      - at least 55
      - deg
      - extracted array, input_loop bench
@@ -224,16 +224,17 @@ extracted and every other block from its schematic.
      - at least 55
      - deg
      - extracted array, dac_loop bench
-   * - Start-up after VDD crosses 90 %, 1 us and 100 us ramps
-     - 4.45
-     - 8.15
-     - 10.78
+   * - Start-up after VDD crosses 90 %, ramps of 1 us and 100 us, EN
+       10 us after a ramp, and a dip to 0.6 V
+     - 26.55
+     - 27.86
+     - 28.95
      - 100
      - us
      - extracted array, startup bench
    * - Supply current at equal 200 nA inputs, tt only
      -
-     - 89.0
+     - 88.0
      -
      - 200
      - uA
@@ -246,44 +247,44 @@ extracted and every other block from its schematic.
      - nA
      - extracted array, noise bench
    * - Model against transistors, transfer gain
-     - 0.00003
-     - 0.00007
-     - 0.00011
+     - 0.00002
+     - 0.00008
+     - 0.00012
      - 3
      - %
      - model and extracted array, model bench
    * - Model against transistors, untrimmed offset
-     - 0.0000
-     - 0.0029
-     - 0.0074
+     - 0.0001
+     - 0.0024
+     - 0.0071
      - 0.1
      - nA
      - model and extracted array, model bench
    * - Model against transistors, settling time
-     - 1.27
-     - 1.57
-     - 1.77
+     - 1.12
+     - 1.56
+     - 1.56
      - 10
      - %
      - model and extracted array, model bench
    * - Model against transistors, noise
-     - 0.25
-     - 0.25
-     - 1.37
+     - 0.44
+     - 0.44
+     - 1.38
      - 10
      - %
      - model and extracted array, model bench
    * - Newton iterations of one trim sample, nominal devices
-     - 1300
-     - 1301
-     - 1312
+     - 1384
+     - 1385
+     - 1396
      - 22608
      -
      - extracted array, trim bench
    * - Flat-field error of the array alone, less its error at 200 nA
-     - 0.046
-     - 0.423
-     - 0.879
+     - 0.061
+     - 0.263
+     - 1.236
      - 6, and 1.5 of budget
      - nA
      - extracted array, array bench
@@ -301,18 +302,40 @@ extracted and every other block from its schematic.
      - at least 0
      - mV
      - schematic, array_bias bench, with the passive crossings
-   * - Start-up pull-up current once the core runs
-     - 629.6
-     - 994.5
-     - 1542.5
-     - 100, missed
+   * - Start-up current once the core runs
+     - 25.5
+     - 40.2
+     - 62.0
+     - 100
      - nA
      - schematic, array_bias bench, with the passive crossings
+   * - VDD current with EN low, end of a 1 ms power-down
+     - 0.795
+     - 1.087
+     - 8.346
+     - 50
+     - nA
+     - extracted array, power_down bench
+   * - Wake time after 2 us and 1 ms of power-down
+     - 12.50
+     - 13.39
+     - 14.89
+     - 50
+     - us
+     - extracted array, power_down bench
+   * - OUT above VSS with EN low, into 2 pF
+     - 0.0000
+     - 0.0001
+     - 0.0040
+     - 10
+     - mV
+     - extracted array, power_down bench
 
-In the same run the trim chose codes 15 to 17, and the signed untrimmed
-offsets of the thirty samples ran from -1.26 to +0.72 nA. A trim sample took
-1321 to 7940 Newton iterations, and no operating point of the run came
-through ngspice's transient fallback. The offset
+In the same run the trim chose codes 14 to 17, and the signed untrimmed
+offsets of the thirty samples ran from -1.33 to +1.26 nA. A trim sample took
+1402 to 7970 Newton iterations. The TIA and buffer loop benches at ss
+reached their operating points at OUT = 0.17, 0.6 and 2.83 V only through
+ngspice's transient fallback, and no other operating point did. The offset
 after trim is the worst of nine hold points with the gain fitted at each
 point, and the flat field is the worst of seven levels from 50 to 350 nA at
 the corner's own supply and temperature, each after trim.
@@ -653,32 +676,35 @@ bench on the extracted array, every other block from its schematic).
      - 4.77, 7.76
    * - Settling, transistors and model (us)
      - 11.70, 11.52
-     - 10.84, 10.70
-     - 12.88, 12.65
+     - 10.82, 10.70
+     - 12.85, 12.65
    * - Noise from 100 Hz to 100 kHz, transistors and model (nA)
-     - 0.0441, 0.0442
-     - 0.0420, 0.0417
+     - 0.0441, 0.0443
+     - 0.0420, 0.0418
      - 0.0463, 0.0470
 
-Every factor but Rf's lies within 0.01 % of one, so at these corners the
-gain is Rf's, and the block benches predict the transistors' gain to
-0.0001 %. The settling errors were 1.57, 1.27 and 1.77 % and the noise
-errors 0.25, 0.71 and 1.37 % at tt, ss and ff, the same figures as the
-model rows of the sign-off run in Section 4. Over the thirty mismatch
-samples of that run the model's fitted offset differed from the
-transistors' by at most 0.0074 nA (tt, sample 4). On a copy of the project
+The factors of the table were taken on the cells before the power-down
+mode; its last two rows come from the model bench of the sign-off run of
+Section 4, whose step starts at d = 0 and ramps to -300 nA before the step
+(design failures, note 34). Every factor but Rf's lies within 0.01 % of
+one, so at these corners the gain is Rf's, and the block benches predict
+the transistors' gain to 0.0001 %. In the sign-off run the settling errors
+were 1.56, 1.12 and 1.52 % and the noise errors 0.44, 0.64 and 1.38 % at
+tt, ss and ff. Over its thirty mismatch samples the model's fitted offset
+differed from the transistors' by at most 0.0071 nA (ss, sample 4). On a copy of the project
 with Rf drawn with 24 segments (tests/faults/rf_segments.patch), the
 transimpedance bench gave 655.0 kOhm at ss and the model's gain rose with
 it to 5.239711 mV/nA against the transistors' 5.239704 mV/nA (the same
 command at ss on that copy). A nominal run of the model bench took 39 to
 75 s of one core and a mismatch sample 8 to 9 s.
 
-The settling times here are taken from the end of the 200 ns edges over a
-41 us transient, so they differ from the window bench's, which counts from
+The settling times here are taken from the end of the 200 ns edges over
+40 us, so they differ from the window bench's, which counts from
 the edges' start at the end of a 60 us window. The model's transfer over
 the whole range, its noise spectrum and its trim are recorded by ``make
 linearity``, ``make spectrum`` and ``make calibration``, each made with the
-parameters of Section 7.2 and the cells of the sign-off run. The largest
+parameters of Section 7.2 on the cells before the power-down mode, and not
+made again since. The largest
 difference of the model from a 601-point transistor sweep at ss, 85 C was
 0.0033 mV, and the model's nonlinearity at tt, ss and ff was 0.00020,
 0.00013 and 0.00107 % (doc/records/linearity.csv). From 100 Hz to 100 kHz
@@ -869,8 +895,8 @@ ramps of 1 us and 100 us with EN following VDD, a 100 us ramp with EN
 rising 10 us after it, and a dip of VDD to 0.6 V for 2 us with EN high,
 each judged from VDD crossing 90 % on its way up. The planted fault
 dac_clamp_missing removes the DAC's two power-down clamps and must fail
-pd_current; it drew 2.9 to 3.5 uA with EN low (``signoff run
-signoff/smoothread.toml --only faults`` at commit c9c99f7).
+pd_current; it drew 2.93 to 3.54 uA with EN low in the sign-off run of
+Section 4.
 
 The kit's transistor and rppd models take unlimited Newton steps, so an
 operating point of the channel solved from zero needs gmin stepping and

@@ -52,10 +52,10 @@ The following table lists the ports of `smoothread` (cells/smoothread.spice).
 
 ## 2 Results
 
-All figures below come from one run of `.ci/run` at commit b3aeb2f (tcltest,
-203 passed, then `signoff run` on signoff/array_bias.toml,
+All figures below come from one run of `.ci/run` at commit cbcbb58 (tcltest,
+222 passed, then `signoff run` on signoff/array_bias.toml,
 signoff/smoothread.toml and signoff/sr_mirror.toml) in a fresh clone beside
-the shared folder on 8 cores, which took 307 s. The View column says what
+the shared folder on 8 cores, which took 574 s. The View column says what
 was simulated. "Extracted array" means the channel, or the array alone, with
 sr_mirror extracted from its drawn layout (capacitance only, 151.0 fF of
 wiring, by the sign-off command's pex check) and every other block from its
@@ -65,37 +65,42 @@ and cmim wcs) and ff (3.6 V, 85 C, bcs) unless the row names fewer, and rows
 with samples use ten fixed-seed mismatch samples at each corner. The sign-off
 command's own lines call the channel's figures "schematic"; its note in the
 same run lists the blocks that it simulated from schematics, and sr_mirror is
-not among them.
+not among them. The power-down switches add instances to the blocks, and
+ngspice draws mismatch in instance order, so the samples are other draws
+than those of earlier runs.
 
 | Row | Limit | Worst | View | Where |
 |---|---|---|---|---|
-| offset_trimmed, input-referred offset after trim, held over 3.0 to 3.6 V and -20 to 85 C | at most 2 nA | 0.813 nA | extracted array | ff, sample 10 |
-| flat_field, nine equal inputs from 50 to 350 nA after trim | at most 6 nA | 0.916 nA | extracted array | tt, sample 10 |
+| offset_trimmed, input-referred offset after trim, held over 3.0 to 3.6 V and -20 to 85 C | at most 2 nA | 0.903 nA | extracted array | ff, sample 1 |
+| flat_field, nine equal inputs from 50 to 350 nA after trim | at most 6 nA | 0.879 nA | extracted array | ss, sample 10 |
 | gain, untrimmed | 3.2 to 4.8 mV/nA | 3.639 to 4.366 mV/nA | extracted array | ff and ss |
 | nonlinearity over -300 to +300 nA, share of 2.4 V | at most 0.3 % | 0.0003 % | extracted array | ss, 85 C |
-| nonlinearity_mismatch, the same on ten mismatch samples at ss, -20 and 85 C (project's own) | at most 0.3 % | 0.041 % | extracted array | ss, -20 C, sample 10 |
-| settling, the worse of the full-scale window step (centre to 50 nA) and the dark flat-field step (all nine from 350 to 50 nA) | at most 20 us | 13.08 us | extracted array | ff |
+| nonlinearity_mismatch, the same on ten mismatch samples at ss, -20 and 85 C (project's own) | at most 0.3 % | 0.044 % | extracted array | ss, -20 C, sample 1 |
+| settling, the worse of the full-scale window step (centre to 50 nA) and the dark flat-field step (all nine from 350 to 50 nA) | at most 20 us | 13.05 us | extracted array | ff |
 | buffer_phase_margin at OUT = 0.17 to 2.83 V | at least 55 deg | 65.3 deg | extracted array | ff |
 | tia_phase_margin at OUT = 0.17 to 2.83 V | at least 55 deg | 74.5 deg | extracted array | ff |
-| input_stage_phase_margin at 50 and 350 nA | at least 55 deg | 63.5 deg | extracted array | ss |
+| input_stage_phase_margin at 50 and 350 nA | at least 55 deg | 63.0 deg | extracted array | ss |
 | dac_reference_phase_margin | at least 55 deg | 72.1 deg | extracted array | ff |
-| startup, 1 us and 100 us ramps | at most 100 us | 10.8 us | extracted array | ss |
-| supply_current | at most 200 uA | 89.0 uA | extracted array | tt |
+| startup, 1 us and 100 us ramps, a late EN and a supply dip | at most 100 us | 28.95 us | extracted array | ff, EN 10 us after a 100 us ramp |
+| supply_current | at most 200 uA | 88.0 uA | extracted array | tt |
 | function_typical, scan error against the ideal filter | at most 6 nA | 0.484 nA | extracted array | tt |
 | function_corners, scan error after a two-point calibration | at most 6 nA | 0.073 nA | extracted array | ff |
 | model_agreement, the model's predicted gain against the transistors' | at most 3 % | 0.0001 % | model and extracted array | ss |
-| model_offset, the model's fitted untrimmed offset against the transistors' of the same sample (project's own) | at most 0.1 nA | 0.0074 nA | model and extracted array | tt, sample 4 |
-| model_settling, the model's predicted settling time on the window step (project's own) | at most 10 % | 1.77 % | model and extracted array | ff |
-| model_noise, the model's predicted noise from 100 Hz to 100 kHz (project's own) | at most 10 % | 1.37 % | model and extracted array | ff |
-| trim_newton_iterations, one trim sample (project's own) | at most 22608 | 1312 | extracted array | ss |
+| model_offset, the model's fitted untrimmed offset against the transistors' of the same sample (project's own) | at most 0.1 nA | 0.0071 nA | model and extracted array | ss, sample 4 |
+| model_settling, the model's predicted settling time on the window step (project's own) | at most 10 % | 1.56 % | model and extracted array | tt |
+| model_noise, the model's predicted noise from 100 Hz to 100 kHz (project's own) | at most 10 % | 1.38 % | model and extracted array | ff |
+| trim_newton_iterations, one trim sample (project's own) | at most 22608 | 1396 | extracted array | ss |
+| pd_current, VDD current with EN low, end of a 1 ms power-down (project's own) | at most 50 nA | 8.35 nA | extracted array | ff |
+| wake_time, EN rising until OUT and the supply current are back, after 2 us and 1 ms (project's own) | at most 50 us | 14.89 us | extracted array | ff, 2 us |
+| out_pd, OUT above VSS with EN low (project's own) | at most 10 mV | 0.004 mV | extracted array | ff |
 | noise, 100 Hz to 100 kHz (stretch, from .noise) | at most 0.2 nA | 0.046 nA | extracted array | ff |
-| offset_untrimmed_sigma, signed (reported) | none | 0.660 to 0.735 nA | extracted array | sigma of ten samples at each corner |
-| array_flat_field, the array alone at VREF, 50 to 350 nA, less its error at 200 nA | at most 6 nA | 0.879 nA | extracted array | ss, sample 6 |
-| array_flat_field_budget, the array's share (project's own) | at most 1.5 nA | 0.879 nA | extracted array | ss, sample 6 |
+| offset_untrimmed_sigma, signed (reported) | none | 0.775 to 0.848 nA | extracted array | sigma of ten samples at each corner |
+| array_flat_field, the array alone at VREF, 50 to 350 nA, less its error at 200 nA | at most 6 nA | 1.236 nA | extracted array | ss, sample 5 |
+| array_flat_field_budget, the array's share (project's own) | at most 1.5 nA | 1.236 nA | extracted array | ss, sample 5 |
 | array_centroid, output units' gate-area centroid from the diode unit's (project's own) | at most 0.1 um | 0 um | drawn GDS | x and y |
 | cascode_margin, Vsd less Vdsat of the nine cascodes, 50 to 350 nA (project's own) | at least 50 mV | 69.2 mV | schematic | ff, 85 C, 3.6 V |
 | unit_margin, the same for the units' drain-end segments (stretch, project's own) | at least 0 mV | 10.4 mV | schematic | ff devices, wcs passives, 85 C, 3.0 V |
-| startup_current, start-up pull-up once the core runs (project's own) | at most 100 nA | 1542.5 nA, missed, open | schematic | ff, -20 C, 3.6 V |
+| startup_current, start-up draw once the core runs (project's own) | at most 100 nA | 62.0 nA | schematic | ff, -20 C, 3.6 V |
 
 The drawn array (build/gds/sr_mirror.gds, from layout/sr_mirror.py) has zero
 DRC errors in the kit's KLayout deck, matches its schematic in LVS (66
@@ -103,52 +108,44 @@ devices, 5 ports), covers 3862.0 um2 and carries 151.0 fF of extracted
 wiring, all from the same run. doc/img/sr_mirror_layout.png is rendered from
 that GDS by layout/render.py (`make png`).
 
-In the same run the trim bench chose codes 15 to 17, with residuals of at
-most 0.69 nA at the trim point, an LSB of 0.89 to 1.13 nA (rppd wcs to bcs),
-and steps between adjacent codes of 0.91 to 1.07 LSB. The signed untrimmed
-offsets of the thirty samples ran from -1.26 to +0.72 nA, with means of
--0.28 to -0.32 nA at the three corners. The channel's and the array's
-configurations ended SIGNOFF PASS, and the array bias configuration ended
-SIGNOFF OPEN, with its start-up current in signoff/pending. A trim sample
-took 1321 to 7940 Newton iterations. Every deck, the trim and the model's
-probe start from a full-node guess of the running channel (benches/guess.tcl,
-`make guess`), and no operating point of the run came through ngspice's
-transient fallback. The planted faults were caught in that run: the input
-stage without its diode-stack load fails input_stage_phase_margin at 12.6
-degrees, Rf drawn with 24 segments fails gain at ss (5.240 mV/nA), and moves
+In the same run the trim bench chose codes 14 to 17, with residuals of at
+most 0.71 nA at the trim point, an LSB of 0.90 to 1.12 nA (rppd wcs to bcs),
+and steps between adjacent codes of 0.91 to 1.08 LSB. The signed untrimmed
+offsets of the thirty samples ran from -1.33 to +1.26 nA, with means of
+-0.25 to -0.34 nA at the three corners. All three configurations ended
+SIGNOFF PASS, and signoff/pending is empty. A trim sample took 1402 to 7970
+Newton iterations. Every deck, the trim and the model's probe start from a
+full-node guess of the running channel (benches/guess.tcl, `make guess`).
+The TIA and buffer loop benches at ss reached their operating points at
+OUT = 0.17, 0.6 and 2.83 V only through ngspice's transient fallback, which
+the run notes; their margins there agree with the gmin route of a copy with
+the old start-up within 0.03 degrees, and the cause is open (design
+failures, note 33). No other operating point of the run came through the
+fallback. The planted faults were caught in that run: the input stage
+without its diode-stack load fails input_stage_phase_margin at 12.6
+degrees, Rf drawn with 24 segments fails gain at ss (5.239 mV/nA), and moves
 the model's gain with it through the transimpedance bench (checked by hand
-on a patched copy, the datasheet's Section 7.3), and the diode
-unit swapped with a corner unit in the layout script fails array_centroid at
-10.33 um.
+on a patched copy in an earlier run, the datasheet's Section 7.3), the DAC
+without its power-down clamps fails pd_current at 2.93 to 3.54 uA, and the
+diode unit swapped with a corner unit in the layout script fails
+array_centroid at 10.33 um.
 
-On a mismatch draw that CI never takes (`signoff sim
-signoff/smoothread.toml trim --corner ss,ff --samples 10 --seed 7`, extracted
-array) every one of the twenty samples got a code, with trimmed offsets of
-at most 0.602 nA and flat fields of at most 1.199 nA. The model's
-calibration record (`make calibration`, 200 samples a corner) solved every
-sample and met both limits on each.
-
-The crossings that the corners leave out were run once, outside CI, with
-`make crossings` on the final cells: the shortest bench of each block
-(transfer, input_loop, tia_loop, buffer_loop, dac_loop, startup) on the
-channel with the extracted array, the window bench at ss and 85 C, and the
-array bench on the extracted array alone, with nominal devices, then the
-array bias bench (schematic). The crossings are ss at 85 C, ff at -20 C and
-3.0 V, ff at 85 C and 3.0 V, ss devices with bcs passives (3.0 V, -20 C)
-and ff devices with wcs passives (3.6 V, 85 C). Every locked row met its
-limit at each of them. The gain ran from 3.575 mV/nA (ff at -20 C and
-3.0 V, bcs passives) to 4.446 mV/nA (wcs), the nonlinearity was at most
-0.0010 %, the least phase margins were 63.5 degrees (input stage, ff
-devices with wcs passives), 64.8 degrees (buffer, ff at 85 C and 3.0 V),
-73.5 degrees (TIA, ff at -20 C and 3.0 V) and 72.3 degrees (DAC reference,
-ff at 85 C and 3.0 V), start-up took at most 11.0 us, and the array alone
-had at most 0.016 nA of flat field (ff devices with wcs passives). At ss
-and 85 C the window bench settled in 13.67 us after the full-scale step
-and 13.60 us after the dark step, with a calibrated scan error of 0.057
-nA; its uncalibrated scan error of 24.4 nA there is held only at tt, where
-its row stands. No operating point of these runs came through ngspice's
-transient fallback. The array bias rows are those of the table above,
-whose corners include both passive crossings.
+The following figures come from earlier runs on the cells before the
+power-down mode and are not made again here. On a mismatch draw that CI
+never takes (`signoff sim signoff/smoothread.toml trim --corner ss,ff
+--samples 10 --seed 7`, extracted array) every one of the
+twenty samples got a code, with trimmed offsets of at most 0.602 nA and
+flat fields of at most 1.199 nA. The model's calibration, linearity and
+spectrum records (`make calibration`, `make linearity`, `make spectrum`) in
+doc/records/ were made on those cells too. The step, loop and wake records
+(`make curves`) were made again on the cells with EN, at commit a0c6c82
+with only documents changed since. `make crossings` was last run
+on the cells of commit b3aeb2f, where every locked row met its limit at the
+five crossings (ss at 85 C, ff at -20 C and 3.0 V, ff at 85 C and 3.0 V, ss
+devices with bcs passives and ff devices with wcs passives). It has not been
+run on the cells with EN and the new start-up; the array bias rows above,
+whose corners include both passive crossings, and the start-up current
+among them, are the only crossing figures of these cells.
 
 ## 3 Datasheet and model
 
