@@ -116,15 +116,13 @@ run that now covers it.
        (array_bias bench, schematic), and at ff, -20 C, 3.6 V took 1.54 uA
        of the pull-down's 2.3 uA (the review's runs, schematic).
      - minor
-     - Not mended. Four weaker start-ups were tried (note 10 of the design
-       failures); the best drew 80 nA at most (array_bias bench, schematic)
-       and met the startup row, but left operating points of the channel
-       unsolved or unsettled in the whole sign-off run (extracted array), so
-       the old pull-up is kept.
+     - Four weaker start-ups failed first (design failures, note 10). The
+       start-up of row 23, a strong kick gated off by a copy of the core
+       current, draws only its leak once the core runs (note 28).
      - startup_current row (at most 100 nA) of signoff/array_bias.toml at
-       every corner and crossing, which misses at 1542 nA in the whole
-       sign-off run (schematic) and stands in signoff/pending; the startup
-       and supply rows in the same run (extracted array).
+       every corner and crossing, met at 62.0 nA at most in the sign-off
+       run at cbcbb58 (schematic); the startup and supply rows in the same
+       run (extracted array).
    * - 10
      - The untrimmed offset sigma of ten samples was taken over the offsets'
        magnitudes, about 0.6 of the signed sigma for a zero-mean normal
