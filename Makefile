@@ -7,6 +7,7 @@ BENCHES := transfer window supply noise tia_loop buffer_loop input_loop dac_loop
 CROSSINGS := ss_hot ff_cold_low ff_hot_low ss_bcs ff_wcs
 SHORTEST  := transfer input_loop tia_loop buffer_loop dac_loop startup power_down
 SLOW_HOT  := ss_hot
+DRAWN   := sr_mirror sr_dac sr_tia sr_buffer
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CORNER  ?= tt
 SEED    ?= 1
@@ -19,12 +20,12 @@ build/%.osdi: models/%.va
 	mkdir -p build
 	openvaf $< -o $@
 
-# the drawn centre array and its picture
+# every drawn block and its picture
 gds:
-	$(KLAYOUT) layout/sr_mirror.py
+	for block in $(DRAWN); do $(KLAYOUT) layout/$$block.py || exit 1; done
 
 png: gds
-	$(KLAYOUT) layout/render.py
+	for block in $(DRAWN); do $(KLAYOUT) layout/render.py -rd cell=$$block || exit 1; done
 
 # full-node guess of the running channel, and of the centre array's
 # fixture, at every process, passives, supply and temperature that a bench

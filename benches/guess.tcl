@@ -19,6 +19,34 @@ namespace eval guess {
 
     # nets of the macro's pins that the guess sets beside its own nodes
     variable pins {pixc pixn1 pixn2 pixn3 pixn4 pixn5 pixn6 pixn7 pixn8 out vref en}
+
+    # Output levels of the loop benches away from mid-scale, at the
+    # corners and crossings where they run; an operating point there from
+    # the mid-scale guess came only by the transient fallback.
+    variable levels      {0.17 0.6 2.4 2.83}
+    variable loop_conditions {
+        {tt typ 3.3 27}  {ss wcs 3.0 -20}  {ff bcs 3.6 85}  {ss wcs 3.0 85}
+        {ff bcs 3.0 -20}  {ff bcs 3.0 85}  {ss bcs 3.0 -20}  {ff wcs 3.6 85}
+    }
+
+    # At 3.0 V and -20 C with bcs passives, OUT = 2.83 V needs the transient
+    # fallback even from its own node voltages, so no guess can spare it
+    # there (two crossings, outside CI).
+    variable level_skips {{ss bcs 3.0 -20 2.83} {ff bcs 3.0 -20 2.83}}
+
+    # Benches of one block or a few, each guessed from its own netlist at
+    # the sign-off corners:
+    #   name, its netlist, OUT levels of its level parameter, the node
+    #   that must sit at each level (or at a fixed value), the file written
+    variable corners {{tt typ 3.3 27} {ss wcs 3.0 -20} {ff bcs 3.6 85}}
+    variable decks {
+        {tia_alone     benches/tia_alone.sp     {0.17 1.5 2.83}  {out}        guess_tia_alone.inc}
+        {buffer_alone  benches/buffer_alone.sp  {0.17 1.5 2.83}  {out}        guess_buffer_alone.inc}
+        {dac_step      benches/dac_step.sp      {}               {rd 1.5}     guess_dac_step.inc}
+        {block_noise   models/block_noise.inc   {}               {otaout 1.5} guess_block_noise.inc}
+        {blocks        models/blocks.inc        {}               {tia_out 1.5} guess_blocks.inc}
+        {buffer        models/buffer.inc        {}               {buffer_out 1.5} guess_buffer.inc}
+    }
 }
 
 # ----------------------------------------------------------------------
@@ -35,6 +63,9 @@ namespace eval guess {
 # is kept only if the channel runs (SUM at VREF and OUT near mid-scale) or
 # the array copies its input.
 proc guess::solve {dir cells fixture process res vdd temp {from ""} {seed ""}} {
+    if {[regexp {^(channel|deck):(.*)$} $fixture -> kind detail] && ($kind eq "deck" || $detail ne "")} {
+        return [guess::solve_at $dir $cells $kind $detail $process $res $vdd $temp $seed]
+    }
     file mkdir $dir
     set spice::top [file join $guess::root cells smoothread.spice]
     set entry [dict create process $process res $res cap typ hbt typ vdd $vdd temp $temp param_vref 1.5]
@@ -83,6 +114,104 @@ proc guess::solve {dir cells fixture process res vdd temp {from ""} {seed ""}} {
     puts $channel $result
     close $channel
     return $result
+}
+
+# A point of a level fixture (channel:LEVEL, the running channel with d
+# swept until OUT reaches LEVEL) or of a deck fixture (deck:NAME:LEVEL).
+# Either is solved from the mid-scale seed, by the transient fallback if
+# it must, and kept only once it solves again from its own node voltages
+# with neither gmin stepping nor the fallback.
+proc guess::solve_at {dir cells kind detail process res vdd temp seed} {
+    file mkdir $dir
+    set spice::top [file join $guess::root cells smoothread.spice]
+    set entry [dict create process $process res $res cap typ hbt typ vdd $vdd temp $temp param_vref 1.5]
+    lassign [spice::header $dir $entry 0] header
+    set raw [file join $dir point.txt]
+    file delete $raw [file join $dir result]
+
+    if {$kind eq "channel"} {
+        set level $detail
+        set end [expr {$level < 1.5 ? -0.4 : 0.4}]
+        set find [list [format "dc vhalf 0 %g %g" $end [expr {$end / 40.0}]] \
+            "meas dc level_at when v(out)=$level" "let level_vhalf = level_at" \
+            {echo level_vhalf = $&level_vhalf} {alter vhalf dc = $&level_vhalf} "op"]
+        set log [spice::ngspice $dir level [guess::deck channel $header $cells [join $find \n] \
+            [spice::nodesets [file dirname $seed] [file tail $seed]]]]
+        if {![regexp -line {^level_vhalf = (\S+)\s*$} $log -> vhalf] || ![spice::is_number $vhalf]} {
+            error "guess: OUT never reaches $level V at $process $res $vdd V $temp C; see $dir"
+        }
+        set setup "alter vhalf dc = $vhalf"
+        set make [list guess::deck channel $header $cells]
+    } else {
+        lassign [split $detail :] name level
+        set setup [expr {$level eq "" ? "" : "alterparam level = $level\nreset"}]
+        set make [list guess::deck_fixture $name $header $cells]
+        set log [spice::ngspice $dir cold [{*}$make "$setup\nop"]]
+    }
+    if {![file exists $raw]} { error "guess: no operating point for $kind $detail at $process $res $vdd V $temp C; see $dir" }
+    set homotopy [expr {[regexp {Transient op started} $log] ? "transient" :
+                        [regexp {gmin stepping completed} $log] ? "gmin" : "none"}]
+    file rename -force $raw [file join $dir start.txt]
+    set polish [spice::ngspice $dir polish [{*}$make "$setup\nop" [spice::nodesets $dir start.txt]]]
+    if {![file exists $raw] || [regexp {gmin stepping|Transient op started} $polish]} {
+        error "guess: the operating point for $kind $detail at $process $res $vdd V $temp C does not solve from itself; see $dir"
+    }
+    guess::at_level $kind $detail [spice::state $raw] "$kind $detail at $process $res $vdd V $temp C"
+    set count [regexp -all -inline -line {^Total iterations = (\d+)\s*$} $polish]
+    set result [list $kind $homotopy [expr {[llength $count] ? [lindex $count end] : "?"}]]
+    set channel [open [file join $dir result] w]
+    puts $channel $result
+    close $channel
+    return $result
+}
+
+# The node that a level fixture sets must lie at its level, within 30 mV.
+proc guess::at_level {kind detail state what} {
+    variable decks
+    if {$kind eq "channel"} {
+        set node out
+        set value $detail
+    } else {
+        lassign [split $detail :] name level
+        lassign [lindex [lsearch -inline -index 0 $decks $name] 3] node value
+        if {$value eq ""} { set value $level }
+    }
+    if {![dict exists $state $node]} { error "guess: the operating point of the $what has no node $node" }
+    if {abs([dict get $state $node] - $value) > 0.03} {
+        error "guess: $node of the $what is [dict get $state $node] V, not $value V"
+    }
+}
+
+# A deck fixture: the netlist of a bench deck, or a netlist include, on
+# the cells judged, with the deck's own guess left out.
+proc guess::deck_fixture {name header cells control {nodesets {}}} {
+    variable decks
+    variable root
+    set found [lsearch -inline -index 0 $decks $name]
+    if {$found eq ""} { error "guess: no deck fixture $name" }
+    set path [file join $root [lindex $found 1]]
+    set folder [file dirname $path]
+    set lines [list "* smoothread $name guess" ".include \"$header\"" ".include \"$cells\""]
+    if {[file extension $path] eq ".inc"} {
+        lappend lines [lsearch -inline -regexp [split [spice::read_file [file join $root benches channel.inc]] \n] {^\.model\s+pixmod\s}]
+        lappend lines ".include \"$path\""
+    } else {
+        foreach line [lrange [split [spice::read_file $path] \n] 1 end] {
+            if {[regexp -nocase {^\.control} $line]} { break }
+            if {[regexp -nocase {^\.include\s+(\S+)} $line -> file]} {
+                if {[string match *smoothread.spice $file]} {
+                    lappend lines [spice::top_text [file join $root cells smoothread.spice]]
+                    continue
+                }
+                if {[string match guess* [file tail $file]]} { continue }
+                set line ".include \"[file normalize [file join $folder $file]]\""
+            }
+            lappend lines $line
+        }
+    }
+    set dir [file dirname $header]
+    lappend lines {*}$nodesets ".control" $control [spice::save $dir point.txt] "rusage totiter" ".endc" ".end"
+    return [join $lines \n]
 }
 
 # The first analysis from a neighbour's point: an op where it lies at the
@@ -187,9 +316,15 @@ proc guess::run_children {work cells fixture entries} {
     variable running 0
     while {[llength $entries] || $running} {
         while {[llength $entries] && $running < $jobs} {
-            lassign [lindex $entries 0] condition from seed
+            lassign [lindex $entries 0] condition from seed each
             set entries [lrange $entries 1 end]
-            set command [list [info nameofexecutable] $script solve $cells [guess::folder $work $condition] $fixture {*}$condition $from $seed]
+            set folder [guess::folder $work $condition]
+            set what $fixture
+            if {$each ne ""} {
+                set folder [guess::folder [file join $work $each] $condition]
+                set what $each
+            }
+            set command [list [info nameofexecutable] $script solve $cells $folder $what {*}$condition $from $seed]
             set pipe [open "|$command 2>@1" r]
             fconfigure $pipe -blocking 0
             fileevent $pipe readable [list guess::collect $pipe $condition]
@@ -271,12 +406,7 @@ proc guess::write {work path variant conditions {keys {}}} {
         points on nominal devices for $what. A deck's control block sets guess_temp\
         to its temperature and resets before its first analysis, because a netlist\
         parameter cannot see the temperature."
-    set line "*"
-    foreach word $text {
-        if {[string length "$line $word"] > 72} { lappend lines $line; set line "*" }
-        append line " $word"
-    }
-    lappend lines $line ".param guess_temp = 27" ""
+    lappend lines {*}[guess::comment $text] ".param guess_temp = 27" ""
     set first 1
     foreach condition $conditions {
         lassign $condition process res vdd temp
@@ -304,6 +434,143 @@ proc guess::write {work path variant conditions {keys {}}} {
     lappend lines ".endif"
     set channel [open $path w]
     puts $channel [join $lines \n]
+    close $channel
+}
+
+# The loop benches' levels, their blocks put first in guess_core.inc, and
+# the deck fixtures, each in its own file.
+proc guess::levels_and_decks {work cells out} {
+    variable failed {}
+    set entries [guess::level_entries $work]
+    guess::run_children $work $cells "" $entries
+    if {[llength $failed]} { error "guess: [join [lmap entry $failed {join $entry {: }}] {; }]" }
+    guess::write_level_files $work $out
+    foreach entry $entries {
+        lassign $entry condition - - fixture
+        set result [spice::read_file [file join [guess::folder [file join $work $fixture] $condition] result]]
+        puts "$fixture [join $condition { }]: [string trim $result]"
+    }
+}
+
+# Every point, {condition from seed fixture}, one child each. A level
+# point starts from the mid-scale point of its condition.
+proc guess::level_entries {work} {
+    variable levels
+    variable loop_conditions
+    variable level_skips
+    variable decks
+    variable corners
+    set entries {}
+    foreach condition $loop_conditions {
+        set mid [file join [guess::folder [file join $work channel] $condition] point.txt]
+        foreach level $levels {
+            if {[list {*}$condition $level] in $level_skips} { continue }
+            lappend entries [list $condition "" $mid channel:$level]
+        }
+    }
+    foreach deck $decks {
+        lassign $deck name - deck_levels
+        foreach condition $corners {
+            foreach level [expr {[llength $deck_levels] ? $deck_levels : {""}}] {
+                lappend entries [list $condition "" "" [string trimright deck:$name:$level :]]
+            }
+        }
+    }
+    return $entries
+}
+
+proc guess::write_level_files {work out} {
+    variable levels
+    variable loop_conditions
+    variable level_skips
+    variable decks
+    variable corners
+    set keys [guess::kit_keys]
+    set blocks {}
+    foreach condition $loop_conditions {
+        foreach level $levels {
+            if {[list {*}$condition $level] in $level_skips} { continue }
+            lappend blocks [list $condition channel:$level $level]
+        }
+    }
+    guess::write_levels $work [file join $out guess_core.inc] $blocks $keys core guess_level
+    foreach deck $decks {
+        lassign $deck name path deck_levels - file
+        set blocks {}
+        foreach condition $corners {
+            foreach level [expr {[llength $deck_levels] ? $deck_levels : {""}}] {
+                lappend blocks [list $condition [string trimright deck:$name:$level :] $level]
+            }
+        }
+        guess::write_levels $work [file join $out $file] $blocks $keys deck level $path
+    }
+}
+
+# Comment lines of at most 72 characters.
+proc guess::comment {text} {
+    set lines {}
+    set line "*"
+    foreach word $text {
+        if {[string length "$line $word"] > 72} { lappend lines $line; set line "*" }
+        append line " $word"
+    }
+    lappend lines $line
+    return $lines
+}
+
+# Level blocks ahead of the mid-scale blocks of a core guess, or a deck
+# fixture's whole file. Each block's condition adds its level parameter.
+proc guess::write_levels {work path blocks keys variant parameter {source ""}} {
+    if {$variant eq "core"} {
+        set lines [split [string trimright [spice::read_file $path] \n] \n]
+        set first [lsearch -regexp $lines {^\.if }]
+        if {$first < 0} { error "guess: $path has no mid-scale blocks" }
+        set head [lrange $lines 0 $first-1]
+        set tail [lreplace [lrange $lines $first end] 0 0 [regsub {^\.if } [lindex $lines $first] ".elseif "]]
+        set param [lsearch -exact $head ".param guess_temp = 27"]
+        set head [concat [lrange $head 0 2] [guess::comment "Generated by benches/guess.tcl (make guess); do not edit.\
+            Operating points on nominal devices for decks that instantiate the core as xdut: first\
+            at the loop benches' far output levels, where a deck sets guess_level, then from the\
+            running channel at code 16, d = 0 and a 200 nA mean. A deck's control block sets\
+            guess_temp to its temperature and resets before its first analysis, because a netlist\
+            parameter cannot see the temperature."] [list ".param guess_temp = 27" ".param guess_level = 1.5"]]
+    } else {
+        set name [file tail $path]
+        set head [list \
+            "* ----------------------------------------------------------------------" \
+            "* $name  -  full-node guess of a bench of one block" \
+            "* ----------------------------------------------------------------------"]
+        lappend head {*}[guess::comment "Generated by benches/guess.tcl (make guess); do not edit.\
+            Operating points on nominal devices for $source at the sign-off corners. The deck\
+            sets guess_temp to its temperature, and its level where it has one, and resets\
+            before each analysis."] ".param guess_temp = 27"
+        set tail {}
+    }
+    lappend head ""
+    set first 1
+    foreach block $blocks {
+        lassign $block condition fixture level
+        lassign $condition process res vdd temp
+        set state [spice::state [file join [guess::folder [file join $work $fixture] $condition] point.txt]]
+        set test [format "guess_temp == %g && abs(vdd - %g) < 1e-3 && abs(sg13g2_hv_nmos_mueo - %s) < 1e-6 && abs(rsh_rppd - %s) < 1e-6" \
+            $temp $vdd [dict get $keys $process] [dict get $keys $res]]
+        if {$level ne ""} { set test "abs($parameter - $level) < 1e-3 && $test" }
+        lappend head [expr {$level eq "" ? "* guess $process $res $vdd $temp" : "* guess level $level $process $res $vdd $temp"}] \
+            ".[expr {$first ? "if" : "elseif"}] ($test)"
+        set first 0
+        foreach node [lsort [dict keys $state]] {
+            if {![spice::code_free $node] || $node eq "vdd"} { continue }
+            set shown $node
+            if {$variant eq "core"} {
+                if {!([string match xdut.* $node] || $node in $guess::pins)} { continue }
+                set shown [guess::core_name $node]
+            }
+            lappend head [format ".nodeset v(%s)=%.6f" $shown [dict get $state $node]]
+        }
+    }
+    if {$variant ne "core"} { lappend tail ".endif" }
+    set channel [open $path w]
+    puts $channel [join [concat $head $tail] \n]
     close $channel
 }
 
@@ -357,6 +624,7 @@ proc guess::main {argv} {
                     puts "$fixture [join $condition { }]: [string trim $result]"
                 }
             }
+            guess::levels_and_decks $work $cells $out
         }
         default {
             error "usage: guess.tcl all CELLS WORK OUT | solve CELLS DIR FIXTURE PROCESS RES VDD TEMP ?FROM? ?SEED?"

@@ -24,7 +24,9 @@ foreach down 2u 1m
   reset
   let tdown = $down
   let tstop = 210e-6 + tdown
-  tran 20n $&tstop 0 200n
+  * A step of 200 ns let the EN edge stall on "timestep too small" at
+  * the bias once the DAC and the buffer were drawn; 100 ns does not.
+  tran 20n $&tstop 0 100n
   let en_rise = 60.01e-6 + tdown
 
   * running values before EN fell

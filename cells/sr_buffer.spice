@@ -61,8 +61,8 @@ xmcasp1         mirror        cas_p      top_left      vdd  sg13_hv_pmos  w=20u 
 xmcasp2         gate_p        cas_p      top_right     vdd  sg13_hv_pmos  w=20u   l=1u   ng=2
 
 * bottom sources
-xmbottom1       bottom_left   bias_n     vss           vss  sg13_hv_nmos  w=30u   l=10u  ng=3   $ 300 um2: 0.57 mV sigma, W/L 3 for headroom
-xmbottom2       bottom_right  bias_n     vss           vss  sg13_hv_nmos  w=30u   l=10u  ng=3   $ 300 um2: 0.57 mV sigma, W/L 3 for headroom
+xmbottom1       bottom_left   bias_n     vss           vss  sg13_hv_nmos  w=30u   l=10u  ng=2   $ 300 um2: 0.57 mV sigma, W/L 3 for headroom, two fingers for ABBA
+xmbottom2       bottom_right  bias_n     vss           vss  sg13_hv_nmos  w=30u   l=10u  ng=2   $ 300 um2: 0.57 mV sigma, W/L 3 for headroom, two fingers for ABBA
 xmcasn1         float_low     cas_n      bottom_left   vss  sg13_hv_nmos  w=20u   l=1u   ng=2
 xmcasn2         gate_n        cas_n      bottom_right  vss  sg13_hv_nmos  w=20u   l=1u   ng=2
 
@@ -105,29 +105,15 @@ xmpdabn         ab_n          enb        vss           vss  sg13_hv_nmos  w=1u  
 xmpdout         out           enb        vss           vss  sg13_hv_nmos  w=4u    l=1u   ng=1   $ 2 pF to vss in about 0.1 us
 
 * ----------------------------------------------------------------------
-* estimated wire loads
+* dummy fingers, one at each end of the four matched groups
 * ----------------------------------------------------------------------
-cw_gate_p       gate_p        vss        25f
-cw_gate_n       gate_n        vss        20f
-cw_zero_p       zero_p        vss        5f
-cw_zero_n       zero_n        vss        5f
-cw_mirror       mirror        vss        15f
-cw_top_left     top_left      vss        10f
-cw_top_right    top_right     vss        10f
-cw_bottom_left  bottom_left   vss        10f
-cw_bottom_right bottom_right  vss        10f
-cw_tail_n       tail_n        vss        10f
-cw_tail_p       tail_p        vss        10f
-cw_float_low    float_low     vss        5f
-cw_cas_n        cas_n         vss        10f
-cw_cas_p        cas_p         vss        10f
-cw_ab_n         ab_n          vss        10f
-cw_ab_p         ab_p          vss        10f
-cw_ab_n_mid     ab_n_mid      vss        3f
-cw_ab_p_mid     ab_p_mid      vss        3f
-cw_bias_n       bias_n        vss        15f
-cw_switch_n     switch_n      vss        5f
-cw_switch_p     switch_p      vss        5f
-cw_enb          enb           vss        5f
+xdumn1          vss           vss        vss           vss  sg13_hv_nmos  w=10u   l=4u   ng=1
+xdumn2          vss           vss        vss           vss  sg13_hv_nmos  w=10u   l=4u   ng=1
+xdumb1          vss           vss        vss           vss  sg13_hv_nmos  w=15u   l=10u  ng=1
+xdumb2          vss           vss        vss           vss  sg13_hv_nmos  w=15u   l=10u  ng=1
+xdump1          vdd           vdd        vdd           vdd  sg13_hv_pmos  w=10u   l=2u   ng=1
+xdump2          vdd           vdd        vdd           vdd  sg13_hv_pmos  w=10u   l=2u   ng=1
+xdumt1          vdd           vdd        vdd           vdd  sg13_hv_pmos  w=10u   l=4u   ng=1
+xdumt2          vdd           vdd        vdd           vdd  sg13_hv_pmos  w=10u   l=4u   ng=1
 
 .ends sr_buffer

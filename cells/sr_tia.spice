@@ -14,8 +14,8 @@ xinputn   mirror   inn      common  vdd  sg13_hv_pmos  w=20u   l=2u    ng=2    $
 xinputp   stage1   vref     common  vdd  sg13_hv_pmos  w=20u   l=2u    ng=2    $ 40 um2 for 1.0 mV pair offset sigma
 
 * load mirror
-xloadd    mirror   mirror   vss     vss  sg13_hv_nmos  w=4u    l=8u    ng=1    $ 32 um2, gm half the pair's, for 0.8 mV sigma
-xload     stage1   mirror   vss     vss  sg13_hv_nmos  w=4u    l=8u    ng=1    $ 32 um2, gm half the pair's, for 0.8 mV sigma
+xloadd    mirror   mirror   vss     vss  sg13_hv_nmos  w=4u    l=8u    ng=2    $ 32 um2, gm half the pair's, for 0.8 mV sigma
+xload     stage1   mirror   vss     vss  sg13_hv_nmos  w=4u    l=8u    ng=2    $ 32 um2, gm half the pair's, for 0.8 mV sigma
 
 * output stage
 xdrive    out      stage1   vss     vss  sg13_hv_nmos  w=30u   l=0.5u  ng=3    $ gm/Id 20, saturated at 0.15 V; short L for p2
@@ -51,30 +51,15 @@ xrf20     feedback19  out         vss  rppd  w=1u  l=97u
 xcf       sum      out      cap_cmim  w=18.25u  l=18.25u
 
 * ----------------------------------------------------------------------
-* wire loads
+* dummies, tied off
 * ----------------------------------------------------------------------
-cw_common        common       vss  5f
-cw_mirror        mirror       vss  5f
-cw_stage1        stage1       vss  8f
-cw_zero          zero         vss  3f
-cw_feedback1     feedback1    vss  1f
-cw_feedback2     feedback2    vss  1f
-cw_feedback3     feedback3    vss  1f
-cw_feedback4     feedback4    vss  1f
-cw_feedback5     feedback5    vss  1f
-cw_feedback6     feedback6    vss  1f
-cw_feedback7     feedback7    vss  1f
-cw_feedback8     feedback8    vss  1f
-cw_feedback9     feedback9    vss  1f
-cw_feedback10    feedback10   vss  1f
-cw_feedback11    feedback11   vss  1f
-cw_feedback12    feedback12   vss  1f
-cw_feedback13    feedback13   vss  1f
-cw_feedback14    feedback14   vss  1f
-cw_feedback15    feedback15   vss  1f
-cw_feedback16    feedback16   vss  1f
-cw_feedback17    feedback17   vss  1f
-cw_feedback18    feedback18   vss  1f
-cw_feedback19    feedback19   vss  1f
+* One finger at each end of the input pair and of the load mirror, and
+* one segment at each end of Rf.
+xdumpair1  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=10u  l=2u   ng=1
+xdumpair2  vdd   vdd   vdd   vdd  sg13_hv_pmos  w=10u  l=2u   ng=1
+xdumload1  vss   vss   vss   vss  sg13_hv_nmos  w=2u   l=8u   ng=1
+xdumload2  vss   vss   vss   vss  sg13_hv_nmos  w=2u   l=8u   ng=1
+xdumrf1    vss   vss   vss   rppd  w=1u  l=97u
+xdumrf2    vss   vss   vss   rppd  w=1u  l=97u
 
 .ends sr_tia

@@ -14,8 +14,10 @@ failed on the plan as first written. Rows 8 to 12 come from a later review
 of the built channel on its schematic, by reading and by operating-point,
 noise and loop runs at the corners and crossings, rows 13 to 15 from the
 review of the plan for the drawn array, rows 16 to 19 from the reviews
-of the landed model and of the plan for its rework, and rows 20 to 29 from
-the review of the drawn array, the model and the plan for power-down. The
+of the landed model and of the plan for its rework, rows 20 to 29 from
+the review of the drawn array, the model and the plan for power-down, and
+rows 30 to 33 from the review of the plan for drawing the DAC, the
+transimpedance stage and the buffer. The
 table gives each finding's severity, the fix that was made, and the test or
 run that now covers it.
 
@@ -377,3 +379,52 @@ run that now covers it.
        tied to VSS) the bench printed wake_dead after both power-downs and
        the row failed as not measured (``signoff sim
        signoff/smoothread.toml power_down --corner tt``, run once by hand).
+   * - 30
+     - The DAC's bit sources were written as five series devices a bit
+       whose inner nets every unit of the bit shares (bit 4 as five
+       devices of ng=16), while the drawn matrix has a separate
+       five-segment stack a unit, so LVS would compare 155 devices with 25.
+     - serious
+     - cells/sr_dac.spice writes one instance a unit segment on private
+       nets (31 units of five 1u/10u segments) and 32 dummy units with
+       every terminal on VDD; the reference diode stays one device, drawn
+       in two halves. At tt, nominal devices, the rewritten schematic gave
+       gain, offset, LSB and carry step equal to four digits and the same
+       Newton count (design failures, note 35).
+     - LVS of signoff/sr_dac.toml in every CI run; dac_carry_step on the
+       extracted DAC at tt, ss and ff, ten samples each.
+   * - 31
+     - Once a block is drawn the channel simulates its extracted layout,
+       so a fault that patches only the schematic (rf_segments, the DAC's
+       power-down clamps) changes nothing that is simulated and is not
+       caught.
+     - serious
+     - rf_segments and dac_clamp_missing patch the layout script as well
+       as the schematic, the same slip in both, and carry build = "make
+       gds", which draws every drawn block. rf_segments has a second
+       entry on the project's own row model_gain, the model's predicted
+       gain held to 3.2 to 4.8 mV/nA.
+     - The faults check of signoff/smoothread.toml in every CI run
+       (rf_segments on gain and on model_gain, dac_clamp_missing on
+       pd_current), and dac_bit_swap on dac_centroid in
+       signoff/sr_dac.toml.
+   * - 32
+     - Listing the assembled core in the channel's configuration would
+       take away the leaf cells and wire loads that the model's block
+       benches, its probe and the power-down bench's supply taps use.
+     - serious
+     - Open: this belongs to the assembly of the macro. The channel's
+       configuration keeps simulating the leaf blocks, each drawn one
+       from its own layout, with the top level's wire loads.
+     - Not covered yet.
+   * - 33
+     - The TIA's own phase-margin row could not read the SUM capacitance
+       from another configuration, and a typed capacitor scales with the
+       kit's cmim corner.
+     - minor
+     - benches/tia_alone.sp carries a kit capacitor at SUM of the largest
+       SUM capacitance of the three corners plus 150 fF, typed in with
+       the run that gave it and drawn 1/0.9 larger so that the bcs
+       corner still leaves that value.
+     - tia_alone_phase_margin in signoff/sr_tia.toml at tt, ss and ff in
+       every CI run; the channel's tia_phase_margin sees the real SUM.

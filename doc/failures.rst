@@ -476,3 +476,52 @@ Each note gives what failed, why, and what was changed.
     gave 10.824 us against the model's 10.703 us (``signoff sim
     signoff/smoothread.toml model --corner ss``, nominal devices,
     extracted array).
+
+35. **DAC rewritten without a fresh guess.** With the bit sources written
+    as 31 units of five private segments, the committed guess lacked
+    every new inner net, so the transfer bench at tt and -20 C reached
+    four operating points only through ngspice's transient fallback and
+    the trim's hold deck at 3.0 V and -20 C was still running after
+    3 min, where the old cells took 26 s for both benches (``signoff sim
+    signoff/smoothread.toml transfer trim --corner tt --samples 0`` on a
+    copy with only the DAC rewritten). Once the channel's guess had been
+    made again on that copy, the same command gave every figure as
+    before to four digits (gain 3.9983, 3.9705 and 4.0424 mV/nA at 27,
+    -20 and 85 C, untrimmed offset -0.0719 nA, LSB 1.0031 nA, carry
+    step 0.9994 LSB, 1385 Newton iterations).
+
+36. **Benches of one block that needed the transient fallback.** The
+    buffer alone, fed by the real bias block, reached its operating
+    point at OUT = 0.17 V only through the transient fallback at tt and
+    ss, and the TIA alone at ss. A .nodeset of OUT and both inputs at
+    the level, or of the bias nodes at their running values, changed
+    nothing, while an ideal 1 uA bias current let gmin stepping alone
+    solve every level, so the bias's start-up loop is what defeats
+    Newton (runs by hand on the deck of ``signoff sim
+    signoff/sr_buffer.toml buffer_alone --corner tt``). These benches
+    now start from full-node guesses of their own, taken by
+    benches/guess.tcl at each sign-off corner and level from the bench's
+    own netlist, each kept only once it solves again from itself with
+    neither gmin stepping nor the fallback.
+
+37. **Transimpedance stage alone driven by a swept current.** The first
+    bench set OUT by sweeping a current into SUM and measuring the
+    control at each level. A measure taken after the loop's AC analyses,
+    inside the loop over levels, crashed ngspice (exit code -11, an
+    ngspice fault; the workaround measures every level before the first
+    AC analysis). At ff the sweep of 2.8 uA then fell short of OUT =
+    0.17 and 2.83 V, because the bcs rppd lowers Rf. The current now
+    comes from a drive source through a copy of Rf's twenty segments in
+    one rppd, so OUT sits at 2 VREF - V(drive) at every corner and each
+    level is a parameter that its guess can key on; at the loop's
+    crossover the copy's 0.5 MOhm is a hundred times SUM's reactance.
+
+38. **DAC centroid reader that counted the trim inverters.** Its first
+    version took any PMOS chain from VDD to a net that a switch gated on
+    a trim pin touches as a unit, so each trim inverter's PMOS became a
+    one-segment unit of its bit, and it walked through bit 1's shared
+    drain into the other bit 1 unit. On the drawn DAC it failed with "bit
+    0 has 2 units of 1/5 segments". A unit's gate must now be an inner
+    net, and a chain stops at the first net that reaches a switch; the
+    test matrix dac_centroid_circuit (tests/dac_centroid.test) holds
+    shared drains and inverters, and each old rule fails it.

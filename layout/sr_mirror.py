@@ -2,7 +2,13 @@
 # sr_mirror.py  -  draws the centre mirror array
 # ----------------------------------------------------------------------
 import os
+import sys
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit
+from kit import (CONTACT, VIA, END, FINGER, WIRE, TAP, GATPOLY, METAL1, METAL2, METAL3, PSD, NWELL, THICKOX,
+                 active_length, rect, gate_contact, via1, via2, label, pmos, tap_ring)
 
 # ----------------------------------------------------------------------
 # devices (um)
@@ -19,37 +25,13 @@ BIAS = [
 ]
 
 # ----------------------------------------------------------------------
-# layers (GDS layer, datatype)
-# ----------------------------------------------------------------------
-ACTIV    = (1, 0)
-GATPOLY  = (5, 0)
-CONT     = (6, 0)
-METAL1   = (8, 0)
-VIA1     = (19, 0)
-METAL2   = (10, 0)
-VIA2     = (29, 0)
-METAL3   = (30, 0)
-PSD      = (14, 0)
-NWELL    = (31, 0)
-THICKOX  = (44, 0)
-PIN      = 2
-TEXT     = 25
-
-# ----------------------------------------------------------------------
 # floorplan (um)
 # ----------------------------------------------------------------------
 PITCH    = 2.7      # segment pitch, three to a grid cell
 ROW_GAP  = 1.0      # between segment rows
-CONTACT  = 0.16
-END      = 0.34     # active edge to gate, across the contact row
-FINGER   = 0.38     # gate to gate, across a shared contact row
-VIA      = 0.19
-WIRE     = 0.3
 STRAP    = (-0.05, 0.30)   # end strap about the contact row, from the active edge
 TRACK    = 0.6      # channel track pitch
 RISE     = 1.0      # shortest output drop below a cascode drain
-TAP      = 1.0      # ntap1 narrower than 1 um fails NBL.a
-CORNER   = 0.4      # tap ring corner gap
 
 UNIT_ROWS = ["u11 u12 u13", "u21 u22 u23", "u31 u32 u33"]
 UNITS     = [name for row in UNIT_ROWS for name in row.split()]
@@ -57,63 +39,12 @@ DIODE     = "u22"
 
 OUTPUT    = "build/gds/sr_mirror.gds"
 
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("sr_mirror")
-variants = {}
+layout, top = kit.begin("sr_mirror")
 
 
 # ----------------------------------------------------------------------
 # drawing helpers
 # ----------------------------------------------------------------------
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(layout.layer(*layer)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(layer, x, y, size):
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def via1(x, y):
-    square(VIA1, x, y, VIA)
-    square(METAL1, x, y, WIRE)
-    square(METAL2, x, y, WIRE)
-
-
-def via2(x, y):
-    square(VIA2, x, y, VIA)
-    square(METAL2, x, y, WIRE)
-    square(METAL3, x, y, WIRE)
-
-
-def gate_contact(x, y, poly=True):
-    square(CONT, x, y, CONTACT)
-    if poly:
-        square(GATPOLY, x, y, CONTACT + 0.14)
-    square(METAL1, x, y, 0.36)
-
-
-def label(metal, text, x, y):
-    rect((metal, PIN), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    top.shapes(layout.layer(metal, TEXT)).insert(pya.DText(text, x, y))
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in variants:
-        variants[key] = layout.create_cell(name, "SG13_dev", dict(params))
-    return variants[key]
-
-
-def pmos(w, l, ng=1):
-    return pcell("pmosHV", w="%gu" % w, l="%gu" % l, ng="%d" % ng)
-
-
-def active_length(l, ng=1):
-    return ng * l + (ng - 1) * FINGER + 2 * END
-
-
 def segment(x, y, w, l, flipped=False):
     """A rotated pmosHV with its active at x..x+w, y..y+length; source at the bottom unless flipped."""
     cell = pmos(w, l)
@@ -139,25 +70,6 @@ def strap_y(y, length, end):
 
 def poly_sheet(x1, x2, y, l):
     rect(GATPOLY, x1, y + END, x2, y + active_length(l) - END)
-
-
-def tap_ring(kind, x1, y1, x2, y2):
-    """Four tap strips whose outer edges are x1..x2, y1..y2, joined on Metal1 at the corners."""
-    x1, y1, x2, y2 = (round(value, 2) for value in (x1, y1, x2, y2))
-    span = round(y2 - y1, 2)
-    for x in (x1, x2 - TAP):
-        top.insert(pya.DCellInstArray(pcell(kind, w="%gu" % TAP, l="%gu" % span).cell_index(), pya.DCplxTrans(1, 0, False, x, y1)))
-
-    # Strips that abut put contacts too close at the corners, so the
-    # horizontal ones stop short and Metal1 bridges the gap.
-    span = round(x2 - x1 - 2 * TAP - 2 * CORNER, 2)
-    for y in (y1, y2 - TAP):
-        top.insert(pya.DCellInstArray(pcell(kind, w="%gu" % TAP, l="%gu" % span).cell_index(), pya.DCplxTrans(1, 90, False, x2 - TAP - CORNER, y)))
-    inset = 0.08
-    rect(METAL1, x1 + inset, y1 + inset, x2 - inset, y1 + TAP - inset)
-    rect(METAL1, x1 + inset, y2 - TAP + inset, x2 - inset, y2 - inset)
-    rect(METAL1, x1 + inset, y1 + inset, x1 + TAP - inset, y2 - inset)
-    rect(METAL1, x2 - TAP + inset, y1 + inset, x2 - inset, y2 - inset)
 
 
 # ----------------------------------------------------------------------
@@ -437,6 +349,5 @@ label(METAL3[0], "in", in_x, (in_lane + cascode_y) / 2)
 label(METAL3[0], "out", out_x, (min(lanes.values()) + max(lanes.values())) / 2)
 label(METAL1[0], "ib", cascode_x0 + 0.5, ib_y)
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
+kit.write(OUTPUT)
 print("sr_mirror: %d dummies, %.1f x %.1f um" % (dummies, top.dbbox().width(), top.dbbox().height()))

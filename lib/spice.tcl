@@ -368,3 +368,99 @@ proc spice::header {dir entry seed} {
     set ::env(SPICE_USERINIT_DIR) $dir
     return [list $header [dict get $entry vdd] [dict get $entry temp]]
 }
+
+# ----------------------------------------------------------------------
+# parallel reduction of an extracted netlist
+# ----------------------------------------------------------------------
+# A copy of the netlist in which, within each subcircuit, a MOS device
+# with every terminal on one net is dropped, and MOS devices of one model
+# and length in parallel (the same gate, bulk and pair of source and
+# drain nets) become one device of their summed width, fingers, junction
+# areas and perimeters, as LVS merges them. The copy's operating points
+# are the netlist's. A merged device draws one mismatch for its whole
+# area, which has the statistics of its fingers' separate draws.
+proc spice::reduce {netlist path} {
+    set lines {}
+    foreach line [split [spice::read_file $netlist] \n] {
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set out {}
+    set groups [dict create]
+    set dropped 0
+    set merged 0
+    set cell ""
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt"} { set cell [lindex $words 1] }
+        if {[regexp -nocase {^x} [lindex $words 0]] && [lindex $words 5] in {sg13_hv_pmos sg13_hv_nmos}} {
+            lassign $words name drain gate source bulk model
+            set values [dict create ng 1 as 0 ad 0 ps 0 pd 0 junctions 0]
+            set kept {}
+            foreach word [lrange $words 6 end] {
+                if {![regexp {^(\w+)=(\S+)$} $word -> key value]} { error "spice: garbled device line '$line' in $netlist" }
+                if {$key in {w ng as ad ps pd}} {
+                    dict set values $key [spice::number $value $line $netlist]
+                    if {$key in {as ad ps pd}} { dict set values junctions 1 }
+                } else {
+                    lappend kept $word
+                }
+            }
+            if {![dict exists $values w]} { error "spice: device line '$line' in $netlist has no width" }
+            if {$drain eq $gate && $gate eq $source && $source eq $bulk} { incr dropped; continue }
+            set ends [lsort [list $drain $source]]
+            set key [list $ends $gate $bulk $model $kept $cell]
+            if {![dict exists $groups $key]} {
+                dict set groups $key [dict create name $name drain [lindex $ends 0] source [lindex $ends 1] \
+                    w 0 ng 0 as 0 ad 0 ps 0 pd 0 junctions 0]
+                lappend out [list device $key]
+            } else {
+                incr merged
+            }
+
+            # junctions follow their net, whichever end the device calls its drain
+            set flip [expr {$drain ne [lindex $ends 0]}]
+            set group [dict get $groups $key]
+            foreach field {w ng} { dict set group $field [expr {[dict get $group $field] + [dict get $values $field]}] }
+            dict set group junctions [expr {[dict get $group junctions] || [dict get $values junctions]}]
+            foreach {to from_drain from_source} {ad ad as pd pd ps as as ad ps ps pd} {
+                set from [expr {$flip ? $from_source : $from_drain}]
+                dict set group $to [expr {[dict get $group $to] + [dict get $values $from]}]
+            }
+            dict set groups $key $group
+            continue
+        }
+        lappend out [list text $line]
+    }
+
+    set text {}
+    foreach item $out {
+        lassign $item kind value
+        if {$kind eq "text"} { lappend text $value; continue }
+        lassign $value - gate bulk model kept -
+        set group [dict get $groups $value]
+        set words [list [dict get $group name] [dict get $group drain] $gate [dict get $group source] $bulk $model]
+        if {[dict get $group junctions]} {
+            foreach field {ad pd as ps} { lappend words [format "%s=%.6g" $field [dict get $group $field]] }
+        }
+        lappend words [format "w=%.6g" [dict get $group w]] {*}$kept [format "ng=%d" [expr {round([dict get $group ng])}]]
+        lappend text [join $words " "]
+    }
+    set channel [open $path w]
+    puts $channel [join $text \n]
+    close $channel
+    return [list $dropped $merged]
+}
+
+# A SPICE number with its scale suffix.
+proc spice::number {word line path} {
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $word -> mantissa suffix] ||
+        ![string is double -strict $mantissa]} {
+        error "spice: garbled number '$word' in '$line' of $path"
+    }
+    set scale [dict get {"" 1 t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} [string tolower $suffix]]
+    return [expr {double($mantissa) * $scale}]
+}

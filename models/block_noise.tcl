@@ -171,10 +171,10 @@ proc noise::fit {points {terms {white flicker}} {limit ""}} {
 # on its holding source, so v() of that node is the current in A/rtHz. A
 # voltage is referred to its source. Every source named here needs an AC
 # value, because ngspice takes the noise gain from it.
-proc noise::run {dir name circuit fixtures {levels {}}} {
+proc noise::run {dir name circuit fixtures {levels {}} {start {}}} {
     variable decade
     set netlist [list "* smoothread block noise" {*}$circuit]
-    set control {}
+    set control $start
     foreach fixture $fixtures {
         lassign $fixture block quantity source node - low high
         set file [file join $dir $block.txt]
@@ -234,10 +234,15 @@ proc noise::blocks {dir header netlist} {
     set pixel [lsearch -inline -regexp [split [spice::read_file [file join $root benches channel.inc]] \n] {^\.model\s+pixmod\s}]
     if {$pixel eq ""} { error "noise: no pixmod model in benches/channel.inc" }
     set circuit [list ".include \"$header\"" ".include \"$netlist\"" $pixel \
-        ".include \"[file join $root models block_noise.inc]\""]
+        ".include \"[file join $root models block_noise.inc]\"" \
+        ".include \"[file join $root benches guess_block_noise.inc]\""]
+
+    # every analysis from the full-node guess at the header's temperature
+    lassign [spice::header_condition $header] - temp
+    set start [list "alterparam guess_temp = $temp" "reset"]
 
     set terms [dict create]
-    dict for {block fit} [noise::run $dir blocks $circuit $fixtures $levels] {
+    dict for {block fit} [noise::run $dir blocks $circuit $fixtures $levels $start] {
         dict set terms ${block}_white     [dict get $fit white]
         dict set terms ${block}_flicker   [dict get $fit flicker]
         dict set terms ${block}_low_hz    [dict get $fit low]

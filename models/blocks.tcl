@@ -115,16 +115,21 @@ proc blocks::nodesets {path} {
     return $lines
 }
 
-# Runs one fixture: its operating point from zero, kept as a snapshot,
-# then every analysis in one deck from the snapshot's node voltages,
-# because each analysis from zero would repeat the kit's gmin stepping.
+# Runs one fixture: its operating point from the fixture's full-node guess
+# (benches/guess_FIXTURE.inc), kept as a snapshot, then every analysis in
+# one deck from the snapshot's node voltages, because each analysis from
+# zero would repeat the kit's gmin stepping.
 # Each analysis is {lines files counts}, and a file that ngspice left
 # unwritten or short fails the run.
 proc blocks::session {dir name header netlist fixture wires analyses} {
+    variable root
     set snapshot [file join $dir $name.raw]
     file delete $snapshot
+    lassign [spice::header_condition $header] - temp
+    set guess [file join $root benches guess_[file rootname $fixture].inc]
     spice::ngspice $dir ${name}_op [blocks::deck $header $netlist $fixture $wires \
-        [join [list op [spice::save $dir $name.raw]] \n]]
+        [join [list "alterparam guess_temp = $temp" reset op [spice::save $dir $name.raw]] \n] \
+        [list ".include \"$guess\""]]
     if {![file exists $snapshot]} {
         error "blocks: no operating point of $fixture; see [file join $dir ${name}_op.log]"
     }

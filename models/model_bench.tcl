@@ -128,7 +128,7 @@ proc model::untrimmed {transfer codes {first 0}} {
 # starts at d = 0, where the guess was taken, and ramps to -300 nA over
 # 2 us first, because an operating point solved at -300 nA from the guess
 # failed at ss.
-proc model::settling {dir header netlist name} {
+proc model::settling {dir header netlist name {start snapshot.raw}} {
     variable root
     set file [file join $dir $name.txt]
     set lines [list "alter @vhalf\[pwl\] = \[ 0 0 2u -0.3 30u -0.3 30.2u 0.3 \]" \
@@ -137,7 +137,7 @@ proc model::settling {dir header netlist name} {
         "set settle_node = out" "let settle_start = 30.2u" "let settle_target = out_end" \
         ".include $root/benches/settle.inc" \
         "echo \"settle_us = \$&settle_us\" > $file"]
-    spice::session $dir $name $header $netlist [list [list [join $lines \n] $name.txt 1]]
+    spice::session $dir $name $header $netlist [list [list [join $lines \n] $name.txt 1]] $start
     set text [spice::read_file $file]
     if {![regexp {settle_us = (\S+)} $text -> value] || ![spice::is_number $value]} {
         error "model: no settle_us in $file"
@@ -149,10 +149,10 @@ proc model::settling {dir header netlist name} {
 # input-referred noise
 # ----------------------------------------------------------------------
 # vhalf carries d at 1 uA/V, so its input-referred voltage is d in uA.
-proc model::noise {dir header netlist name} {
+proc model::noise {dir header netlist name {start snapshot.raw}} {
     set lines [list "noise v(out) vhalf dec 20 100 100k" "setplot noise2" \
         "echo \"in_rms_na = \$&inoise_total\" > [file join $dir $name.txt]"]
-    spice::session $dir $name $header $netlist [list [list [join $lines \n] $name.txt 1]]
+    spice::session $dir $name $header $netlist [list [list [join $lines \n] $name.txt 1]] $start
     set text [spice::read_file [file join $dir $name.txt]]
     if {![regexp {in_rms_na = (\S+)} $text -> value] || ![spice::is_number $value] || $value <= 0} {
         error "model: no input-referred noise in [file join $dir $name.txt]"
@@ -200,8 +200,8 @@ proc model::compare {dir header netlist nominal} {
     }
 
     model::use_transistors
-    dict set result settle_transistors [model::settling $dir $header $netlist settle_transistors]
-    dict set result noise_transistors [model::noise $dir $header $netlist noise_transistors]
+    dict set result settle_transistors [model::settling $dir $header $netlist settle_transistors probe.raw]
+    dict set result noise_transistors [model::noise $dir $header $netlist noise_transistors probe.raw]
     model::use_model $dir $card
     dict set result settle_model [model::settling $dir $header $netlist settle_model]
     dict set result noise_model [model::noise $dir $header $netlist noise_model]

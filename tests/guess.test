@@ -195,6 +195,66 @@ test write-unknown-corner {a corner that the kit lacks fails} -setup {
 } -returnCodes error -match glob -result {*no corner nokit*}
 
 # ----------------------------------------------------------------------
+# points at output levels and of benches of one block
+# ----------------------------------------------------------------------
+test at-level-channel {OUT within 30 mV of the level passes, 50 mV off fails} -body {
+    list [guess::at_level channel 0.17 [dict create out 0.19] point] \
+        [catch {guess::at_level channel 0.17 [dict create out 0.22] point} message] $message
+} -result {{} 1 {guess: out of the point is 0.22 V, not 0.17 V}}
+
+test at-level-high {a level above mid-scale is judged the same way} -body {
+    list [guess::at_level channel 2.83 [dict create out 2.81] point] \
+        [catch {guess::at_level channel 2.83 [dict create out 2.77] point}]
+} -result {{} 1}
+
+test at-level-deck {a deck's node is held to its level, or to its fixed value} -body {
+    list [guess::at_level deck buffer_alone:2.83 [dict create out 2.84] point] \
+        [guess::at_level deck dac_step [dict create rd 1.49] point] \
+        [catch {guess::at_level deck dac_step [dict create rd 1.55] point}]
+} -result {{} {} 1}
+
+test at-level-no-node {a point without the node fails} -body {
+    guess::at_level deck tia_alone:0.17 [dict create sum 1.5] point
+} -returnCodes error -result {guess: the operating point of the point has no node out}
+
+test deck-fixture {a bench's netlist with its includes resolved and its guess left out} -body {
+    set text [guess::deck_fixture buffer_alone [file join $cases guess_header_tt.spice] cells.spice op]
+    list [string match "*.include \"[file join $guess::root benches enable.inc]\"*" $text] \
+        [string match *guess_buffer_alone* $text] [string match *loop_probe* $text] \
+        [string match "*.subckt smoothread_core*" $text] [string match "*.control\nop\n*" $text]
+} -result {1 0 0 1 1}
+
+test deck-fixture-unknown {a fixture that is not listed fails} -body {
+    guess::deck_fixture nokit_alone [file join $cases guess_header_tt.spice] cells.spice op
+} -returnCodes error -result {guess: no deck fixture nokit_alone}
+
+test write-levels-deck {each block tests its level before its condition} -setup {
+    set out [makeDirectory guess_out]
+} -body {
+    guess::write_levels [file join $cases guess_work] [file join $out guess_buffer_alone.inc] \
+        {{{tt typ 3.3 27} "" 0.17} {{ss wcs 3.0 -20} "" 2.83}} $keys deck level benches/buffer_alone.sp
+    set lines [split [string trim [spice::read_file [file join $out guess_buffer_alone.inc]]] \n]
+    list [lsearch -inline -glob $lines {.if *}] [lsearch -inline -glob $lines {.elseif *}] [lindex $lines end]
+} -cleanup {
+    removeDirectory guess_out
+} -result {{.if (abs(level - 0.17) < 1e-3 && guess_temp == 27 && abs(vdd - 3.3) < 1e-3 && abs(sg13g2_hv_nmos_mueo - 1.0780) < 1e-6 && abs(rsh_rppd - 260.0) < 1e-6)} {.elseif (abs(level - 2.83) < 1e-3 && guess_temp == -20 && abs(vdd - 3) < 1e-3 && abs(sg13g2_hv_nmos_mueo - 1.1670) < 1e-6 && abs(rsh_rppd - 286.0) < 1e-6)} .endif}
+
+test write-levels-core {level blocks go ahead of the mid-scale ones, which follow as elseif} -setup {
+    set out [makeDirectory guess_out]
+} -body {
+    set path [file join $out guess_core.inc]
+    guess::write [file join $cases guess_work] $path core {{tt typ 3.3 27}} $keys
+    guess::write_levels [file join $cases guess_work] $path {{{ss wcs 3.0 -20} "" 0.17}} $keys core guess_level
+    set lines [split [string trim [spice::read_file $path]] \n]
+    list [llength [lsearch -all -glob $lines {.param guess_level = 1.5}]] \
+        [string match {.if (abs(guess_level - 0.17) < 1e-3 && guess_temp == -20 *} [lsearch -inline -glob $lines {.if *}]] \
+        [string match {.elseif (guess_temp == 27 *} [lsearch -inline -glob $lines {.elseif *}]] \
+        [llength [lsearch -all -glob $lines {.endif}]] [lindex $lines end]
+} -cleanup {
+    removeDirectory guess_out
+} -result {1 1 1 1 .endif}
+
+# ----------------------------------------------------------------------
 # the kit's corner keys
 # ----------------------------------------------------------------------
 test kit-keys {the NMOS mobility and rppd sheet of each corner, from the kit} -body {

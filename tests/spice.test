@@ -77,4 +77,34 @@ test count-missing {a run without a count is counted apart, never as zero} -setu
     list [spice::count [spice::read_file [file join $cases op_no_iterations.txt]]] $spice::iterations $spice::uncounted
 } -result {{} 100 1}
 
+# ----------------------------------------------------------------------
+# parallel reduction
+# ----------------------------------------------------------------------
+# X0, X1 (drain and source the other way round) and X2 merge: 4 um, 4
+# fingers, and each junction follows its net, 3 pF and 12 um on a, 6 pF
+# and 18 um on b. The tied X3 goes; X4 (another length), X5 (another net)
+# and the other subcircuit's X0 stay.
+test reduce-merge {parallel fingers merge with their junctions on their own nets} -setup {
+    set out [makeDirectory reduce_out]
+} -body {
+    set counts [spice::reduce [file join $cases reduce_case.spice] [file join $out reduced.spice]]
+    set lines [split [spice::read_file [file join $out reduced.spice]] \n]
+    list $counts [lsearch -inline -glob $lines {X0 a g b *}] [llength [lsearch -all -regexp $lines {^X[0-9]}]] \
+        [llength [lsearch -all -glob $lines {X3 *}]] [lsearch -inline -glob $lines {R1 *}]
+} -cleanup {
+    removeDirectory reduce_out
+} -result {{1 2} {X0 a g b vdd sg13_hv_pmos ad=3e-12 pd=1.2e-05 as=6e-12 ps=1.8e-05 w=4e-06 l=10u pre_layout=0 ng=4} 4 0 {R1 a b 1k}}
+
+test reduce-no-width {a device without a width fails} -body {
+    spice::reduce [file join $cases reduce_no_width.spice] [file join [temporaryDirectory] reduced.spice]
+} -returnCodes error -match glob -result {*has no width*}
+
+test reduce-garbled {a number that SPICE cannot read fails} -body {
+    spice::reduce [file join $cases reduce_garbled.spice] [file join [temporaryDirectory] reduced.spice]
+} -returnCodes error -match glob -result {*garbled number '1q'*}
+
+test reduce-missing {a missing netlist fails} -body {
+    spice::reduce [file join $cases no_such.spice] [file join [temporaryDirectory] reduced.spice]
+} -returnCodes error -match glob -result {*cannot read*}
+
 cleanupTests

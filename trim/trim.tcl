@@ -266,9 +266,15 @@ proc trim::bench {} {
         if {![info exists ::env($name)]} { error "trim: $name is not set" }
     }
     set dir $::env(SIGNOFF_DIR)
-    set found [trim::search $dir $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+
+    # The drawn blocks' tied-off dummies and split fingers would double the
+    # sample's time, so the search runs on the extracted netlist reduced as
+    # LVS reduces it.
+    set netlist [file join $dir reduced.spice]
+    spice::reduce $::env(SIGNOFF_NETLIST) $netlist
+    set found [trim::search $dir $::env(SIGNOFF_HEADER) $netlist]
     set code [dict get $found code]
-    set kept [trim::hold $dir $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $code $::env(SIGNOFF_VDD) $::env(SIGNOFF_TEMP)]
+    set kept [trim::hold $dir $::env(SIGNOFF_HEADER) $netlist $code $::env(SIGNOFF_VDD) $::env(SIGNOFF_TEMP)]
     trim::report $found $kept
     trim::report_iterations
 }

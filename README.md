@@ -16,17 +16,18 @@ characteristics, curves, trim procedure and model.
 The eight neighbour stages pull their currents straight out of the summing
 node SUM. The centre current is copied eight times by nine matched 1:1 PMOS
 units in a 3x3 common-centroid array, so each unit carries one full pixel
-current. The transimpedance stage holds SUM at VREF. The centre array is
-drawn (layout/sr_mirror.py) and every bench of the channel simulates its
-extracted layout; the other blocks are schematic netlists with estimated
-wire loads.
+current. The transimpedance stage holds SUM at VREF. The centre array, the
+trim DAC, the transimpedance stage and the buffer are drawn (layout/), and
+every bench of the channel simulates their extracted layouts; the bias and
+the input stages are schematic netlists with estimated wire loads, as are
+the wires between blocks.
 
 ```
  PIXN1..8 --[sr_input x8]-----------------------------+
                                                        |  SUM (held at VREF)
- PIXC -----[sr_input]--> sr_mirror 1:8 (3x3 CC, drawn)+---[sr_tia: OTA, Rf 500k rppd, Cf]--[sr_buffer]-- OUT (2 pF)
+ PIXC -----[sr_input]--> sr_mirror 1:8 (3x3 CC, drawn)+---[sr_tia: OTA, Rf 500k rppd, Cf, drawn]--[sr_buffer, drawn]-- OUT (2 pF)
                                                        |
- TRIM4..0 -[sr_dac: VREF/R_D reference, 5 bits]--------+
+ TRIM4..0 -[sr_dac: VREF/R_D reference, 5 bits, drawn]-+
  sr_bias: beta multiplier with start-up --> bias currents to every block
  EN -------> power-down switches in sr_bias, sr_input, sr_dac and sr_buffer
 ```
@@ -173,9 +174,9 @@ are missing, and matplotlib from PyPI for the test of the plotting script.
 
 | Command | What it does |
 |---|---|
-| `make gds` | draws the centre array with the kit's PCells into build/gds/sr_mirror.gds (KLayout, layout/sr_mirror.py) |
-| `make guess` | solves the running channel, and the centre array's fixture, at every process, passives, supply and temperature that a bench meets, each from the committed guess where it has that condition, and writes the full-node guesses benches/guess*.inc (benches/guess.tcl); the files are committed and made again after any change of a cell |
-| `make png` | renders doc/img/sr_mirror_layout.png from that GDS (layout/render.py); the committed picture is made this way |
+| `make gds` | draws every drawn block (sr_mirror, sr_dac, sr_tia, sr_buffer) with the kit's PCells into build/gds/ (KLayout, layout/CELL.py) |
+| `make guess` | solves the running channel, and the centre array's fixture, at every process, passives, supply and temperature that a bench meets, each from the committed guess where it has that condition; then the channel at the loop benches' far output levels, and the benches of one block (the DAC, TIA and buffer alone, the model's block fixtures) at the sign-off corners; and writes the full-node guesses benches/guess*.inc (benches/guess.tcl). The files are committed and made again after any change of a cell or a layout |
+| `make png` | renders doc/img/CELL_layout.png of each drawn block from its GDS (layout/render.py); the committed pictures are made this way |
 | `make typical` | every bench once at tt through `signoff sim`, the power-down figures among them, the table of figures, then the trim and its hold for mismatch seed 1 at tt |
 | `make test` | tcltest, then `signoff run` whole on each configuration in signoff/, then signoff/pending |
 | `make crossings` | each block's shortest bench and the array's benches once at the five crossings, outside CI |
@@ -193,12 +194,12 @@ which lists each figure not yet met and each part not yet built.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one leaf subcircuit a file, and the top level, whose core brings out the loop closures and each block's supply for the benches; cells/sr_mirror.spice is also the LVS reference of the drawn array |
-| layout/ | the array's KLayout script, the centroid bench and the script that renders the layout picture |
+| cells/ | one leaf subcircuit a file, and the top level, whose core brings out the loop closures and each block's supply for the benches; the schematic of each drawn block is also its LVS reference |
+| layout/ | one KLayout script a drawn block, the kit's layers with a via and label helper (kit.py), the gate reader shared by the array's and the DAC's centroid benches, and the script that renders the layout pictures |
 | models/ | the bench pixel model, the channel model (Verilog-A, compiled into build/ by `make`), its block benches, channel probe, block noise runs, bench and records |
 | lib/ | channel deck assembly and the ngspice runner, shared by the trim and the model |
 | benches/ | ngspice decks, one a figure group (the power_down bench among them), their shared includes, the full-node guesses with their generator, the crossing and record configurations and the curve converter |
 | trim/ | the trim procedure |
 | tests/ | tcltest files, synthetic cases and the planted faults |
-| signoff/ | the three sign-off configurations (channel, drawn array, array bias), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the channel, each drawn block alone, the array's bias), the locked limits and the pending list |
 | doc/ | the datasheet, the design review table, the notes on design failures, the records, the curves and their plotting script |
