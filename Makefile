@@ -12,7 +12,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 CORNER  ?= tt
 SEED    ?= 1
 
-.PHONY: all gds png guess typical crossings trim verify-trim test clean
+.PHONY: all gds png extracted guess typical crossings trim verify-trim test clean
 
 all: build/pixel.osdi build/smoothread.osdi
 
@@ -27,12 +27,21 @@ gds:
 png: gds
 	for block in $(DRAWN); do $(KLAYOUT) layout/render.py -rd cell=$$block || exit 1; done
 
+# each drawn block extracted by the sign-off command, then with its tied
+# dummies dropped and its parallel fingers merged as LVS merges them; the
+# channel's configuration simulates these netlists
+extracted: gds
+	for block in $(DRAWN); do \
+	    signoff extract $(CONFIG) $$block || exit 1; \
+	    tclsh lib/reduce.tcl build/extracted/$$block.spice build/extracted/$$block.reduced.spice || exit 1; \
+	done
+
 # full-node guess of the running channel, and of the centre array's
 # fixture, at every process, passives, supply and temperature that a bench
 # meets, on the cells as the channel configuration simulates them (the
 # drawn array extracted). The include files are committed; remake them
 # after a change of any cell.
-guess: all gds
+guess: all extracted
 	signoff sim $(CONFIG) noise --corner tt --samples 0 --out build/guess/cells
 	tclsh benches/guess.tcl all build/guess/cells/spec/noise/tt/cells.spice build/guess/work benches
 
@@ -40,7 +49,7 @@ guess: all gds
 # table drops the rows with samples, so the trimmed offset and the flat
 # field follow from one fixed mismatch sample at tt, on the cells of the
 # trim bench with the extracted array.
-typical: all
+typical: all extracted
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/typical
 	cat build/typical/spec/table.md
 	tclsh trim/trim.tcl trim   --corner tt --seed 1 --cells build/typical/spec/trim/tt/cells.spice --out build/typical/trim
@@ -48,7 +57,7 @@ typical: all
 
 # each block's shortest bench once at every crossing, outside CI, and the
 # window bench where the mirror pole is slowest
-crossings: all gds
+crossings: all extracted
 	status=0; \
 	for corner in $(CROSSINGS); do \
 	    benches="$(SHORTEST)"; \
@@ -67,7 +76,7 @@ verify-trim: all
 	tclsh trim/trim.tcl verify --corner $(CORNER) --seed $(SEED)
 
 # tcltest, then the whole sign-off of each configuration
-test: all gds
+test: all extracted
 	tclsh tests/all.tcl
 	status=0; \
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \

@@ -69,20 +69,36 @@ foreach case $cases
   strcmp is_fast $case fast
   strcmp is_late $case late
   strcmp is_dip $case dip
+  set disturbed = 100e-6
   if $is_fast eq 0
     alterparam tramp = 1u
+    set disturbed = 1e-6
   end
   if $is_late eq 0
     alterparam tenable = 10u
+    set disturbed = 110e-6
   end
   if $is_dip eq 0
     alterparam vstart = $vdd_value
     alterparam guess_temp = $temp
     alterparam dip = $dip_value
+    set disturbed = 22.2e-6
   end
   reset
   alter vhalf dc = 0.15
-  tran 20n 300u 0 50n
+
+  * The ramps from a dead channel run on KLU, because Sparse took twenty
+  * times as long on the drawn blocks' extracted netlists; a reset takes
+  * the option back, so it follows one. The dip stays on Sparse, on
+  * which it ran several times faster than on KLU.
+  if $is_dip ne 0
+    option klu
+  end
+
+  * 150 us past the end of the ramp, the EN edge or the dip, half as
+  * long again as the 100 us that the channel has to start in
+  let tstop = $disturbed + 150e-6
+  tran 20n $&tstop 0 50n
   meas tran t_supply when v(vdd)=$supply_90 rise=1
   set settle_node = out
   let settle_start = t_supply

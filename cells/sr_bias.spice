@@ -70,6 +70,9 @@ xmic   ibinc vbn   vss   vss  sg13_hv_nmos  w=4.25u l=4u   ng=1
 * estimated wire loads
 * ----------------------------------------------------------------------
 cw_vbn    vbn    vss  60f
+cw_nr     nr     vss  2f
+cw_nr1    nr1    vss  2f
+cw_nr2    nr2    vss  2f
 cw_vbp    vbp    vss  10f
 cw_st     st     vss  5f
 cw_alive  alive  vss  5f

@@ -860,33 +860,132 @@ attempt in the design failures, note 28).
 The wake is not modelled. The behavioural model switches between running
 and power-down at once when EN crosses VDD/2.
 
-9 Layout of the centre array
-----------------------------
+9 Layout
+--------
 
-The centre array is drawn by layout/sr_mirror.py with the kit's PCells. The
-diode unit sits in the centre of a 3x3 grid with the eight output units
-around it and a ring of dummies, every unit in the same orientation, so the
-gate-area centroid of the outputs falls on the diode's for any linear
-gradient. The cascodes stand in one row beside the array in the order of
-their units. In the sign-off run the drawn array had no DRC error in the
-kit's KLayout deck, matched its schematic in LVS (66 devices, 5 ports),
-covered 3862.0 um2 and carried 151.0 fF of extracted wiring, and the
-gate-area centroid of its outputs lay 0 um from the diode's in x and y.
+Four blocks are drawn, each by one KLayout script under layout/ with the
+kit's PCells (``make gds``, shared layers and the via and label helper in
+layout/kit.py). Every bench of the channel simulates their extracted
+layouts; the bias and the input stages are schematics with estimated wire
+loads, as are the wires between blocks. Each drawn block has a sign-off
+configuration of its own (signoff/CELL.toml) with DRC, LVS, extraction
+and one or two rows on the block alone.
+
+The following table gives each drawn block as the sign-off run of
+Section 4 judged it. Devices are those that LVS compared after merging
+parallel devices, and the capacitances are each net's total in Magic's
+extraction (``make extracted``, the same GDS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 14 10 10 42
+
+   * - Block
+     - Devices
+     - Area
+     - DRC
+     - LVS
+     - Extracted capacitance of main nets
+   * - sr_mirror
+     - @MIRROR_DEV@
+     - 3862 um2
+     - clean
+     - match
+     - in 73.3 fF, out 16.0 fF, ib 28.5 fF
+   * - sr_dac
+     - @DAC_DEV@
+     - 27293 um2
+     - clean
+     - match
+     - unit_gate 781.9 fF, drive 83.8 fF, bit4 71.9 fF, rd 56.3 fF, pull 51.6 fF, sum 37.8 fF
+   * - sr_tia
+     - @TIA_DEV@
+     - 9146 um2
+     - clean
+     - match
+     - sum 6.1 fF, inn 12.7 fF, stage1 20.3 fF, zero 27.3 fF, out 48.2 fF
+   * - sr_buffer
+     - @BUF_DEV@
+     - 14956 um2
+     - clean
+     - match
+     - gate_p 108.7 fF, inp 90.5 fF, inn 93.0 fF, out 79.2 fF, mirror 64.6 fF, gate_n 58.4 fF
+
+The centre array places the diode unit in the centre of a 3x3 grid with
+the eight output units around it and a ring of dummies, so the gate-area
+centroid of the outputs falls on the diode's for any linear gradient.
+
+The trim DAC's 31 bit units, each five 1u/10u segments in series, sit in a
+5 x 7 matrix inside a ring of dummy units (9 x 7 positions, 63 units).
+Bit 0 is at the centre, and bit 4's 16 units, bit 3's 8, bit 2's 4, bit
+1's 2 and the four spare units are each point-symmetric about it. The
+reference diode's 152 fingers lie in two halves of 76 on either side of
+the matrix, on its row pitch, so that a linear gradient moves every bit by
+the same share. R_D's twenty segments stand in one row between dummy
+segments, and the OTA pair is interdigitated ABBA. The dac_centroid row
+reads the GDS and holds each bit's gate-area centroid within 0.1 um of the
+centroid of all 31 units, in x and in y.
+
+In the transimpedance stage Rf's twenty segments stand side by side
+between dummies, joined end to end by Metal1 jumpers of one length. SUM
+runs from the first segment's head straight down to the plate of Cf and
+the input pair, and OUT leaves from the last segment on the far side. The
+input pair and the load mirror are each ABBA with a dummy finger at both
+ends. The Miller and feedback capacitors need Metal4 and Metal5 at their
+plates, so those layers are taken over the capacitors' column.
+
+In the buffer the NMOS and PMOS pairs, the top mirror and the bottom
+sources are each common centroid with end dummies, and the output devices
+stand beside the two compensation capacitors on a 3 um OUT strap that
+leaves at the block's edge.
+
+.. figure:: img/sr_dac_layout.png
+
+   The trim DAC, rendered from build/gds/sr_dac.gds by layout/render.py
+   (``make png``).
+
+.. figure:: img/sr_tia_layout.png
+
+   The transimpedance stage, rendered from build/gds/sr_tia.gds.
+
+.. figure:: img/sr_buffer_layout.png
+
+   The buffer, rendered from build/gds/sr_buffer.gds.
 
 .. figure:: img/sr_mirror_layout.png
 
-   The drawn array, rendered from build/gds/sr_mirror.gds by
-   layout/render.py (``make png``).
+   The centre array, rendered from build/gds/sr_mirror.gds.
 
 10 Verification
 ---------------
 
 CI (``.ci/run``) runs the tcltest files under tests/ and then ``signoff
-run`` on the three configurations: signoff/smoothread.toml (the channel,
-with the drawn array extracted), signoff/sr_mirror.toml (the drawn array,
-with DRC, LVS, extraction and its own rows) and signoff/array_bias.toml (the
-array's cascode bias on the schematic). Only a last line of SIGNOFF PASS is
+run`` on each configuration: signoff/smoothread.toml (the channel, with
+the four drawn blocks extracted), signoff/sr_mirror.toml, sr_dac.toml,
+sr_tia.toml and sr_buffer.toml (each drawn block with DRC, LVS, extraction
+and its rows on the block alone) and signoff/array_bias.toml (the array's
+cascode bias on the schematic). Only a last line of SIGNOFF PASS is
 signed off. signoff/pending lists every figure not yet met.
+
+The channel's configuration simulates each drawn block from its extracted
+netlist with the tied-off dummies dropped and the parallel fingers merged,
+as LVS merges them, and with every capacitance of the extraction kept
+(``make extracted``, lib/reduce.tcl). The netlist's operating points are
+those of the full extraction. A merged device draws one mismatch for its
+whole area, which has the statistics of its fingers' separate draws. The
+reduction halves the devices that ngspice evaluates (the DAC alone draws
+160 dummy segments and 152 diode fingers). The blocks' own configurations
+simulate Magic's full extraction.
+
+The rows on the blocks alone load each block as in the channel. The DAC
+alone (benches/dac_step.sp) drives SUM held at VREF, its reference loop
+closed and its bias from the bias block. The transimpedance stage alone
+(benches/tia_alone.sp) is opened at its inverting input, loaded at SUM by
+a kit capacitor of the largest SUM capacitance of the three corners plus
+150 fF and by the buffer into 2 pF, and fed through a copy of Rf so that
+OUT sits at 0.17, 1.5 and 2.83 V at every corner. The buffer alone
+(benches/buffer_alone.sp) is opened at its inverting input and drives
+2 pF.
 
 The power-down rows run the power_down bench (benches/power_down.sp) on the
 whole channel at tt, ss and ff, with each block's supply metered at its own
@@ -904,7 +1003,12 @@ sometimes fails. Every deck that is not about start-up therefore starts
 from a full-node guess of the running channel (benches/guess*.inc, made by
 ``make guess`` with benches/guess.tcl), taken at the deck's process,
 passives, supply and temperature, and the trim procedure and the model's
-probe read the same guess. The start-up bench takes it for its running
+probe read the same guess. The loop benches take a guess at each far
+output level (0.17, 0.6, 2.4 and 2.83 V) at the corners and crossings
+where they run, the benches of one block (the DAC, the transimpedance
+stage and the buffer alone) and the model's block fixtures take guesses
+of their own netlists at each sign-off corner and level, and the model's
+transistor transients start from the probe's operating point. The start-up bench takes it for its running
 reference and its supply dip only, and its supply ramps start from a dead
 channel. The power_down bench starts from the guess, and its EN edges then
 stop and restart the channel within the transient.
@@ -915,9 +1019,9 @@ each block's shortest bench at the crossings that the corners leave out
 and ``make calibration`` make the model records, and ``make curves`` the
 transistor curves of Section 5.
 
-The following is not covered. Extraction is capacitance only, and only the
-centre array is drawn, so every other block and all wiring between blocks
-is an estimate. ngspice's devices are silent in a transient, so noise is
+The following is not covered. Extraction is capacitance only, and the
+bias and the input stages are not drawn, so they and all wiring between
+blocks are estimates. ngspice's devices are silent in a transient, so noise is
 known from .noise alone. The kit's mismatch does not depend on position,
 so gradients are held only by the centroid row. The model holds the noise
 of the band that its row compares. Below about 10 Hz it reads up to 40 %

@@ -69,7 +69,18 @@ layout, top = gates.read_layout(globals().get("gds"))
 labels      = gates.read_labels(layout, top, PORTS)
 l2n, metals = gates.extract(layout, top)
 nets        = gates.port_nets(l2n, metals, labels, PORTS)
-units       = find_units(gates.read_devices(l2n), nets)
+devices     = gates.read_devices(l2n)
+units       = find_units(devices, nets)
+
+# cross-check against the netlist, where one is given: it must hold as many
+# PMOS devices on the unit gate as the GDS has on the units' gate nets, so
+# the figures belong to the circuit that was matched
+if globals().get("netlist") is not None:
+    unit_gates = set(segment["gate"] for unit in units for segment in unit["segments"])
+    drawn = sum(1 for device in devices if device["kind"] == "PMOS" and device["gate"] in unit_gates)
+    listed = gates.netlist_gates(globals().get("netlist"), top.name).get("unit_gate", 0)
+    if drawn != listed:
+        fail("the GDS has %d devices on the unit gate and the netlist %d" % (drawn, listed))
 
 # unit counts
 for bit in range(BITS):

@@ -20,9 +20,10 @@ set drawn [catch {
 
 # Runs the bench on a GDS and returns its exit status, its figures as a
 # dict and its standard error.
-proc dac_bench {gds} {
+proc dac_bench {gds {netlist {}}} {
     set errors [file join $::work stderr.txt]
-    set status [catch {exec klayout -zz -r $::script -rd gds=$gds 2> $errors} output]
+    set extra [expr {$netlist eq "" ? {} : [list -rd netlist=$netlist]}]
+    set status [catch {exec klayout -zz -r $::script -rd gds=$gds {*}$extra 2> $errors} output]
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^(\w+)\s*=\s*(\S+)$} [string trim $line] -> key value]} { lappend figures $key $value }
@@ -103,6 +104,24 @@ test dac-centroid-no-label {a matrix without the t2 label fails} -body {
 test dac-centroid-short-unit {a unit of four segments fails} -body {
     lassign [dac_bench [file join $work dac_centroid_short_unit.gds]] status figures message
     list $status $figures [string match {*bit 4 has 16 units of 4/5 segments*} $message]
+} -result {1 {} 1}
+
+# ----------------------------------------------------------------------
+# cross-check against the signed-off netlist
+# ----------------------------------------------------------------------
+test dac-centroid-netlist {a netlist with the drawn unit segments passes} -body {
+    lassign [dac_bench [file join $work dac_centroid_centre.gds] [file join $cases dac_centroid_case.spice]] status figures
+    list $status [dict get $figures centroid_offset_um]
+} -result {0 0.0000}
+
+test dac-centroid-netlist-short {a netlist one segment short fails} -body {
+    lassign [dac_bench [file join $work dac_centroid_centre.gds] [file join $cases dac_centroid_case_short.spice]] status figures message
+    list $status $figures [string match {*155 devices on the unit gate and the netlist 154*} $message]
+} -result {1 {} 1}
+
+test dac-centroid-netlist-missing {a missing netlist fails} -body {
+    lassign [dac_bench [file join $work dac_centroid_centre.gds] [file join $work no_such.spice]] status figures message
+    list $status $figures [string match {*cannot read the netlist*} $message]
 } -result {1 {} 1}
 
 cleanupTests
