@@ -32,7 +32,7 @@ png: gds
 # channel's configuration simulates these netlists
 extracted: gds
 	for block in $(DRAWN); do \
-	    signoff extract $(CONFIG) $$block || exit 1; \
+	    signoff extract signoff/$$block.toml $$block || exit 1; \
 	    tclsh lib/reduce.tcl build/extracted/$$block.spice build/extracted/$$block.reduced.spice || exit 1; \
 	done
 

@@ -525,3 +525,68 @@ Each note gives what failed, why, and what was changed.
     net, and a chain stops at the first net that reaches a switch; the
     test matrix dac_centroid_circuit (tests/dac_centroid.test) holds
     shared drains and inverters, and each old rule fails it.
+
+39. **EN edge stalled on the timestep once the DAC and the buffer were
+    drawn.** The power_down bench at tt stopped 1.5 ns after EN's 10 ns
+    fall with "timestep too small" at the bias's rppd joint, with the
+    extracted DAC and buffer both in the channel; with either one from
+    its schematic the run passed, and a 100 ns EN edge stalled likewise
+    (runs by hand on the deck of ``signoff sim signoff/smoothread.toml
+    power_down --corner tt``). A maximum step of 100 ns or 50 ns, or a
+    reltol of 1e-3, let it pass. The bench and the wake record now take a
+    maximum step of 100 ns in place of 200 ns, and pass at tt, ss and ff.
+
+40. **Trim sample over its 60 s on the extracted blocks.** With the DAC,
+    the transimpedance stage and the buffer extracted, one trim sample
+    at tt took 121 s of one core (1343 Newton iterations, against 27 s
+    and 1385 before), because Magic's extraction gives every finger and
+    every tied-off dummy as a device: 870 MOS devices, 517 of them in
+    the DAC. Setting up a deck alone took 2.8 s. The trim now runs on
+    the extracted netlist with the tied-off dummies dropped and the
+    parallel fingers merged, as LVS merges them (lib/reduce.tcl, 330
+    devices), which gave the same code, offsets, LSB, steps and flat
+    field to the fourth digit (one flat-field point 0.1 pA apart) in
+    54 s of one core.
+
+41. **Start-up bench over its time-out.** The start-up bench at ss ran
+    past the sign-off's 30 min on the extracted blocks (``.ci/run`` at
+    commit 9d209f5), where tt took 16 min; a transient of 20 us alone
+    took 204 s, most of it in Sparse's factorisation. On KLU the same
+    20 us took 10.5 s with the same 768 time points and 2953
+    iterations. KLU refused the guess's .nodeset on the bias's rppd
+    joints, which no other element touched ("KLU mode cannot create a
+    new element"), so those joints now carry 2 fF of estimated wiring
+    like the other blocks' resistor joints. The ramps from a dead
+    channel now run on KLU, each window ends 150 us after its ramp, EN
+    edge or dip instead of at 300 us, and the dip stays on Sparse,
+    because on KLU its operating point needed gmin stepping and its
+    transient ran several times slower. The bench at ss then took 2 min
+    and gave 26.75 us.
+
+42. **Transient fallback left in the model's buffer fixture.** The
+    model's block bench sweeps the buffer's input 0.1 V beyond each
+    rail to find where OUT clips. At tt and ss some points of those
+    sweeps, below about 0.1 V and above VDD - 0.1 V, are reached only
+    through ngspice's transient fallback, while the zero resistors'
+    rppd model warns that V(i2,c) exceeds its vmax as the output gates
+    reach the rails; the same held on the schematic buffer. A DC
+    iteration limit (itl2) of 500 or 5000 left 3 and 1 such points on
+    the low side, and steps of 5 mV gave more. The step's transient
+    now starts at VREF, where the operating point is solved, so only
+    the overdriven DC points remain. Open.
+
+43. **Level guesses that do not solve from themselves.** At 3.0 V and
+    -20 C with bcs passives (two crossings, outside CI), the channel at
+    OUT = 2.83 V reaches its operating point only through the transient
+    fallback even from its own node voltages, so no guess can spare the
+    fallback there. The guess generator skips those two points by name.
+
+44. **DAC clamp fault that could not be drawn.** The first layout slip
+    of dac_clamp_missing deleted both clamp devices from the DAC's
+    device rows, which took the unit gate's only net out of the PMOS
+    row, and the script stopped with a KeyError in a copy of the
+    project. The slip now ties the follower-gate clamp's drain to VSS in
+    the schematic and in the layout alike; the copy draws, passes DRC
+    and LVS, and drew 3076 nA with EN low at tt (``signoff sim
+    signoff/smoothread.toml power_down --corner tt`` on the patched
+    copy), so pd_current fails.
