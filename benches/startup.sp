@@ -87,16 +87,18 @@ foreach case $cases
   reset
   alter vhalf dc = 0.15
 
-  * The ramps from a dead channel run on KLU, because Sparse took twenty
-  * times as long on the drawn blocks' extracted netlists; a reset takes
-  * the option back, so it follows one. The dip stays on Sparse, on
-  * which it ran several times faster than on KLU.
-  if $is_dip ne 0
+  * At -20 C the ramps from a dead channel run on KLU, because there
+  * Sparse took twenty times as long on the drawn blocks' extracted
+  * netlists, while at 27 and 85 C KLU needed ten times the Newton
+  * iterations and took longer than Sparse. A reset takes the option
+  * back, so it follows one. The dip stays on Sparse.
+  if $is_dip ne 0 and $temp lt 0
     option klu
   end
 
   * 150 us past the end of the ramp, the EN edge or the dip, half as
-  * long again as the 100 us that the channel has to start in
+  * long again as the 100 us that the channel has to start in. Steps of
+  * 100 ns let the late EN edge stall on "timestep too small" at ss.
   let tstop = $disturbed + 150e-6
   tran 20n $&tstop 0 50n
   meas tran t_supply when v(vdd)=$supply_90 rise=1

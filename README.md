@@ -177,6 +177,7 @@ are missing, and matplotlib from PyPI for the test of the plotting script.
 | `make gds` | draws every drawn block (sr_mirror, sr_dac, sr_tia, sr_buffer) with the kit's PCells into build/gds/ (KLayout, layout/CELL.py) |
 | `make guess` | solves the running channel, and the centre array's fixture, at every process, passives, supply and temperature that a bench meets, each from the committed guess where it has that condition; then the channel at the loop benches' far output levels, and the benches of one block (the DAC, TIA and buffer alone, the model's block fixtures) at the sign-off corners; and writes the full-node guesses benches/guess*.inc (benches/guess.tcl). The files are committed and made again after any change of a cell or a layout |
 | `make png` | renders doc/img/CELL_layout.png of each drawn block from its GDS (layout/render.py); the committed pictures are made this way |
+| `make extracted` | extracts each drawn block through its own configuration (`signoff extract`) into build/extracted/CELL.spice, and writes CELL.reduced.spice with the tied-off dummies dropped and the parallel fingers merged (lib/reduce.tcl), which the channel's configuration simulates |
 | `make typical` | every bench once at tt through `signoff sim`, the power-down figures among them, the table of figures, then the trim and its hold for mismatch seed 1 at tt |
 | `make test` | tcltest, then `signoff run` whole on each configuration in signoff/, then signoff/pending |
 | `make crossings` | each block's shortest bench and the array's benches once at the five crossings, outside CI |
@@ -197,7 +198,7 @@ which lists each figure not yet met and each part not yet built.
 | cells/ | one leaf subcircuit a file, and the top level, whose core brings out the loop closures and each block's supply for the benches; the schematic of each drawn block is also its LVS reference |
 | layout/ | one KLayout script a drawn block, the kit's layers with a via and label helper (kit.py), the gate reader shared by the array's and the DAC's centroid benches, and the script that renders the layout pictures |
 | models/ | the bench pixel model, the channel model (Verilog-A, compiled into build/ by `make`), its block benches, channel probe, block noise runs, bench and records |
-| lib/ | channel deck assembly and the ngspice runner, shared by the trim and the model |
+| lib/ | channel deck assembly, the ngspice runner and the parallel reduction of extracted netlists, shared by the trim, the model and `make extracted` |
 | benches/ | ngspice decks, one a figure group (the power_down bench among them), their shared includes, the full-node guesses with their generator, the crossing and record configurations and the curve converter |
 | trim/ | the trim procedure |
 | tests/ | tcltest files, synthetic cases and the planted faults |
