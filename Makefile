@@ -20,9 +20,15 @@ build/%.osdi: models/%.va
 	mkdir -p build
 	openvaf $< -o $@
 
-# every drawn block and its picture
+# every drawn block and its picture. The kit's PCell library writes its
+# preprocessed modules under a fixed name in the temporary folder, so
+# each KLayout run takes a folder of its own, or two builds side by side
+# (the planted faults) delete each other's modules.
 gds:
-	for block in $(DRAWN); do $(KLAYOUT) layout/$$block.py || exit 1; done
+	for block in $(DRAWN); do \
+	    folder=$$(mktemp -d) && TMPDIR=$$folder $(KLAYOUT) layout/$$block.py; \
+	    status=$$?; rm -rf $$folder; [ $$status -eq 0 ] || exit 1; \
+	done
 
 png: gds
 	for block in $(DRAWN); do $(KLAYOUT) layout/render.py -rd cell=$$block || exit 1; done
