@@ -66,12 +66,7 @@ proc guess::solve {dir cells fixture process res vdd temp {from ""} {seed ""}} {
     if {[regexp {^(channel|deck):(.*)$} $fixture -> kind detail] && ($kind eq "deck" || $detail ne "")} {
         return [guess::solve_at $dir $cells $kind $detail $process $res $vdd $temp $seed]
     }
-    file mkdir $dir
-    set spice::top [file join $guess::root cells smoothread.spice]
-    set entry [dict create process $process res $res cap typ hbt typ vdd $vdd temp $temp param_vref 1.5]
-    lassign [spice::header $dir $entry 0] header
-    set raw [file join $dir point.txt]
-    file delete $raw [file join $dir result]
+    lassign [guess::prepare $dir $process $res $vdd $temp] header raw
 
     if {$from ne ""} {
         set method neighbour
@@ -122,12 +117,7 @@ proc guess::solve {dir cells fixture process res vdd temp {from ""} {seed ""}} {
 # it must, and kept only once it solves again from its own node voltages
 # with neither gmin stepping nor the fallback.
 proc guess::solve_at {dir cells kind detail process res vdd temp seed} {
-    file mkdir $dir
-    set spice::top [file join $guess::root cells smoothread.spice]
-    set entry [dict create process $process res $res cap typ hbt typ vdd $vdd temp $temp param_vref 1.5]
-    lassign [spice::header $dir $entry 0] header
-    set raw [file join $dir point.txt]
-    file delete $raw [file join $dir result]
+    lassign [guess::prepare $dir $process $res $vdd $temp] header raw
 
     if {$kind eq "channel"} {
         set level $detail
@@ -212,6 +202,17 @@ proc guess::deck_fixture {name header cells control {nodesets {}}} {
     set dir [file dirname $header]
     lappend lines {*}$nodesets ".control" $control [spice::save $dir point.txt] "rusage totiter" ".endc" ".end"
     return [join $lines \n]
+}
+
+# The run folder of one point, its header and the point file it writes.
+proc guess::prepare {dir process res vdd temp} {
+    file mkdir $dir
+    set spice::top [file join $guess::root cells smoothread.spice]
+    set entry [dict create process $process res $res cap typ hbt typ vdd $vdd temp $temp param_vref 1.5]
+    lassign [spice::header $dir $entry 0] header
+    set raw [file join $dir point.txt]
+    file delete $raw [file join $dir result]
+    return [list $header $raw]
 }
 
 # The first analysis from a neighbour's point: an op where it lies at the

@@ -34,10 +34,12 @@ with start-up feeds every block.
    sr_bias: beta multiplier with start-up --> bias currents to every block
 
 The blocks are hand-written SPICE subcircuits in cells/, one a file. The
-centre array is drawn with the kit's PCells (layout/sr_mirror.py) and every
-figure of this datasheet marked "extracted array" simulates its extracted
-layout, with every other block from its schematic and its estimated wire
-loads.
+centre array, the trim DAC, the transimpedance stage and the buffer are
+drawn with the kit's PCells (layout/, Section 9), and every figure of this
+datasheet marked "extracted blocks" simulates their extracted layouts,
+with the bias and the input stages from their schematics and estimated
+wire loads. Figures marked "extracted array" come from earlier runs with
+the centre array alone drawn, or from the array's own bench.
 
 2 Pins
 ------
@@ -114,12 +116,16 @@ The trim is taken at 27 C and 3.3 V of each corner's devices and held at
 ----------------------------
 
 All figures of the following table come from the whole sign-off run of
-``.ci/run`` at commit cbcbb58 in a fresh clone beside the shared folder
-(``signoff run`` on each configuration in signoff/, 574 s on 8 cores). Min and max are taken over the corners of Section 3 and, where a
-row has samples, over the ten mismatch samples at each corner. Typ is tt
-with nominal devices, or the median of the tt samples or levels where a row
-has several. "Extracted array" is the channel with the drawn centre array
-extracted and every other block from its schematic.
+``.ci/run`` at commit 4929273 in a fresh clone beside the shared folder
+(``signoff run`` on each configuration in signoff/, @CI_TIME@ on 8 cores).
+Min and max are taken over the corners of Section 3 and, where a row has
+samples, over the ten mismatch samples at each corner. Typ is tt with
+nominal devices, or the median of the tt samples or levels where a row has
+several. "Extracted blocks" is the channel with the centre array, the trim
+DAC, the transimpedance stage and the buffer extracted from their drawn
+layouts (Section 9) and the bias and the input stages from their
+schematics; "extracted array" is the centre array alone from its
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -133,154 +139,154 @@ extracted and every other block from its schematic.
      - Unit
      - View, run
    * - Offset after trim, held over 3.0 to 3.6 V and -20 to 85 C
-     - 0.133
-     - 0.311
-     - 0.903
+     - 0.027
+     - 0.271
+     - 0.721
      - 2
      - nA
-     - extracted array, trim bench
+     - extracted blocks, trim bench
    * - Flat-field error after trim, 50 to 350 nA
-     - 0.292
-     - 0.645
-     - 0.879
+     - 0.155
+     - 0.631
+     - 1.230
      - 6
      - nA
-     - extracted array, trim bench
+     - extracted blocks, trim bench
    * - Untrimmed offset, one sigma of ten signed samples
-     - 0.775
-     - 0.808
-     - 0.848
+     - 0.844
+     - 0.871
+     - 0.901
      - none
      - nA
-     - extracted array, trim bench
+     - extracted blocks, trim bench
    * - Transfer gain, untrimmed
      - 3.639
      - 3.998
      - 4.366
      - 3.2 to 4.8
      - mV/nA
-     - extracted array, transfer bench
+     - extracted blocks, transfer bench
    * - Nonlinearity over +/-300 nA, ss at -20 and 85 C
      - 0.00018
      -
-     - 0.00029
+     - 0.00030
      - 0.3
      - % of 2.4 V
-     - extracted array, transfer bench
+     - extracted blocks, transfer bench
    * - The same, ten mismatch samples at ss (project's own row)
-     - 0.0049
+     - 0.0058
      -
-     - 0.0445
+     - 0.0280
      - 0.3
      - % of 2.4 V
-     - extracted array, transfer bench
+     - extracted blocks, transfer bench
    * - Settling to 0.2 %, worse of the full-scale window step and the dark
        flat-field step (all nine from 350 to 50 nA)
      - 11.07
-     - 11.90
-     - 13.05
+     - 11.89
+     - 13.06
      - 20
      - us
-     - extracted array, window bench
+     - extracted blocks, window bench
    * - Scan error against the ideal filter, tt only
      -
-     - 0.484
+     - 0.474
      -
      - 6
      - nA
-     - extracted array, window bench
+     - extracted blocks, window bench
    * - Scan error after a two-point calibration
-     - 0.011
-     - 0.027
-     - 0.073
+     - 0.010
+     - 0.025
+     - 0.072
      - 6
      - nA
-     - extracted array, window bench
+     - extracted blocks, window bench
    * - Phase margin, buffer into 2 pF, OUT 0.17 to 2.83 V
-     - 65.3
-     - 75.3
-     - 82.4
+     - 63.4
+     - 75.1
+     - 81.5
      - at least 55
      - deg
-     - extracted array, buffer_loop bench
+     - extracted blocks, buffer_loop bench
    * - Phase margin, transimpedance loop
-     - 74.5
-     - 79.5
-     - 84.0
+     - 74.4
+     - 79.1
+     - 82.9
      - at least 55
      - deg
-     - extracted array, tia_loop bench
+     - extracted blocks, tia_loop bench
    * - Phase margin, input stage at 50 and 350 nA
      - 63.0
      - 70.3
      - 78.6
      - at least 55
      - deg
-     - extracted array, input_loop bench
+     - extracted blocks, input_loop bench
    * - Phase margin, DAC reference
+     - 70.7
      - 72.1
-     - 74.3
-     - 76.1
+     - 73.5
      - at least 55
      - deg
-     - extracted array, dac_loop bench
+     - extracted blocks, dac_loop bench
    * - Start-up after VDD crosses 90 %, ramps of 1 us and 100 us, EN
        10 us after a ramp, and a dip to 0.6 V
-     - 26.55
-     - 27.86
-     - 28.95
+     - 26.75
+     - 27.78
+     - 28.94
      - 100
      - us
-     - extracted array, startup bench
+     - extracted blocks, startup bench
    * - Supply current at equal 200 nA inputs, tt only
      -
-     - 88.0
+     - 87.9
      -
      - 200
      - uA
-     - extracted array, supply bench
+     - extracted blocks, supply bench
    * - Input-referred noise, 100 Hz to 100 kHz (stretch)
      - 0.042
      - 0.044
      - 0.046
      - 0.2
      - nA
-     - extracted array, noise bench
+     - extracted blocks, noise bench
    * - Model against transistors, transfer gain
-     - 0.00002
-     - 0.00008
+     - 0.00003
+     - 0.00006
      - 0.00012
      - 3
      - %
-     - model and extracted array, model bench
+     - model and extracted blocks, model bench
    * - Model against transistors, untrimmed offset
-     - 0.0001
-     - 0.0024
-     - 0.0071
+     - 0.0002
+     - 0.0034
+     - 0.0132
      - 0.1
      - nA
-     - model and extracted array, model bench
+     - model and extracted blocks, model bench
    * - Model against transistors, settling time
-     - 1.12
-     - 1.56
-     - 1.56
+     - 1.48
+     - 1.48
+     - 1.61
      - 10
      - %
-     - model and extracted array, model bench
+     - model and extracted blocks, model bench
    * - Model against transistors, noise
-     - 0.44
-     - 0.44
-     - 1.38
+     - 0.26
+     - 0.26
+     - 1.39
      - 10
      - %
-     - model and extracted array, model bench
+     - model and extracted blocks, model bench
    * - Newton iterations of one trim sample, nominal devices
-     - 1384
-     - 1385
-     - 1396
-     - 22608
+     - 1341
+     - 1343
+     - 1354
+     - 2686
      -
-     - extracted array, trim bench
+     - extracted blocks, trim bench
    * - Flat-field error of the array alone, less its error at 200 nA
      - 0.061
      - 0.263
@@ -310,35 +316,35 @@ extracted and every other block from its schematic.
      - nA
      - schematic, array_bias bench, with the passive crossings
    * - VDD current with EN low, end of a 1 ms power-down
-     - 0.795
-     - 1.087
-     - 8.346
+     - 0.813
+     - 1.057
+     - 5.267
      - 50
      - nA
-     - extracted array, power_down bench
+     - extracted blocks, power_down bench
    * - Wake time after 2 us and 1 ms of power-down
-     - 12.50
-     - 13.39
-     - 14.89
+     - 12.58
+     - 13.47
+     - 14.87
      - 50
      - us
-     - extracted array, power_down bench
+     - extracted blocks, power_down bench
    * - OUT above VSS with EN low, into 2 pF
      - 0.0000
-     - 0.0001
-     - 0.0040
+     - 0.0000
+     - 0.0018
      - 10
      - mV
-     - extracted array, power_down bench
+     - extracted blocks, power_down bench
 
 In the same run the trim chose codes 14 to 17, and the signed untrimmed
-offsets of the thirty samples ran from -1.33 to +1.26 nA. A trim sample took
-1402 to 7970 Newton iterations. The TIA and buffer loop benches at ss
-reached their operating points at OUT = 0.17, 0.6 and 2.83 V only through
-ngspice's transient fallback, and no other operating point did. The offset
-after trim is the worst of nine hold points with the gain fitted at each
-point, and the flat field is the worst of seven levels from 50 to 350 nA at
-the corner's own supply and temperature, each after trim.
+offsets of the thirty samples ran from -1.02 to +1.62 nA. A trim sample
+took 1367 to 7895 Newton iterations, and one nominal sample at tt took
+53.4 s of one core (Section 6). The offset after trim is the worst of nine
+hold points with the gain fitted at each point, and the flat field is the
+worst of seven levels from 50 to 350 nA at the corner's own supply and
+temperature, each after trim. The rows of the drawn blocks alone are in
+Section 9.
 
 5 Typical performance curves
 ----------------------------
@@ -410,11 +416,11 @@ operators' commands are listed in the following table.
    * - ``make typical``
      - every bench once at tt with nominal devices, then the trim and its
        hold for mismatch seed 1 at tt on the trim bench's netlist, which
-       carries the extracted array, written to build/typical/trim/
+       carries the extracted blocks, written to build/typical/trim/
 
 The trim and verify commands run outside the sign-off command, on the
 schematic of every block unless a netlist is given with ``--cells`` (the
-drawn array needs the extraction that only ``signoff`` makes),
+drawn blocks need the extraction that ``make extracted`` makes),
 with the kit's models of the named corner and mismatch seed. A record is
 written under a temporary name and renamed only when whole, and a stale
 record is deleted first, so a file in build/trim/ is always a finished run.
@@ -429,19 +435,30 @@ points after trim, and the verdict holds the worst of them to 2 nA.
 ::
 
    trim, corner ss, seed 3, schematic channel
-   code 15
-   residual at d = -225 nA   -0.2713 nA
-   residual at d =    0 nA   -0.1910 nA
-   residual at d = +225 nA   -0.2713 nA
-   fitted gain  4.4056 mV/nA
-   verdict PASS: worst residual 0.2713 nA, at most 2 nA
+   code 16
+   residual at d = -225 nA   -0.0318 nA
+   residual at d =    0 nA   -0.1435 nA
+   residual at d = +225 nA   -0.0318 nA
+   fitted gain  4.3970 mV/nA
+   verdict PASS: worst residual 0.1435 nA, at most 2 nA
 
-``make verify-trim CORNER=ss SEED=3`` then holds code 15 at the nine
+``make verify-trim CORNER=ss SEED=3`` then holds code 16 at the nine
 points of supply and temperature and prints each offset at d = 0, with the
 gain fitted at that point, the same residuals and gain, and the flat field
 at the corner's own supply and temperature (3.0 V, -20 C for ss). The
-worst held offset was -0.2456 nA (3.6 V, 85 C) and the flat field 0.1932 nA
-(350 nA), so its verdict was PASS.
+worst held offset was -0.1939 nA (3.6 V, -20 C) and the flat field
+0.2438 nA (350 nA), so its verdict was PASS. Both records were made on the
+schematic with the DAC's unit segments as separate instances, whose
+mismatch draws differ from those of the earlier DAC schematic.
+
+One trim sample (the search, the nine hold points and the flat field) at
+tt with nominal devices took 53.4 s of one core and 1343 Newton
+iterations on the extracted blocks (``signoff sim signoff/smoothread.toml
+trim --corner tt --samples 0``, user time), against 27 s and 1385
+iterations with only the centre array drawn, and its limit is 60 s. The
+sign-off's trim bench runs on the reduced extraction of Section 10, on
+which the sample gave the same code, offsets and flat field to the fourth
+digit as on Magic's full extraction, which took 121 s.
 
 7 Behavioural model
 -------------------
@@ -675,28 +692,28 @@ bench on the extracted array, every other block from its schematic).
      - 2.83, 4.49
      - 4.77, 7.76
    * - Settling, transistors and model (us)
-     - 11.70, 11.52
-     - 10.82, 10.70
-     - 12.85, 12.65
+     - 11.69, 11.52
+     - 10.87, 10.70
+     - 12.86, 12.66
    * - Noise from 100 Hz to 100 kHz, transistors and model (nA)
-     - 0.0441, 0.0443
-     - 0.0420, 0.0418
+     - 0.0441, 0.0442
+     - 0.0420, 0.0417
      - 0.0463, 0.0470
 
 The factors of the table were taken on the cells before the power-down
 mode; its last two rows come from the model bench of the sign-off run of
-Section 4, whose step starts at d = 0 and ramps to -300 nA before the step
-(design failures, note 34). Every factor but Rf's lies within 0.01 % of
-one, so at these corners the gain is Rf's, and the block benches predict
-the transistors' gain to 0.0001 %. In the sign-off run the settling errors
-were 1.56, 1.12 and 1.52 % and the noise errors 0.44, 0.64 and 1.38 % at
-tt, ss and ff. Over its thirty mismatch samples the model's fitted offset
-differed from the transistors' by at most 0.0071 nA (ss, sample 4). On a copy of the project
-with Rf drawn with 24 segments (tests/faults/rf_segments.patch), the
-transimpedance bench gave 655.0 kOhm at ss and the model's gain rose with
-it to 5.239711 mV/nA against the transistors' 5.239704 mV/nA (the same
-command at ss on that copy). A nominal run of the model bench took 39 to
-75 s of one core and a mismatch sample 8 to 9 s.
+Section 4 on the extracted blocks, whose step starts at d = 0 and ramps
+to -300 nA before the step (design failures, note 34). Every factor but
+Rf's lies within 0.01 % of one, so at these corners the gain is Rf's, and
+the block benches predict the transistors' gain to 0.0001 %. In the
+sign-off run the settling errors were 1.48, 1.56 and 1.61 % and the noise
+errors 0.26, 0.69 and 1.39 % at tt, ss and ff, and over its thirty
+mismatch samples the model's fitted offset differed from the
+transistors' by at most 0.0132 nA (ff, sample 4). The model_gain row holds
+the model's own predicted gain to 3.2 to 4.8 mV/nA. With Rf drawn with 24
+segments in the schematic and the layout alike (tests/faults/rf_segments.patch),
+it read 5.2395 mV/nA at ss in the same run and failed, so a circuit
+slip that moves the model's figure is caught in every CI run.
 
 The settling times here are taken from the end of the 200 ns edges over
 40 us, so they differ from the window bench's, which counts from
@@ -748,7 +765,7 @@ The following table gives the VDD current with EN low, averaged over the
 last 10 us of a 1 ms power-down with the pixels sinking 50 nA at the centre
 and 350 nA at the neighbours. Each block's share is read from its own
 supply tap (the core's VDD ports). The figures come from the power_down
-bench of the sign-off run of Section 4, extracted array.
+bench of the sign-off run of Section 4, extracted blocks.
 
 .. list-table::
    :header-rows: 1
@@ -775,27 +792,27 @@ bench of the sign-off run of Section 4, extracted array.
      - 0.271
      -
    * - sr_dac
-     - 0.015
-     - 0.011
-     - 0.297
+     - 0.031
+     - 0.025
+     - 0.187
      -
    * - sr_tia
-     - 0.336
-     - 0.263
-     - 0.824
+     - 0.306
+     - 0.240
+     - 0.744
      -
    * - sr_buffer
-     - 0.376
-     - 0.239
-     - 5.745
+     - 0.360
+     - 0.264
+     - 2.855
      -
    * - Total
-     - 1.087
-     - 0.795
-     - 8.346
+     - 1.057
+     - 0.813
+     - 5.267
      - 50
 
-OUT stood at most 4.0 uV above VSS with EN low (ff), against 10 mV. The
+OUT stood at most 1.8 uV above VSS with EN low (ff), against 10 mV. The
 model draws the tt total with EN low (Section 7.1).
 
 The wake time runs from the end of EN's 10 ns rising edge until OUT lies
@@ -804,8 +821,11 @@ current within 5 % of its running value. The following table gives it
 after each power-down length, with the pixels as above and OUT near the
 top of its range. The figures come from the wake record (``make curves``,
 benches/wake_record.sp, doc/records/wake.csv), extracted array, nominal
-devices. The 2 us and 1 ms figures are those of the power_down bench at
-the same corners, which holds them to 50 us.
+devices, made on the cells before the DAC, the transimpedance stage and
+the buffer were drawn. On the extracted blocks the power_down bench of
+the sign-off run of Section 4, which holds the wake to 50 us, gave 13.47,
+12.58 and 14.87 us after 2 us and 10.64, 8.93 and 12.85 us after 1 ms at
+tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -872,8 +892,8 @@ configuration of its own (signoff/CELL.toml) with DRC, LVS, extraction
 and one or two rows on the block alone.
 
 The following table gives each drawn block as the sign-off run of
-Section 4 judged it. Devices are those that LVS compared after merging
-parallel devices, and the capacitances are each net's total in Magic's
+Section 4 judged it. Devices are the counts that LVS matched, as the
+sign-off reports them, and the capacitances are each net's total in Magic's
 extraction (``make extracted``, the same GDS).
 
 .. list-table::
@@ -887,25 +907,25 @@ extraction (``make extracted``, the same GDS).
      - LVS
      - Extracted capacitance of main nets
    * - sr_mirror
-     - @MIRROR_DEV@
+     - 66
      - 3862 um2
      - clean
      - match
      - in 73.3 fF, out 16.0 fF, ib 28.5 fF
    * - sr_dac
-     - @DAC_DEV@
+     - 380
      - 27293 um2
      - clean
      - match
      - unit_gate 781.9 fF, drive 83.8 fF, bit4 71.9 fF, rd 56.3 fF, pull 51.6 fF, sum 37.8 fF
    * - sr_tia
-     - @TIA_DEV@
+     - 37
      - 9146 um2
      - clean
      - match
      - sum 6.1 fF, inn 12.7 fF, stage1 20.3 fF, zero 27.3 fF, out 48.2 fF
    * - sr_buffer
-     - @BUF_DEV@
+     - 56
      - 14956 um2
      - clean
      - match
@@ -914,6 +934,20 @@ extraction (``make extracted``, the same GDS).
 The centre array places the diode unit in the centre of a 3x3 grid with
 the eight output units around it and a ring of dummies, so the gate-area
 centroid of the outputs falls on the diode's for any linear gradient.
+
+The DAC's schematic writes every unit segment as its own instance on
+private nets, and its dummy units with every terminal on VDD, so that LVS
+compares it with the drawn matrix device for device. Before the DAC was
+drawn, the rewritten schematic was checked against the old one at tt
+(``signoff sim signoff/smoothread.toml transfer trim --corner tt``, both on
+the schematic DAC with the extracted array, each with its own guess). With
+nominal devices the gain (3.9983 mV/nA), untrimmed offset (-0.0719 nA),
+LSB (1.0031 nA), carry step (0.9994 LSB) and Newton count (1385) agreed to
+every printed digit. Over ten mismatch samples the untrimmed offset's sigma
+was 0.808 nA before and 0.795 nA after, the carry step ranged 0.912 to
+1.080 and 0.939 to 1.088 LSB, and the trimmed offsets 0.17 to 0.68 and
+0.05 to 0.53 nA; the draws differ because the instances changed, and the
+spreads agree within the sampling noise of ten samples.
 
 The trim DAC's 31 bit units, each five 1u/10u segments in series, sit in a
 5 x 7 matrix inside a ring of dummy units (9 x 7 positions, 63 units).

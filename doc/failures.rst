@@ -550,26 +550,32 @@ Each note gives what failed, why, and what was changed.
 
 41. **Start-up bench over its time-out.** The start-up bench at ss ran
     past the sign-off's 30 min on the extracted blocks (``.ci/run`` at
-    commit 9d209f5), where tt took 16 min; a transient of 20 us alone
-    took 204 s, most of it in Sparse's factorisation. On KLU the same
-    20 us took 10.5 s with the same 768 time points and 2953
-    iterations. KLU refused the guess's .nodeset on the bias's rppd
-    joints, which no other element touched ("KLU mode cannot create a
-    new element"), so those joints now carry 2 fF of estimated wiring
-    like the other blocks' resistor joints. The ramps from a dead
-    channel now run on KLU, each window ends 150 us after its ramp, EN
-    edge or dip instead of at 300 us, and the dip stays on Sparse,
-    because on KLU its operating point needed gmin stepping and its
-    transient ran several times slower. The bench at ss then took 2 min
-    and gave 26.75 us.
+    commit 9d209f5), where tt took 16 min. A transient of the first
+    20 us at ss took 204 s on Sparse and 10.5 s on KLU, with the same
+    768 time points and 2953 iterations, while at tt KLU needed 30202
+    iterations where Sparse needed 2745 and took 73 s against 41 s (runs
+    by hand on the bench's deck, reduced extraction). KLU also refused
+    the guess's .nodeset on the bias's rppd joints, which no other
+    element touched ("KLU mode cannot create a new element"), so those
+    joints now carry 2 fF of estimated wiring like the other blocks'
+    resistor joints. The ramps from a dead channel now run on KLU at
+    -20 C and on Sparse at 27 and 85 C, the dip always on Sparse (on KLU
+    its operating point needed gmin stepping and its transient ran
+    several times slower), and each window ends 150 us after its ramp,
+    EN edge or dip instead of at 300 us. A maximum step of 100 ns, tried
+    to shorten tt, let the late EN edge stall on "timestep too small" at
+    ss, so the step stays at 50 ns. The bench then took 2 to 3 min at ss
+    and ff.
 
 42. **Transient fallback left in the model's buffer fixture.** The
     model's block bench sweeps the buffer's input 0.1 V beyond each
-    rail to find where OUT clips. At tt and ss some points of those
-    sweeps, below about 0.1 V and above VDD - 0.1 V, are reached only
-    through ngspice's transient fallback, while the zero resistors'
-    rppd model warns that V(i2,c) exceeds its vmax as the output gates
-    reach the rails; the same held on the schematic buffer. A DC
+    rail to find where OUT clips. Some points of those sweeps, below
+    about 0.1 V and above VDD - 0.1 V, are reached only through
+    ngspice's transient fallback, while the zero resistors' rppd model
+    warns that V(i2,c) exceeds its vmax as the output gates reach the
+    rails; the same held on the schematic buffer. On the reduced
+    extraction this is left at ss alone (12 analyses of buffer.log in
+    the sign-off run of commit 4929273), and tt and ff have none. A DC
     iteration limit (itl2) of 500 or 5000 left 3 and 1 such points on
     the low side, and steps of 5 mV gave more. The step's transient
     now starts at VREF, where the operating point is solved, so only
@@ -590,3 +596,13 @@ Each note gives what failed, why, and what was changed.
     and LVS, and drew 3076 nA with EN low at tt (``signoff sim
     signoff/smoothread.toml power_down --corner tt`` on the patched
     copy), so pd_current fails.
+
+45. **Fault builds side by side deleting the kit's PCell modules.** In
+    the sign-off run of commit 7ba2c72 the rf_segments fault's ``make
+    extracted`` stopped with FileNotFoundError on
+    /tmp/via_stack_code_pre.py, so the fault counted as not caught. The
+    kit's PCell library writes each preprocessed module under a fixed
+    name in the temporary folder and deletes it after loading, and the
+    fault copies build at the same time. Each KLayout run of ``make
+    gds`` now has a temporary folder of its own (TMPDIR), a workaround
+    for the kit's fault.

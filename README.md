@@ -53,100 +53,115 @@ The following table lists the ports of `smoothread` (cells/smoothread.spice).
 
 ## 2 Results
 
-All figures below come from one run of `.ci/run` at commit cbcbb58 (tcltest,
-222 passed, then `signoff run` on signoff/array_bias.toml,
-signoff/smoothread.toml and signoff/sr_mirror.toml) in a fresh clone beside
-the shared folder on 8 cores, which took 574 s. The View column says what
-was simulated. "Extracted array" means the channel, or the array alone, with
-sr_mirror extracted from its drawn layout (capacitance only, 151.0 fF of
-wiring, by the sign-off command's pex check) and every other block from its
-schematic with estimated wire loads; "schematic" means every block from its
-schematic. Rows run at the corners tt (3.3 V, 27 C), ss (3.0 V, -20 C, rppd
-and cmim wcs) and ff (3.6 V, 85 C, bcs) unless the row names fewer, and rows
-with samples use ten fixed-seed mismatch samples at each corner. The sign-off
-command's own lines call the channel's figures "schematic"; its note in the
-same run lists the blocks that it simulated from schematics, and sr_mirror is
-not among them. The power-down switches add instances to the blocks, and
-ngspice draws mismatch in instance order, so the samples are other draws
-than those of earlier runs.
+All figures below come from one run of `.ci/run` at commit 4929273
+(tcltest, then `signoff run` on signoff/array_bias.toml,
+signoff/smoothread.toml, signoff/sr_buffer.toml, sr_dac.toml, sr_mirror.toml
+and sr_tia.toml) in a fresh clone beside the shared folder on 8 cores,
+which took @CI_TIME@. The View column says what was simulated. "Extracted
+blocks" means the channel with the centre array, the trim DAC, the
+transimpedance stage and the buffer each extracted from its drawn layout
+(capacitance only, Magic through the sign-off command, with tied-off dummies
+dropped and parallel fingers merged as LVS merges them, `make extracted`)
+and the bias and the input stages from their schematics with estimated wire
+loads; "extracted block" means the block alone from its full extraction;
+"schematic" means every block from its schematic. Rows run at the corners
+tt (3.3 V, 27 C), ss (3.0 V, -20 C, rppd and cmim wcs) and ff (3.6 V, 85 C,
+bcs) unless the row names fewer, and rows with samples use ten fixed-seed
+mismatch samples at each corner. The sign-off command's own lines call the
+channel's figures "schematic"; its note in the same run lists the blocks
+that it simulated from schematics, sr_bias and sr_input. The DAC's unit
+segments are new instances, and ngspice draws mismatch in instance order,
+so the samples are other draws than those of earlier runs.
 
 | Row | Limit | Worst | View | Where |
 |---|---|---|---|---|
-| offset_trimmed, input-referred offset after trim, held over 3.0 to 3.6 V and -20 to 85 C | at most 2 nA | 0.903 nA | extracted array | ff, sample 1 |
-| flat_field, nine equal inputs from 50 to 350 nA after trim | at most 6 nA | 0.879 nA | extracted array | ss, sample 10 |
-| gain, untrimmed | 3.2 to 4.8 mV/nA | 3.639 to 4.366 mV/nA | extracted array | ff and ss |
-| nonlinearity over -300 to +300 nA, share of 2.4 V | at most 0.3 % | 0.0003 % | extracted array | ss, 85 C |
-| nonlinearity_mismatch, the same on ten mismatch samples at ss, -20 and 85 C (project's own) | at most 0.3 % | 0.044 % | extracted array | ss, -20 C, sample 1 |
-| settling, the worse of the full-scale window step (centre to 50 nA) and the dark flat-field step (all nine from 350 to 50 nA) | at most 20 us | 13.05 us | extracted array | ff |
-| buffer_phase_margin at OUT = 0.17 to 2.83 V | at least 55 deg | 65.3 deg | extracted array | ff |
-| tia_phase_margin at OUT = 0.17 to 2.83 V | at least 55 deg | 74.5 deg | extracted array | ff |
-| input_stage_phase_margin at 50 and 350 nA | at least 55 deg | 63.0 deg | extracted array | ss |
-| dac_reference_phase_margin | at least 55 deg | 72.1 deg | extracted array | ff |
-| startup, 1 us and 100 us ramps, a late EN and a supply dip | at most 100 us | 28.95 us | extracted array | ff, EN 10 us after a 100 us ramp |
-| supply_current | at most 200 uA | 88.0 uA | extracted array | tt |
-| function_typical, scan error against the ideal filter | at most 6 nA | 0.484 nA | extracted array | tt |
-| function_corners, scan error after a two-point calibration | at most 6 nA | 0.073 nA | extracted array | ff |
-| model_agreement, the model's predicted gain against the transistors' | at most 3 % | 0.0001 % | model and extracted array | ss |
-| model_offset, the model's fitted untrimmed offset against the transistors' of the same sample (project's own) | at most 0.1 nA | 0.0071 nA | model and extracted array | ss, sample 4 |
-| model_settling, the model's predicted settling time on the window step (project's own) | at most 10 % | 1.56 % | model and extracted array | tt |
-| model_noise, the model's predicted noise from 100 Hz to 100 kHz (project's own) | at most 10 % | 1.38 % | model and extracted array | ff |
-| trim_newton_iterations, one trim sample (project's own) | at most 22608 | 1396 | extracted array | ss |
-| pd_current, VDD current with EN low, end of a 1 ms power-down (project's own) | at most 50 nA | 8.35 nA | extracted array | ff |
-| wake_time, EN rising until OUT and the supply current are back, after 2 us and 1 ms (project's own) | at most 50 us | 14.89 us | extracted array | ff, 2 us |
-| out_pd, OUT above VSS with EN low (project's own) | at most 10 mV | 0.004 mV | extracted array | ff |
-| noise, 100 Hz to 100 kHz (stretch, from .noise) | at most 0.2 nA | 0.046 nA | extracted array | ff |
-| offset_untrimmed_sigma, signed (reported) | none | 0.775 to 0.848 nA | extracted array | sigma of ten samples at each corner |
-| array_flat_field, the array alone at VREF, 50 to 350 nA, less its error at 200 nA | at most 6 nA | 1.236 nA | extracted array | ss, sample 5 |
-| array_flat_field_budget, the array's share (project's own) | at most 1.5 nA | 1.236 nA | extracted array | ss, sample 5 |
+| offset_trimmed, input-referred offset after trim, held over 3.0 to 3.6 V and -20 to 85 C | at most 2 nA | 0.721 nA | extracted blocks | ff, sample 10 |
+| flat_field, nine equal inputs from 50 to 350 nA after trim | at most 6 nA | 1.230 nA | extracted blocks | tt, sample 10 |
+| gain, untrimmed | 3.2 to 4.8 mV/nA | 3.639 to 4.366 mV/nA | extracted blocks | ff and ss |
+| nonlinearity over -300 to +300 nA, share of 2.4 V | at most 0.3 % | 0.0003 % | extracted blocks | ss, 85 C |
+| nonlinearity_mismatch, the same on ten mismatch samples at ss, -20 and 85 C (project's own) | at most 0.3 % | 0.028 % | extracted blocks | ss, 85 C, sample 6 |
+| settling, the worse of the full-scale window step (centre to 50 nA) and the dark flat-field step (all nine from 350 to 50 nA) | at most 20 us | 13.06 us | extracted blocks | ff |
+| buffer_phase_margin at OUT = 0.17 to 2.83 V | at least 55 deg | 63.4 deg | extracted blocks | ff |
+| tia_phase_margin at OUT = 0.17 to 2.83 V | at least 55 deg | 74.4 deg | extracted blocks | ff |
+| input_stage_phase_margin at 50 and 350 nA | at least 55 deg | 63.0 deg | extracted blocks | ss |
+| dac_reference_phase_margin | at least 55 deg | 70.7 deg | extracted blocks | ff |
+| startup, 1 us and 100 us ramps, a late EN and a supply dip | at most 100 us | 28.94 us | extracted blocks | ff, EN 10 us after a 100 us ramp |
+| supply_current | at most 200 uA | 87.9 uA | extracted blocks | tt |
+| function_typical, scan error against the ideal filter | at most 6 nA | 0.474 nA | extracted blocks | tt |
+| function_corners, scan error after a two-point calibration | at most 6 nA | 0.072 nA | extracted blocks | ff |
+| model_agreement, the model's predicted gain against the transistors' | at most 3 % | 0.0001 % | model and extracted blocks | ss |
+| model_gain, the model's predicted gain (project's own) | 3.2 to 4.8 mV/nA | 3.639 to 4.366 mV/nA | model and extracted blocks | ff and ss |
+| model_offset, the model's fitted untrimmed offset against the transistors' of the same sample (project's own) | at most 0.1 nA | 0.0132 nA | model and extracted blocks | ff, sample 4 |
+| model_settling, the model's predicted settling time on the window step (project's own) | at most 10 % | 1.61 % | model and extracted blocks | ff |
+| model_noise, the model's predicted noise from 100 Hz to 100 kHz (project's own) | at most 10 % | 1.39 % | model and extracted blocks | ff |
+| trim_newton_iterations, one trim sample (project's own) | at most 2686 | 1354 | extracted blocks | ss |
+| pd_current, VDD current with EN low, end of a 1 ms power-down (project's own) | at most 50 nA | 5.27 nA | extracted blocks | ff |
+| wake_time, EN rising until OUT and the supply current are back, after 2 us and 1 ms (project's own) | at most 50 us | 14.87 us | extracted blocks | ff, 2 us |
+| out_pd, OUT above VSS with EN low (project's own) | at most 10 mV | 0.002 mV | extracted blocks | ff |
+| noise, 100 Hz to 100 kHz (stretch, from .noise) | at most 0.2 nA | 0.046 nA | extracted blocks | ff |
+| offset_untrimmed_sigma, signed (reported) | none | 0.844 to 0.901 nA | extracted blocks | sigma of ten samples at each corner |
+| array_flat_field, the array alone at VREF, 50 to 350 nA, less its error at 200 nA | at most 6 nA | 1.236 nA | extracted block | ss, sample 5 |
+| array_flat_field_budget, the array's share (project's own) | at most 1.5 nA | 1.236 nA | extracted block | ss, sample 5 |
 | array_centroid, output units' gate-area centroid from the diode unit's (project's own) | at most 0.1 um | 0 um | drawn GDS | x and y |
+| dac_carry_step, the DAC alone, step from code 15 to 16 (project's own) | 0.7 to 1.3 LSB | 0.949 to 1.144 LSB | extracted block | ss, sample 3 |
+| dac_centroid, each bit's unit gate-area centroid from that of all 31 units (project's own) | at most 0.1 um | 0 um | drawn GDS | x and y |
+| tia_alone_phase_margin, the stage alone at OUT = 0.17, 1.5 and 2.83 V (project's own) | at least 55 deg | 77.4 deg | extracted block | ff |
+| buffer_alone_phase_margin, the buffer alone into 2 pF at OUT = 0.17, 1.5 and 2.83 V (project's own) | at least 55 deg | 63.9 deg | extracted block | ff |
 | cascode_margin, Vsd less Vdsat of the nine cascodes, 50 to 350 nA (project's own) | at least 50 mV | 69.2 mV | schematic | ff, 85 C, 3.6 V |
 | unit_margin, the same for the units' drain-end segments (stretch, project's own) | at least 0 mV | 10.4 mV | schematic | ff devices, wcs passives, 85 C, 3.0 V |
 | startup_current, start-up draw once the core runs (project's own) | at most 100 nA | 62.0 nA | schematic | ff, -20 C, 3.6 V |
 
-The drawn array (build/gds/sr_mirror.gds, from layout/sr_mirror.py) has zero
-DRC errors in the kit's KLayout deck, matches its schematic in LVS (66
-devices, 5 ports), covers 3862.0 um2 and carries 151.0 fF of extracted
-wiring, all from the same run. doc/img/sr_mirror_layout.png is rendered from
-that GDS by layout/render.py (`make png`).
+The following table gives the drawn blocks as the same run judged them.
+Devices are the counts that LVS matched, as the sign-off reports them, and
+the capacitances are each net's total in Magic's extraction of the same
+GDS (`make extracted`).
+
+| Block | Script | Devices | Area | DRC, LVS | Extracted capacitance of main nets | Picture |
+|---|---|---|---|---|---|---|
+| sr_mirror | layout/sr_mirror.py | 66 | 3862 um2 | clean, match | in 73.3 fF, ib 28.5 fF, out 16.0 fF | doc/img/sr_mirror_layout.png |
+| sr_dac | layout/sr_dac.py | 380 | 27293 um2 | clean, match | unit_gate 781.9 fF, drive 83.8 fF, bit4 71.9 fF, rd 56.3 fF, sum 37.8 fF | doc/img/sr_dac_layout.png |
+| sr_tia | layout/sr_tia.py | 37 | 9146 um2 | clean, match | out 48.2 fF, zero 27.3 fF, stage1 20.3 fF, inn 12.7 fF, sum 6.1 fF | doc/img/sr_tia_layout.png |
+| sr_buffer | layout/sr_buffer.py | 56 | 14956 um2 | clean, match | gate_p 108.7 fF, inn 93.0 fF, inp 90.5 fF, out 79.2 fF, gate_n 58.4 fF | doc/img/sr_buffer_layout.png |
+
+The pictures are rendered from the same GDS by layout/render.py (`make png`).
+
+![trim DAC](doc/img/sr_dac_layout.png)
+![transimpedance stage](doc/img/sr_tia_layout.png)
+![buffer](doc/img/sr_buffer_layout.png)
 
 In the same run the trim bench chose codes 14 to 17, with residuals of at
-most 0.71 nA at the trim point, an LSB of 0.90 to 1.12 nA (rppd wcs to bcs),
-and steps between adjacent codes of 0.91 to 1.08 LSB. The signed untrimmed
-offsets of the thirty samples ran from -1.33 to +1.26 nA, with means of
--0.25 to -0.34 nA at the three corners. All three configurations ended
-SIGNOFF PASS, and signoff/pending is empty. A trim sample took 1402 to 7970
-Newton iterations. Every deck, the trim and the model's probe start from a
-full-node guess of the running channel (benches/guess.tcl, `make guess`).
-The TIA and buffer loop benches at ss reached their operating points at
-OUT = 0.17, 0.6 and 2.83 V only through ngspice's transient fallback, which
-the run notes; their margins there agree with the gmin route of a copy with
-the old start-up within 0.03 degrees, and the cause is open (design
-failures, note 33). No other operating point of the run came through the
-fallback. The planted faults were caught in that run: the input stage
-without its diode-stack load fails input_stage_phase_margin at 12.6
-degrees, Rf drawn with 24 segments fails gain at ss (5.239 mV/nA), and moves
-the model's gain with it through the transimpedance bench (checked by hand
-on a patched copy in an earlier run, the datasheet's Section 7.3), the DAC
-without its power-down clamps fails pd_current at 2.93 to 3.54 uA, and the
-diode unit swapped with a corner unit in the layout script fails
-array_centroid at 10.33 um.
+most 0.66 nA at the trim point, an LSB of 0.89 to 1.14 nA (rppd wcs to bcs),
+and steps between adjacent codes of 0.94 to 1.12 LSB. The signed untrimmed
+offsets of the thirty samples ran from -1.02 to +1.62 nA, with means of
++0.04 to +0.10 nA at the three corners. A trim sample took 1367 to 7895
+Newton iterations, and one nominal sample at tt took 53.4 s of one core
+(1343 iterations; ``signoff sim signoff/smoothread.toml trim --corner tt
+--samples 0``), against 27 s and 1385 iterations on the cells before the
+DAC, the transimpedance stage and the buffer were drawn. Every deck, the
+trim and the model's probe start from a full-node guess
+(benches/guess.tcl, `make guess`). Of the nine logs of the TIA and
+buffer loop benches and the model's block noise runs at tt, ss and ff,
+none stepped gmin in this run, where all nine had stepped gmin at commit
+f946439 (`signoff sim signoff/smoothread.toml tia_loop buffer_loop model`
+at each corner), and the two loop logs at ss had then reached OUT = 0.17,
+0.6 and 2.83 V only through ngspice's transient fallback. The sign-off run
+noted no transient fallback. One log of the run still holds one: the
+model's buffer fixture at ss, whose input sweep runs 0.1 V past each rail
+(design failures, note 42). The planted faults were caught in that run:
+@FAULTS@
 
-The following figures come from earlier runs on the cells before the
-power-down mode and are not made again here. On a mismatch draw that CI
-never takes (`signoff sim signoff/smoothread.toml trim --corner ss,ff
---samples 10 --seed 7`, extracted array) every one of the
-twenty samples got a code, with trimmed offsets of at most 0.602 nA and
-flat fields of at most 1.199 nA. The model's calibration, linearity and
-spectrum records (`make calibration`, `make linearity`, `make spectrum`) in
-doc/records/ were made on those cells too. The step, loop and wake records
-(`make curves`) were made again on the cells with EN, at commit a0c6c82
-with only documents changed since. `make crossings` was last run
-on the cells of commit b3aeb2f, where every locked row met its limit at the
-five crossings (ss at 85 C, ff at -20 C and 3.0 V, ff at 85 C and 3.0 V, ss
-devices with bcs passives and ff devices with wcs passives). It has not been
-run on the cells with EN and the new start-up; the array bias rows above,
-whose corners include both passive crossings, and the start-up current
-among them, are the only crossing figures of these cells.
+The following figures come from earlier runs on the cells before the DAC,
+the transimpedance stage and the buffer were drawn, and are not made again
+here. On a mismatch draw that CI never takes (`signoff sim
+signoff/smoothread.toml trim --corner ss,ff --samples 10 --seed 7`,
+extracted array) every one of the twenty samples got a code, with trimmed
+offsets of at most 0.602 nA and flat fields of at most 1.199 nA. The
+model's calibration, linearity and spectrum records (`make calibration`,
+`make linearity`, `make spectrum`) and the step, loop and wake records
+(`make curves`) in doc/records/ were made on earlier cells. `make
+crossings` was last run on the cells of commit b3aeb2f and has not been run
+on these cells; the array bias rows above, whose corners include both
+passive crossings, are the only crossing figures of these cells.
 
 ## 3 Datasheet and model
 
