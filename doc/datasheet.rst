@@ -116,8 +116,8 @@ The trim is taken at 27 C and 3.3 V of each corner's devices and held at
 ----------------------------
 
 All figures of the following table come from the whole sign-off run of
-``.ci/run`` at commit 4929273 in a fresh clone beside the shared folder
-(``signoff run`` on each configuration in signoff/, @CI_TIME@ on 8 cores).
+``.ci/run`` at commit e44acc2 in a fresh clone beside the shared folder
+(``signoff run`` on each configuration in signoff/, 1720 s on 8 cores).
 Min and max are taken over the corners of Section 3 and, where a row has
 samples, over the ten mismatch samples at each corner. Typ is tt with
 nominal devices, or the median of the tt samples or levels where a row has

@@ -575,7 +575,7 @@ Each note gives what failed, why, and what was changed.
     warns that V(i2,c) exceeds its vmax as the output gates reach the
     rails; the same held on the schematic buffer. On the reduced
     extraction this is left at ss alone (12 analyses of buffer.log in
-    the sign-off run of commit 4929273), and tt and ff have none. A DC
+    the sign-off run of commit e44acc2), and tt and ff have none. A DC
     iteration limit (itl2) of 500 or 5000 left 3 and 1 such points on
     the low side, and steps of 5 mV gave more. The step's transient
     now starts at VREF, where the operating point is solved, so only

@@ -53,11 +53,11 @@ The following table lists the ports of `smoothread` (cells/smoothread.spice).
 
 ## 2 Results
 
-All figures below come from one run of `.ci/run` at commit 4929273
+All figures below come from one run of `.ci/run` at commit e44acc2
 (tcltest, then `signoff run` on signoff/array_bias.toml,
 signoff/smoothread.toml, signoff/sr_buffer.toml, sr_dac.toml, sr_mirror.toml
 and sr_tia.toml) in a fresh clone beside the shared folder on 8 cores,
-which took @CI_TIME@. The View column says what was simulated. "Extracted
+which took 1720 s (28 min 40 s; tcltest 247 passed, 0 failed). The View column says what was simulated. "Extracted
 blocks" means the channel with the centre array, the trim DAC, the
 transimpedance stage and the buffer each extracted from its drawn layout
 (capacitance only, Magic through the sign-off command, with tied-off dummies
@@ -148,7 +148,15 @@ at each corner), and the two loop logs at ss had then reached OUT = 0.17,
 noted no transient fallback. One log of the run still holds one: the
 model's buffer fixture at ss, whose input sweep runs 0.1 V past each rail
 (design failures, note 42). The planted faults were caught in that run:
-@FAULTS@
+the input stage without its diode-stack load fails input_stage_phase_margin
+at 12.6 degrees; Rf drawn with 24 segments in the schematic and the layout
+alike fails gain at ss (5.239 mV/nA) and, as a second entry, the model's own
+gain row model_gain (5.239 mV/nA); the DAC's follower-gate clamp tied off in
+the schematic and the layout alike fails pd_current at 2.80 to 3.40 uA; a
+bit 4 unit swapped with a bit 3 unit in the DAC's matrix fails dac_centroid
+at 1.31 um; and the array's diode unit moved to a corner fails
+array_centroid at 10.33 um. Every configuration ended SIGNOFF PASS, and
+signoff/pending is empty.
 
 The following figures come from earlier runs on the cells before the DAC,
 the transimpedance stage and the buffer were drawn, and are not made again
